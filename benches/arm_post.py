@@ -1,0 +1,52 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from varsel import measure
+
+FREQUENCY = 60e9
+PERIOD = 1 / FREQUENCY
+SOURCE_EMF = 6.3246e-3
+MODE_EDGE = 1.0e-9
+CTL_EDGE = 6.0e-9
+# DFT windows, 30 whole periods each, ending before the next edge
+WINDOWS = {"hg": 0.5e-9, "lg": 5.4e-9, "tx": 9.4e-9}
+PERIODS = 30
+
+data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "arm.txt"))
+time, out, src = data["time"], data["v(rfout)"], data["v(src)"]
+
+figures = {}
+for state, start in WINDOWS.items():
+    amplitude = measure.tone_amplitude(time, out, FREQUENCY, start, PERIODS)
+    figures[f"{state}_gain_db"] = measure.power_gain_db(amplitude, SOURCE_EMF)
+
+# ENVELOPE AND BASEBAND, ONE PERIOD AT A TIME
+starts = np.arange(time[0], time[-1] - PERIOD, PERIOD)
+envelope = np.array([measure.tone_amplitude(time, out, FREQUENCY, t, 1) for t in starts])
+baseband = np.array([np.mean(np.interp(np.linspace(t, t + PERIOD, 32, endpoint=False), time, out)) for t in starts])
+
+
+def segment(edge, stop):
+    inside = (starts >= edge - 2 * PERIOD) & (starts + PERIOD <= stop)
+    return starts[inside], envelope[inside], baseband[inside]
+
+
+# SETTLING AND RING-DOWN AFTER EACH EDGE
+# settle: the tone's envelope within 5% of its final value
+# ring-down: the output's one-period mean within 10% of the final tone amplitude
+for name, edge, stop, window in (("mode", MODE_EDGE, CTL_EDGE, WINDOWS["lg"]),
+                                 ("ctl", CTL_EDGE, time[-1], WINDOWS["tx"])):
+    t, env, base = segment(edge, stop)
+    final = env[-max(len(env) // 10, 1):].mean()
+    settle = measure.settle_time(t, env, edge, 0.05 * final)
+    ring = measure.settle_time(t, base, edge, 0.1 * final)
+    if edge + max(settle, ring) > window:
+        raise measure.MeasureError(f"{name} edge: not settled before its DFT window at {window:.3g} s")
+    figures[f"{name}_settle_ns"] = settle * 1e9
+    figures[f"{name}_ringdown_ns"] = ring * 1e9
+
+for name, value in figures.items():
+    print(f"{name} = {value:.4f}")

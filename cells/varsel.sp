@@ -1,0 +1,46 @@
+* VARSEL receive arm
+
+* COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
+.param varsel_lsh=112p varsel_lin=104.6p varsel_le1=15.4p varsel_lc1=73.2p varsel_le2=18.75p varsel_lc2=163.8p
+
+.subckt varsel ant rfout ctl mode iref vcc gnd
+
+* T/R SWITCH AND ITS RETURN
+xsw ant swout ctl src ret1 ret2 ret3 ret4 gnd varsel_trsw
+xswest ant src ret1 ret2 ret3 ret4 gnd varsel_est_switch
+
+* SHUNT RESONATOR AT THE SWITCH NODE
+xlsh ant nsh varsel_coil l={varsel_lsh}
+xcsh nsh gnd cap_cmim w=26u l=26u
+
+* INPUT COIL
+xlin swout in1 varsel_coil l={varsel_lin}
+
+* STAGE 1
+xlna1 in1 e1 c2 vb1 vcas1 dec1 gnd varsel_lna1
+xle1 e1 gnd varsel_coil l={varsel_le1}
+xlc1 vc1 c2 varsel_coil l={varsel_lc1}
+xdec1 dec1 gnd varsel_est_cas1
+
+* STAGE 2
+xlna2 c2 e2 c4 rfout vb3h vb3l vcas2 dec2 gnd varsel_lna2
+xle2 e2 gnd varsel_coil l={varsel_le2}
+xlc2 vc2 c4 varsel_coil l={varsel_lc2}
+xdec2 dec2 gnd varsel_est_cas2
+
+* BIAS AND GAIN MODE
+xbias iref vcc vb1 vb3h vb3l vcas1 vcas2 gnd varsel_bias
+xgm mode vb3h vb3l gnd varsel_gainmode
+
+* SUPPLY DECOUPLING
+* Each stage's coil has its own decoupled node behind 10 ohm, because a shared
+* node let the stage-2 current feed back into stage 1 (K below 0 near 45 GHz).
+xcv0 vcc decv0 cap_cmim w=30u l=30u
+xdecv0 decv0 gnd varsel_est_vcc
+xrv1 vcc vc1 gnd rppd w=20u l=0.5u
+xcv1 vc1 decv1 cap_cmim w=30u l=30u
+xdecv1 decv1 gnd varsel_est_vcc
+xrv2 vcc vc2 gnd rppd w=20u l=0.5u
+xcv2 vc2 decv2 cap_cmim w=30u l=30u
+xdecv2 decv2 gnd varsel_est_vcc
+.ends varsel

@@ -1,0 +1,29 @@
+* First cascode stage
+.subckt varsel_lna1 in e1 c2 vb vcas dec gnd
+
+* Q1, COMMON EMITTER
+* Nx 20 at 5 mA, 0.25 mA a unit, near the NFmin density of npn13G2
+xq1a mid in e1 gnd npn13G2 Nx=5
+xq1b mid in e1 gnd npn13G2 Nx=5
+xq1c mid in e1 gnd npn13G2 Nx=5
+xq1d mid in e1 gnd npn13G2 Nx=5
+
+* Q2, CASCODE
+* Nx 10, no larger than the current needs
+xq2a c2 vcas mid gnd npn13G2 Nx=5
+xq2b c2 vcas mid gnd npn13G2 Nx=5
+
+* BASE FEED
+* 1 kohm from the replica node; the replica carries 20 kohm so the drops match
+xrb vb in gnd rppd w=1u l=3.7u
+
+* CASCODE BASE DECOUPLING
+* 15 ohm in series damps the base return near 100 GHz
+xccas vcas ncas cap_cmim w=25u l=25u
+xrcas ncas dec gnd rppd w=10u l=0.3u
+
+* WIRE LOAD
+cwin in gnd 4f
+cwmid mid gnd 3f
+cwc2 c2 gnd 4f
+.ends varsel_lna1
