@@ -28,6 +28,7 @@ sim: venv
 
 test: venv
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m varsel.isolation
 	signoff run $(CONFIG)
 
 clean:

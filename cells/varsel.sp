@@ -1,7 +1,7 @@
 * VARSEL receive arm
 
 * COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
-.param varsel_lsh=112p varsel_lin=104.6p varsel_le1=15.4p varsel_lc1=73.2p varsel_le2=18.75p varsel_lc2=163.8p
+.param varsel_lsh=74.7p varsel_lin=110p varsel_le1=34p varsel_lc1=115.7p varsel_le2=39.7p varsel_lc2=136.1p
 
 .subckt varsel ant rfout ctl mode iref vcc gnd
 

@@ -9,17 +9,19 @@ xq1c mid in e1 gnd npn13G2 Nx=5
 xq1d mid in e1 gnd npn13G2 Nx=5
 
 * Q2, CASCODE
-* Nx 10, no larger than the current needs
-xq2a c2 vcas mid gnd npn13G2 Nx=5
-xq2b c2 vcas mid gnd npn13G2 Nx=5
+* Nx 4 at 1.25 mA a unit, no larger than the current needs
+xq2a c2 vcas mid gnd npn13G2 Nx=2
+xq2b c2 vcas mid gnd npn13G2 Nx=2
 
 * BASE FEED
 * 1 kohm from the replica node; the replica carries 20 kohm so the drops match
 xrb vb in gnd rppd w=1u l=3.7u
 
 * CASCODE BASE DECOUPLING
-* 15 ohm in series damps the base return near 100 GHz
-xccas vcas ncas cap_cmim w=25u l=25u
+* two 20 um plates, as the estimates plan them; 15 ohm in series damps the
+* base return near 100 GHz
+xccas1 vcas ncas cap_cmim w=20u l=20u
+xccas2 vcas ncas cap_cmim w=20u l=20u
 xrcas ncas dec gnd rppd w=10u l=0.3u
 
 * WIRE LOAD

@@ -1,37 +1,44 @@
 * Second cascode stage, split for two gain modes
-.subckt varsel_lna2 in e2 c4 out vbh vbl vcas dec gnd rsl=0.01u cichw=4.81u ciclw=3.32u coutw=13.15u
+.subckt varsel_lna2 in e2 c4 out vbh vbl vcas dec gnd
 
 * INTERSTAGE COUPLING
-xcich in sh cap_cmim w={cichw} l={cichw}
-xcicl in sl cap_cmim w={ciclw} l={ciclw}
-xrsh sh bh gnd rppd w=10u l={rsl}
-xrsl sl bl gnd rppd w=10u l={rsl}
+* 33 fF lifts Q3h's input toward the tank's own resistance; Q3l's 10 fF
+* divides its drive, so the interstage load hardly moves between modes
+xcich in bh cap_cmim w=4.69u l=4.69u
+xcicl in bl cap_cmim w=2.54u l=2.54u
 
 * Q3H, HIGH GAIN, EMITTER TO LE2
-xq3ha mid bh e2 gnd npn13G2 Nx=4
-xq3hb mid bh e2 gnd npn13G2 Nx=4
-xq3hc mid bh e2 gnd npn13G2 Nx=4
+* Nx 6 at 3 mA, 0.5 mA a unit, for fT well above 60 GHz at ss_hot
+xq3ha mid bh e2 gnd npn13G2 Nx=2
+xq3hb mid bh e2 gnd npn13G2 Nx=2
+xq3hc mid bh e2 gnd npn13G2 Nx=2
 
 * Q3L, LOW GAIN, RDEG THEN LE2
-xq3la mid bl el gnd npn13G2 Nx=4
-xq3lb mid bl el gnd npn13G2 Nx=4
-xq3lc mid bl el gnd npn13G2 Nx=4
+xq3la mid bl el gnd npn13G2 Nx=2
+xq3lb mid bl el gnd npn13G2 Nx=2
+xq3lc mid bl el gnd npn13G2 Nx=2
+* about 70 ohm, 0.2 V at 3 mA
 xrdeg el e2 gnd rppd w=4u l=0.8u
 
 * BASE FEEDS
+* 1 kohm from the replica nodes; the replicas carry 6 kohm so the drops match
 xrbh vbh bh gnd rppd w=1u l=3.7u
 xrbl vbl bl gnd rppd w=1u l=3.7u
 
 * Q4, SHARED CASCODE
-xq4a c4 vcas mid gnd npn13G2 Nx=4
-xq4b c4 vcas mid gnd npn13G2 Nx=4
+xq4a c4 vcas mid gnd npn13G2 Nx=2
+xq4b c4 vcas mid gnd npn13G2 Nx=2
 
 * CASCODE BASE DECOUPLING
-xccas vcas ncas cap_cmim w=25u l=25u
-xrcas ncas dec gnd rppd w=10u l=1.0u
+* two 20 um plates; 15 ohm in series, since 33 ohm let the output show
+* negative resistance near 75 GHz at ff_cold
+xccas1 vcas ncas cap_cmim w=20u l=20u
+xccas2 vcas ncas cap_cmim w=20u l=20u
+xrcas ncas dec gnd rppd w=10u l=0.3u
 
 * OUTPUT DC BLOCK
-xcout c4 out cap_cmim w={coutw} l={coutw}
+* 25 fF, the series arm of the output L match into 50 ohm
+xcout c4 out cap_cmim w=4.05u l=4.05u
 
 * WIRE LOAD
 cwin in gnd 4f

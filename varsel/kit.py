@@ -46,7 +46,7 @@ def corner(name):
 
 
 def header(name):
-    c = corner(name)
+    c = name if isinstance(name, Corner) else corner(name)
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{c.mos}",
         f".lib {MODELS}/cornerRES.lib res_{c.passive}",

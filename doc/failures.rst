@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix now in the cells or benches. Figures are from schematic runs at the
+corner named, with the parasitic estimates, in the design sweeps that sized
+the coils.
+
+Stage-to-stage loop through the supply
+--------------------------------------
+
+The first arm had Lc1 and Lc2 on one decoupled VCC node. The sp sweep at tt
+showed abs(S22) above 1 from 33 to 53 GHz and Rollett K down to -6.5, with a
+gain peak near 35 GHz. Stage 2's collector current developed a voltage on the
+shared node through the decoupling return, and Lc1 carried it back into the
+interstage. Setting the VCC return inductance to zero removed it (K above 9).
+Each stage's coil now hangs from its own node, fed from VCC through 10 ohm of
+rppd and decoupled to its own return.
+
+Gain step lost to interstage loading
+------------------------------------
+
+With 14 um interstage capacitors the step was 5.4 dB at tt against the 8 to
+14 dB row, although Rdeg alone should give about 15 dB. Q3h's input loads the
+interstage tank to about 40 ohm, while Q3l with Rdeg looks almost purely
+capacitive, so the interstage voltage rose about tenfold in low gain and
+undid most of the step. Raising Rdeg did not help (8 dB at 2.2 times Rdeg,
+with the headroom lost). The fix is a small Cic for each base. Cic_h lifts
+Q3h's input toward the tank's own resistance, and a smaller Cic_l divides the
+drive of Q3l. This also raised the high-gain figure by about 5 dB.
+
+Cascode base damping too high in stage 2
+-----------------------------------------
+
+With 33 ohm in series with Q4's base decoupling, the output showed
+abs(S22) above 1 from 69 to 81 GHz at ff_cold and K fell to -5.8. The base
+return looked inductive enough for the common-base stage to show negative
+resistance at its collector. 15 ohm (inside the 10 to 20 ohm range of the
+plan) gives K of 2.6 or more at every corner.
+
+Stage 2 at low current density
+------------------------------
+
+With Q3h, Q3l and Q4 at 0.25 mA a unit, fT fell to about 134 GHz at ss_hot and
+the high-gain figure moved by 9 dB from ss_hot to ff_cold. Q3h and Q3l now
+run at 0.5 mA a unit (three Nx 2 instances each), Q2 and Q4 are Nx 4, and
+the stage-2 replicas carry 0.5 mA each. The bias block takes about 1.45 mA
+with IREF, above the 1.2 mA of the plan, and the power row keeps its margin.
+
+Gain-mode cell as an NMOS pair
+------------------------------
+
+A pair of sg13_lv NMOS comparing MODE with a fixed level, with PMOS loads
+mirroring into the replicas, leaves the drain of the off device near VCC
+while its gate is at 0 V. That is 1.6 to 1.9 V at 2.1 V and breaks the 1.5 V
+limit of the lv devices. Resistive or shared-tail versions could not both
+steer the whole reference and keep the idle replica off. This was found by
+hand analysis, not by a failing run.
+
+The next version shunted Q3l's replica node with an NMOS gated by MODE and
+Q3h's with a PMOS gated by MODE. At ss_hot the PMOS could only pull its node
+down to 0.71 V, so Q3h kept 0.24 mA in low gain and the step fell to 5 to
+6 dB. The second device is now an NMOS whose gate is Q3l's replica node,
+which sits near 1.03 V in low gain and near 0 V in high gain. It pulls
+Q3h's replica node to about 0.1 V, and Q3h carries picoamperes in low gain
+at every corner. vb3l depends on MODE alone, so the pair has no loop. No
+terminal pair of either device sees more than 1.26 V.
+
+Mirror diode starved at low supply
+----------------------------------
+
+The first hv PMOS mirror diode (two 5 um units) needed 1.46 V of Vsg at
+0.1 mA, which left the npn mirror output at 0.54 V at tt and would saturate
+it at 1.9 V. The units are now 20 um wide, and the diode node sits at 0.95 V
+at tt.
+
+Noise spectra read as V^2/Hz
+----------------------------
+
+ngspice writes inoise_spectrum in V/sqrt(Hz) unless the deck sets sqrnoise.
+The first design sweep read it as V^2/Hz and reported 92 dB. The nf bench sets
+sqrnoise, and the attenuator test of the measurement code catches the unit.
+noise_figure_db refuses a figure above 60 dB.
+
+Floating output node in a bench
+-------------------------------
+
+A first noise deck put a second DC block between RFOUT and its load, so RFOUT
+floated between two capacitors and the operating point failed to a singular
+matrix. The benches now terminate RFOUT and ANT directly, since Cout and the
+switch's rhigh already set their DC levels.
