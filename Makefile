@@ -1,8 +1,9 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
+CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates sim test clean
+.PHONY: all venv tables estimates sim stages isolation test clean
 
 all: test
 
@@ -21,14 +22,28 @@ estimates: venv
 
 # main benches at typical, schematic, no mismatch samples
 sim: venv
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep -E "^$$bench tt:" build/sim_$$bench.log; \
 	done
+	@for bench in $(BENCHES); do grep -E "^\| [A-Z]" build/signoff/varsel.sim.$$bench/spec/table.md | grep -v "^| Row" || true; done
+
+# stage currents and headroom at every corner (the bias bench's rows are typical only)
+stages: venv
+	@mkdir -p build
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) bias --corner $$corner --samples 0 > build/stages_$$corner.log 2>&1 || { cat build/stages_$$corner.log; exit 1; }; \
+	  grep -E "^bias $$corner:" build/stages_$$corner.log || { cat build/stages_$$corner.log; exit 1; }; \
+	done
+
+isolation: venv
+	$(PYTHON) -m varsel.isolation
 
 test: venv
 	$(PYTHON) -m pytest -q
-	$(PYTHON) -m varsel.isolation
+	$(MAKE) --no-print-directory isolation
+	$(MAKE) --no-print-directory stages
 	signoff run $(CONFIG)
 
 clean:

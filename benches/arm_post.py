@@ -36,17 +36,18 @@ def segment(edge, stop):
 
 # SETTLING AND RING-DOWN AFTER EACH EDGE
 # settle: the tone's envelope within 5% of its final value
-# ring-down: the output's one-period mean within 10% of the final tone amplitude
+# ring-down: the output's one-period mean back within 1% of the final tone amplitude
 for name, edge, stop, window in (("mode", MODE_EDGE, CTL_EDGE, WINDOWS["lg"]),
                                  ("ctl", CTL_EDGE, time[-1], WINDOWS["tx"])):
     t, env, base = segment(edge, stop)
     final = env[-max(len(env) // 10, 1):].mean()
     settle = measure.settle_time(t, env, edge, 0.05 * final)
-    ring = measure.settle_time(t, base, edge, 0.1 * final)
+    ring = measure.settle_time(t, base, edge, 0.01 * final)
     if edge + max(settle, ring) > window:
         raise measure.MeasureError(f"{name} edge: not settled before its DFT window at {window:.3g} s")
     figures[f"{name}_settle_ns"] = settle * 1e9
     figures[f"{name}_ringdown_ns"] = ring * 1e9
+    figures[f"{name}_ring_peak_mv"] = np.abs(base[t >= edge] - base[-max(len(base) // 10, 1):].mean()).max() * 1e3
 
 for name, value in figures.items():
     print(f"{name} = {value:.4f}")
