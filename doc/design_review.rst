@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan of the arm was reviewed before design by reading and hand
+calculation. A second reading of the plan added one case. The table keeps
+each failing case in our own terms, its severity, the fix or the reason for
+none, what covers it, and where it stands after the first transistor cut.
+Every figure in the last column is from ``make test`` on 2026-12-23, on the
+schematic netlists with the estimates of the planned geometry. Nothing has
+been drawn or extracted.
+
+Plan figures against the PDK
+----------------------------
+
+The plan rests on two device figures. Both come from ``make tables``
+(schematic table benches, see the sizing tables note).
+
+- Ron*Coff of sg13_lv_nmos at ss_hot and 1.14 V is 0.416 ps for the device
+  alone, or 0.52 ps with the 145 fF of Coff that the plan budgets at 225 um.
+  The plan needs about 0.6 ps or less, so the PDK agrees with it.
+- Q1 is Nx 20 (four Nx 5 instances) at about 4.5 mA, 0.22 mA a unit. The
+  NFmin of npn13G2 at 0.25 mA a unit and 60 GHz is 1.60 dB at tt and 2.44 dB
+  at ss_hot, within 0.01 dB of its best density. Ropt is about 20 ohm for
+  Nx 20, against the plan's 11 ohm source level, which costs about 0.3 dB of
+  mismatch at the device.
+- The plan budgets Lin plus stage 1 at 5.0 dB at ss_hot. We did not
+  simulate that part on its own. The whole arm gives 7.38 dB at ss_hot
+  against the plan's total of 6.8 dB, so the arm is 0.6 dB worse than its
+  budget and meets the 7.5 dB row by 0.12 dB.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - 1
+     - Cres as one plate self-resonates near 54 GHz and adds about 12 pH, so
+       isolation at ss_hot falls to about 12.5 dB while a bench with a plain
+       cap_cmim passes.
+     - high
+     - Four 20.4 um plates with 19.2 um feeds. The estimates add each
+       plate's and feed's L and R from the RF MIM equations and size Cres to
+       resonate the whole loop (60.06 GHz, 0.14 ohm left).
+     - iso bench at every corner; tests of the estimate script against a
+       plate of known size
+     - 17.63 dB worst (ss_hot), from the own isolation check, because
+       signoff cannot run the row (pending, tool)
+   * - 2
+     - With 130 fF of Coff and 3 mA in stage 1 the antenna appears as 7 ohm
+       and NF reaches about 7.8 dB at ss_hot.
+     - high
+     - Lsh (74.7 pH) with Csh resonates part of Coff. Stage 1 is Nx 20 at
+       about 4.5 mA.
+     - nf bench at every corner; the npn13G2 table
+     - 7.38 dB worst (ss_hot), met by 0.12 dB
+   * - 3
+     - S11 at the 7 ohm level moves with Q1's cje over the hbt corners to
+       -6 to -7 dB.
+     - high
+     - The same Lsh, and S11 tuned at tt, ss_hot and ff_cold together.
+     - sp bench, hg_s11 and lg_s11, at every corner
+     - -10.09 dB (high gain) and -10.22 dB (low gain) worst, at ff_cold
+   * - 4
+     - An NMOS across Rdeg in the RF emitter shorts it with its own
+       capacitance, so the step stays at 4 to 8 dB.
+     - high
+     - Stage 2 split into Q3h and Q3l with a shared cascode. The gain-mode
+       cell moves only the DC reference. See finding 9 for the interstage
+       loading that this alone did not cure.
+     - sp gain_step and lg_k at every corner; arm settling after the MODE
+       edge
+     - step 9.54 to 12.79 dB; MODE settling 1.5 to 1.9 ns
+   * - 5
+     - Ideal decoupling hides a cascode oscillation near 100 GHz.
+     - medium
+     - The estimates carry the cascode and VCC decoupling returns (5.2 and
+       4.3 pH). 15 ohm of rppd sits in series with each cascode base
+       decoupling.
+     - sp K and abs(Delta) at every corner
+     - K 2.84 (high gain) and 2.49 (low gain) worst, at ff_cold
+   * - 6
+     - A 100 uA mirror inside 0.5 mA cannot hold each stage at its density,
+       and a 100 kohm bench source steals IREF.
+     - medium
+     - An npn mirror and an hv PMOS multiplier feed one replica a stage at
+       its own density. IREF has 1 Mohm.
+     - bias bench at every corner (``make stages``); hg_power and its
+       mismatch row
+     - stage 1 4.34 to 4.55 mA, stage 2 2.77 to 2.95 mA, 17.52 mW at tt,
+       22.21 mW worst over mismatch (finding 12)
+   * - 7
+     - The switch shorts ANT in transmit, so a transmitter joined at ANT
+       would lose about 15 dB.
+     - medium
+     - None in this arm. The junction lies a quarter wave ahead of ANT,
+       and 0.3 dB of NF margin is kept for it.
+     - none until the transmit arm is built
+     - unchanged
+   * - 8
+     - The crossings named a CI corner instead of passives against
+       transistors.
+     - low
+     - Crossings are ff at 1.9 V and 85 C, ss transistors with bcs passives,
+       and ff transistors with wcs passives.
+     - ``make crossings``, recorded in runs/
+     - not built (pending)
+   * - 9
+     - Q3h loads the interstage to about 40 ohm, Q3l with Rdeg hardly at
+       all, so the interstage voltage rises about tenfold in low gain and
+       the step falls to 5.4 dB.
+     - high
+     - A small Cic for each base (33 fF to Q3h, 10 fF to Q3l) transforms
+       Q3h's input up toward the tank and divides Q3l's drive.
+     - sp gain_step at every corner
+     - met, see finding 4
+   * - 10
+     - An NMOS pair against a fixed level with PMOS loads puts 1.6 to 1.9 V
+       across the off lv device at 2.1 V. A PMOS shunt in its place leaves
+       Q3h with 0.24 mA in low gain at ss_hot.
+     - high
+     - An NMOS gated by MODE shunts Q3l's replica, and an NMOS gated by
+       Q3l's replica node shunts Q3h's. No terminal pair sees more than
+       1.26 V, and vb3l depends on MODE alone, so there is no loop.
+     - sp gain_step at every corner; arm bench
+     - Q3h carries picoamperes in low gain at every corner
+   * - 11
+     - Lc1 and Lc2 on one decoupled node close a loop between the stages
+       through the decoupling return (K -6.5 near 40 GHz at tt).
+     - high
+     - Each coil has its own node behind 10 ohm of rppd, with its own
+       decoupling and return.
+     - sp K at every corner
+     - met, see finding 5
+   * - 12
+     - Each replica and mirror device is one npn13G2 instance, so the
+       kit's 10% area mismatch moves the stage currents by about 25% over
+       20 samples.
+     - medium
+     - Not fixed in the first cut. The replicas and mirror are to average
+       several instances, at the cost of bias current.
+     - hg_power_mismatch, hg_gain_mismatch and hg_nf_mismatch
+     - rows met (13.2 to 22.2 mW, gain 17.71 dB and NF 5.73 dB worst), spread
+       still open
+   * - 13
+     - Q3l's Vce in low gain is 0.75 V at ss_cold with the Rdeg drop, below
+       the plan's 0.8 V headroom.
+     - low
+     - Not fixed in the first cut. No row fails, and the cascode bases sit
+       40 mV below VCC.
+     - bias bench, lg_vce_min_v, at every corner
+     - open
+   * - 14
+     - Counting the drain-source coupling twice, once in the estimate and
+       once in what Magic extracts, is not pessimistic for a tuned input.
+       10 fF too many in the netlist moves the reflection by about 0.09 in
+       silicon, and about 5 fF uses up the S11 margin while both S11 rows
+       still pass.
+     - medium
+     - After extraction, the Cds estimate carries only what remains once
+       the coupling that Magic reports is taken off, and S11 is run at both
+       ends of that remainder's uncertainty. This replaces the plan's
+       wording that the double count is a pessimism we keep. The rule is
+       in the description of the estimate script.
+     - sp hg_s11 and lg_s11 after extraction
+     - not built, as nothing is extracted (pending)
+
+Start-up and stability of the bias
+----------------------------------
+
+The bias block has no loop of its own. IREF forces the reference device, the
+mirror and the PMOS multiplier follow it, and the gain-mode pair is driven
+by MODE and by a node that depends on MODE alone. No block can start in a
+second state, so the bias bench starts from the operating point and shows
+the MODE edge only. Every operating point at ss_hot goes through ngspice's
+dynamic gmin stepping after the npn13G2 model reports a NaN from its
+temperature limiting, and it completes. We checked that in the run logs,
+and .nodeset on the thermal nodes did not remove it.
