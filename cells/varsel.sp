@@ -35,12 +35,22 @@ xgm mode vb3h vb3l gnd varsel_gainmode
 * SUPPLY DECOUPLING
 * Each stage's coil has its own decoupled node behind 10 ohm, because a shared
 * node let the stage-2 current feed back into stage 1 (K below 0 near 45 GHz).
-xcv0 vcc decv0 cap_cmim w=30u l=30u
+* Every node has four 40 um plates, as the estimates plan them.
+xcv0a vcc decv0 cap_cmim w=40u l=40u
+xcv0b vcc decv0 cap_cmim w=40u l=40u
+xcv0c vcc decv0 cap_cmim w=40u l=40u
+xcv0d vcc decv0 cap_cmim w=40u l=40u
 xdecv0 decv0 gnd varsel_est_vcc
 xrv1 vcc vc1 gnd rppd w=20u l=0.5u
-xcv1 vc1 decv1 cap_cmim w=30u l=30u
+xcv1a vc1 decv1 cap_cmim w=40u l=40u
+xcv1b vc1 decv1 cap_cmim w=40u l=40u
+xcv1c vc1 decv1 cap_cmim w=40u l=40u
+xcv1d vc1 decv1 cap_cmim w=40u l=40u
 xdecv1 decv1 gnd varsel_est_vcc
 xrv2 vcc vc2 gnd rppd w=20u l=0.5u
-xcv2 vc2 decv2 cap_cmim w=30u l=30u
+xcv2a vc2 decv2 cap_cmim w=40u l=40u
+xcv2b vc2 decv2 cap_cmim w=40u l=40u
+xcv2c vc2 decv2 cap_cmim w=40u l=40u
+xcv2d vc2 decv2 cap_cmim w=40u l=40u
 xdecv2 decv2 gnd varsel_est_vcc
 .ends varsel

@@ -24,9 +24,9 @@ The plan rests on two device figures. Both come from ``make tables``
   Nx 20, against the plan's 11 ohm source level, which costs about 0.3 dB of
   mismatch at the device.
 - The plan budgets Lin plus stage 1 at 5.0 dB at ss_hot. We did not
-  simulate that part on its own. The whole arm gives 7.38 dB at ss_hot
-  against the plan's total of 6.8 dB, so the arm is 0.6 dB worse than its
-  budget and meets the 7.5 dB row by 0.12 dB.
+  simulate that part on its own. The whole arm gives 7.35 dB at ss_hot
+  against the plan's total of 6.8 dB, so the arm is 0.55 dB worse than its
+  budget and meets the 7.5 dB row by 0.15 dB.
 
 Findings
 --------
@@ -60,14 +60,14 @@ Findings
      - Lsh (74.7 pH) with Csh resonates part of Coff. Stage 1 is Nx 20 at
        about 4.5 mA.
      - nf bench at every corner; the npn13G2 table
-     - 7.38 dB worst (ss_hot), met by 0.12 dB
+     - 7.35 dB worst (ss_hot), met by 0.15 dB
    * - 3
      - S11 at the 7 ohm level moves with Q1's cje over the hbt corners to
        -6 to -7 dB.
      - high
      - The same Lsh, and S11 tuned at tt, ss_hot and ff_cold together.
      - sp bench, hg_s11 and lg_s11, at every corner
-     - -10.09 dB (high gain) and -10.22 dB (low gain) worst, at ff_cold
+     - -9.86 dB (high gain) and -10.00 dB (low gain) worst, at ff_cold
    * - 4
      - An NMOS across Rdeg in the RF emitter shorts it with its own
        capacitance, so the step stays at 4 to 8 dB.
@@ -77,7 +77,8 @@ Findings
        loading that this alone did not cure.
      - sp gain_step and lg_k at every corner; arm settling after the MODE
        edge
-     - step 9.54 to 12.79 dB; MODE settling 1.5 to 1.9 ns
+     - step 8.95 (ss_hot) to 12.72 dB (ff_cold); tone settled 1.5 to
+       1.9 ns after the MODE edge
    * - 5
      - Ideal decoupling hides a cascode oscillation near 100 GHz.
      - medium
@@ -85,7 +86,7 @@ Findings
        4.3 pH). 15 ohm of rppd sits in series with each cascode base
        decoupling.
      - sp K and abs(Delta) at every corner
-     - K 2.84 (high gain) and 2.49 (low gain) worst, at ff_cold
+     - K 3.67 (high gain) and 3.07 (low gain) worst, at ff_cold
    * - 6
      - A 100 uA mirror inside 0.5 mA cannot hold each stage at its density,
        and a 100 kohm bench source steals IREF.
@@ -130,7 +131,8 @@ Findings
        Q3l's replica node shunts Q3h's. No terminal pair sees more than
        1.26 V, and vb3l depends on MODE alone, so there is no loop.
      - sp gain_step at every corner; arm bench
-     - Q3h carries picoamperes in low gain at every corner
+     - Q3h carries about 1 pA in low gain at tt, ss_hot and ff_cold
+       (design sweep, not a bench figure)
    * - 11
      - Lc1 and Lc2 on one decoupled node close a loop between the stages
        through the decoupling return (K -6.5 near 40 GHz at tt).
@@ -141,20 +143,20 @@ Findings
      - met, see finding 5
    * - 12
      - Each replica and mirror device is one npn13G2 instance, so the
-       kit's 10% area mismatch moves the stage currents by about 25% over
+       kit's 10% area mismatch moves the supply power by about 25% over
        20 samples.
      - medium
      - Not fixed in the first cut. The replicas and mirror are to average
        several instances, at the cost of bias current.
      - hg_power_mismatch, hg_gain_mismatch and hg_nf_mismatch
-     - rows met (13.2 to 22.2 mW, gain 17.71 dB and NF 5.73 dB worst), spread
-       still open
+     - rows met (13.2 to 22.2 mW, gain 19.01 dB and NF 5.69 dB worst),
+       spread still open
    * - 13
      - Q3l's Vce in low gain is 0.75 V at ss_cold with the Rdeg drop, below
        the plan's 0.8 V headroom.
      - low
-     - Not fixed in the first cut. No row fails, and the cascode bases sit
-       40 mV below VCC.
+     - Not fixed in the first cut. No row fails. The cascode bases already sit
+       only a few tens of mV below VCC.
      - bias bench, lg_vce_min_v, at every corner
      - open
    * - 14

@@ -32,18 +32,18 @@ ss_hot, ss_cold and ff_cold, or over 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| High-gain S21 at 60 GHz | at least 12 dB | 18.04 dB | ss_hot |
-| High-gain NF at 60 GHz, switch included | at most 7.5 dB | 7.38 dB | ss_hot |
-| High-gain S11, 57 to 64 GHz | at most -8 dB | -10.09 dB | ff_cold |
-| Low-gain S11, 57 to 64 GHz | at most -8 dB | -10.22 dB | ff_cold |
+| High-gain S21 at 60 GHz | at least 12 dB | 18.76 dB | ss_hot |
+| High-gain NF at 60 GHz, switch included | at most 7.5 dB | 7.35 dB | ss_hot |
+| High-gain S11, 57 to 64 GHz | at most -8 dB | -9.86 dB | ff_cold |
+| Low-gain S11, 57 to 64 GHz | at most -8 dB | -10.00 dB | ff_cold |
 | Transmit isolation at 60 GHz | at least 15 dB | 17.63 dB | ss_hot (own check, see below) |
-| Gain step at 60 GHz | 8 to 14 dB | 9.54 to 12.79 dB | ss_hot, ff_cold |
-| Rollett K, 1 to 110 GHz, high gain and low gain | above 1 | 2.84, 2.49 | ff_cold |
-| abs(Delta), 1 to 110 GHz, both modes | below 1 | 0.942 | ss_cold |
-| Whole arm, tone gain in the time domain, high gain | at least 12 dB | 18.09 dB (20.52 at tt) | ss_hot |
+| Gain step at 60 GHz | 8 to 14 dB | 8.95 to 12.72 dB | ss_hot, ff_cold |
+| Rollett K, 1 to 110 GHz, high gain and low gain | above 1 | 3.67, 3.07 | ff_cold |
+| abs(Delta), 1 to 110 GHz, both modes | below 1 | 0.941 | every corner |
+| Whole arm, tone gain in the time domain, high gain | at least 12 dB | 18.66 dB (21.74 at tt) | ss_hot |
 | Supply power, high gain, tt | at most 26 mW | 17.52 mW | tt |
-| Power, gain and NF over bias mismatch | 26 mW, 12 dB, 7.5 dB | 22.21 mW, 17.71 dB, 5.73 dB | tt samples |
-| NF at tt (stretch) | at most 6 dB | 5.32 dB | tt |
+| Power, gain and NF over bias mismatch | 26 mW, 12 dB, 7.5 dB | 22.21 mW, 19.01 dB, 5.69 dB | tt samples |
+| NF at tt (stretch) | at most 6 dB | 5.28 dB | tt |
 
 The model rows (agreement within 1 dB, low-gain P1dB) are not measured,
 because the model is not built. signoff/pending lists every row and part
