@@ -15,7 +15,8 @@ xmp1d vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=4
 xmp1e vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * STAGE 1 REPLICA
-* Nx 1 against Q1's 20; 20 kohm matches the drop of Q1's 1 kohm base feed
+* Nx 1 against Q1's 20, at Q1's 0.25 mA a unit (npn13G2 table);
+* 20 kohm matches the drop of Q1's 1 kohm base feed
 xqr1 vb1 b1r gnd gnd npn13G2 Nx=1
 xrr1 vb1 b1r gnd rppd w=0.5u l=38u
 xcb1 vb1 gnd cap_cmim w=20u l=20u

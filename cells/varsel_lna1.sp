@@ -2,14 +2,16 @@
 .subckt varsel_lna1 in e1 c2 vb vcas dec gnd
 
 * Q1, COMMON EMITTER
-* Nx 20 at 5 mA, 0.25 mA a unit, near the NFmin density of npn13G2
+* Nx 20 at about 4.5 mA. npn13G2 table: NFmin 1.60 dB (tt) and 2.44 dB (ss_hot)
+* at 0.25 mA a unit, within 0.01 dB of its best density; Ropt about 20 ohm
 xq1a mid in e1 gnd npn13G2 Nx=5
 xq1b mid in e1 gnd npn13G2 Nx=5
 xq1c mid in e1 gnd npn13G2 Nx=5
 xq1d mid in e1 gnd npn13G2 Nx=5
 
 * Q2, CASCODE
-* Nx 4 at 1.25 mA a unit, no larger than the current needs
+* Nx 4 at 1.1 mA a unit, no larger than the current needs
+* (npn13G2 table: fT about 250 GHz at ss_hot near this density)
 xq2a c2 vcas mid gnd npn13G2 Nx=2
 xq2b c2 vcas mid gnd npn13G2 Nx=2
 

@@ -8,7 +8,8 @@ xcich in bh cap_cmim w=4.69u l=4.69u
 xcicl in bl cap_cmim w=2.54u l=2.54u
 
 * Q3H, HIGH GAIN, EMITTER TO LE2
-* Nx 6 at 3 mA, 0.5 mA a unit, for fT well above 60 GHz at ss_hot
+* Nx 6 at about 2.9 mA, 0.5 mA a unit. npn13G2 table: fT 245 GHz (tt) and
+* 185 GHz (ss_hot) there, against 134 GHz at 0.25 mA a unit
 xq3ha mid bh e2 gnd npn13G2 Nx=2
 xq3hb mid bh e2 gnd npn13G2 Nx=2
 xq3hc mid bh e2 gnd npn13G2 Nx=2

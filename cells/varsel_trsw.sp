@@ -2,7 +2,8 @@
 .subckt varsel_trsw ant out ctl src ret1 ret2 ret3 ret4 gnd
 
 * SHUNT FINGERS
-* 16 x 14 um, 224 um in all: Ron*W 0.65 ohm*mm at 1.2 V (tt), Coff 0.49 fF/um
+* 16 x 14 um, 224 um in all. Switch table: Ron*W 0.812 ohm mm and Coff 0.512 fF/um
+* at ss_hot and 1.14 V, so 3.6 ohm and 115 fF before Cds (Ron*Coff 0.42 ps)
 xm1  ant g1  src gnd sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 xm2  ant g2  src gnd sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 xm3  ant g3  src gnd sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u

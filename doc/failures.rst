@@ -36,7 +36,7 @@ With 33 ohm in series with Q4's base decoupling, the output showed
 abs(S22) above 1 from 69 to 81 GHz at ff_cold and K fell to -5.8. The base
 return looked inductive enough for the common-base stage to show negative
 resistance at its collector. 15 ohm (inside the 10 to 20 ohm range of the
-plan) gives K of 2.6 or more at every corner.
+plan) gives K of 3.0 or more at every corner in the latest signoff run.
 
 Stage 2 at low current density
 ------------------------------
