@@ -18,20 +18,33 @@ PERIODS = 30
 data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "arm.txt"))
 time, out, src = data["time"], data["v(rfout)"], data["v(src)"]
 
+# A state counts as settled only when both halves of its window agree, because
+# the tail of a record that is still moving says nothing about its final value.
+# TX gets a wider band: the switch's source node sits behind rhigh and Cres
+# (about 135 ns), so Ron creeps for far longer than this run after the CTL edge.
+STEADY = {"hg": 0.005, "lg": 0.005, "tx": 0.02}
+
 figures = {}
 for state, start in WINDOWS.items():
     amplitude = measure.tone_amplitude(time, out, FREQUENCY, start, PERIODS)
+    first = measure.tone_amplitude(time, out, FREQUENCY, start, PERIODS // 2)
+    second = measure.tone_amplitude(time, out, FREQUENCY, start + PERIODS // 2 * PERIOD, PERIODS // 2)
+    if abs(second - first) > STEADY[state] * amplitude:
+        raise measure.MeasureError(
+            f"{state}: the tone moves by {abs(second - first) / amplitude:.1%} across its DFT window at {start:.3g} s")
     figures[f"{state}_gain_db"] = measure.power_gain_db(amplitude, SOURCE_EMF)
 
 # ENVELOPE AND BASEBAND, ONE PERIOD AT A TIME
+# each point is stamped at the middle of its period
 starts = np.arange(time[0], time[-1] - PERIOD, PERIOD)
+middles = starts + PERIOD / 2
 envelope = np.array([measure.tone_amplitude(time, out, FREQUENCY, t, 1) for t in starts])
 baseband = np.array([np.mean(np.interp(np.linspace(t, t + PERIOD, 32, endpoint=False), time, out)) for t in starts])
 
 
 def segment(edge, stop):
     inside = (starts >= edge - 2 * PERIOD) & (starts + PERIOD <= stop)
-    return starts[inside], envelope[inside], baseband[inside]
+    return middles[inside], envelope[inside], baseband[inside]
 
 
 # SETTLING AND RING-DOWN AFTER EACH EDGE

@@ -1,0 +1,383 @@
+import math
+import os
+import subprocess
+import sys
+from collections import namedtuple
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.9
+KT0_50 = 4 * 1.380649e-23 * 290 * 50  # V^2/Hz of 50 ohm at 290 K
+Z0 = 50.0
+FREQUENCY = 60e9
+PERIOD = 1 / FREQUENCY
+SOURCE_EMF = 6.3246e-3
+SP_FREQUENCIES = np.linspace(1e9, 110e9, 219)
+
+Run = namedtuple("Run", "returncode stdout stderr")
+
+
+# WRDATA TEXT
+
+def write_wrdata(path, columns):
+    """Write vectors as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names, table = [], []
+    for name, values in columns.items():
+        values = np.atleast_1d(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            table += [values.real, values.imag]
+        else:
+            names.append(name)
+            table.append(values)
+
+    with open(path, "w") as file:
+        file.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
+        np.savetxt(file, np.column_stack(table), fmt="% .10e", delimiter=" ")
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals and name.isidentifier(), f"not a figure line: {line!r}"
+        assert name not in values, f"{name} printed twice"
+        values[name] = float(number)
+    return values
+
+
+def db(magnitude):
+    return 20 * math.log10(magnitude)
+
+
+# S-PARAMETERS
+
+def amplifier(gain_db, s11_in_band):
+    """A two-port whose S21 peaks at 60 GHz, with S11 worst in band at 64 GHz."""
+    ghz = SP_FREQUENCIES / 1e9
+    delay = np.exp(-2j * np.pi * SP_FREQUENCIES * 30e-12)
+    s21 = 10 ** (gain_db / 20) * np.exp(-((ghz - 60) / 40) ** 2) * delay
+
+    # K least at 110 GHz, |Delta| greatest at 1 GHz
+    s12 = np.where(np.isclose(ghz, 110), 0.3, 0.01) * delay
+    s22 = np.where(np.isclose(ghz, 1), 0.95, 0.2) * np.exp(-0.5j)
+    s11 = np.full(ghz.shape, 0.1 * np.exp(0.3j))
+    s11[np.isclose(ghz, 1)] = 0.5
+    s11[np.isclose(ghz, 59.5)] = 0.8 * s11_in_band
+    s11[np.isclose(ghz, 64)] = 1j * s11_in_band
+
+    # larger S11 just outside the band
+    s11[np.isclose(ghz, 56.5) | np.isclose(ghz, 64.5)] = -0.6
+    return {"S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
+
+
+def rollett(s):
+    delta = s["S_1_1"] * s["S_2_2"] - s["S_1_2"] * s["S_2_1"]
+    k = ((1 - abs(s["S_1_1"]) ** 2 - abs(s["S_2_2"]) ** 2 + abs(delta) ** 2)
+         / (2 * abs(s["S_1_2"] * s["S_2_1"])))
+    return k, abs(delta)
+
+
+SP_CASES = {
+    "sp_hg_above": {"hg": (18.5, 0.3), "lg": (7.25, 0.25)},
+    "sp_lg_above": {"hg": (6.0, 0.2), "lg": (9.5, 0.35)},
+}
+
+
+def write_sp(folder, case, modes=("hg", "lg")):
+    for mode in modes:
+        write_wrdata(folder / f"sp_{mode}.txt",
+                     {"frequency": SP_FREQUENCIES, **amplifier(*SP_CASES[case][mode])})
+
+
+def sp_expected(case):
+    expected = {}
+    for mode, (gain_db, s11_in_band) in SP_CASES[case].items():
+        k, delta = rollett(amplifier(gain_db, s11_in_band))
+        expected[f"{mode}_gain_db"] = gain_db
+        expected[f"{mode}_s11_db"] = db(s11_in_band)
+        expected[f"{mode}_k_min"] = k.min()
+        expected[f"{mode}_delta_max"] = delta.max()
+    expected["gain_step_db"] = SP_CASES[case]["hg"][0] - SP_CASES[case]["lg"][0]
+    return expected
+
+
+# NOISE
+
+def write_nf(folder, lg_frequency=FREQUENCY):
+    for mode, density, frequency in (("hg", KT0_50, FREQUENCY), ("lg", 3 * KT0_50, lg_frequency)):
+        write_wrdata(folder / f"nf_{mode}.txt",
+                     {"frequency": frequency, "inoise_spectrum": density, "onoise_spectrum": 1e-15})
+
+
+# ISOLATION
+
+ISO_OHMS = 1.0
+ISO_HENRIES = 5e-12
+
+
+def write_iso(folder):
+    """A shunt resistor with its lead inductance between two 50 ohm ports."""
+    shunt = ISO_OHMS + 2j * np.pi * SP_FREQUENCIES * ISO_HENRIES
+    s21 = 2 * shunt / (2 * shunt + Z0)
+    s11 = -Z0 / (2 * shunt + Z0)
+    write_wrdata(folder / "iso.txt",
+                 {"frequency": SP_FREQUENCIES, "S_1_1": s11, "S_2_1": s21, "S_1_2": s21, "S_2_2": s11})
+
+
+# WHOLE ARM TRANSIENT
+
+MODE_EDGE = 1e-9
+CTL_EDGE = 6e-9
+HG_AMPLITUDE = 0.05
+LG_AMPLITUDE = 0.01
+TX_AMPLITUDE = 0.0025
+TAU = 0.25e-9
+RING_START = 6.2e-9
+RING_HOLD = 0.1e-9
+RING_HEIGHT = 0.02
+RING_TAU = 0.15e-9
+
+
+def arm_time():
+    """0 to 10 ns in uneven steps of 0.8 to 1 times a 25th of the period."""
+    steps = np.random.default_rng(7).uniform(0.8, 1.0, 16700) * PERIOD / 25
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < 10e-9], 10e-9)
+
+
+def toward(time, edge, start, final, tau):
+    return final + (start - final) * np.exp(-(time - edge) / tau)
+
+
+def arm_envelope(time, mode_tau=TAU, start_tau=None, late_step=None):
+    high = np.full(time.shape, HG_AMPLITUDE)
+    if start_tau is not None:
+        high = HG_AMPLITUDE * (1 - np.exp(-time / start_tau))
+    at_mode = np.interp(MODE_EDGE, time, high)
+    envelope = np.where(time < MODE_EDGE, high, toward(time, MODE_EDGE, at_mode, LG_AMPLITUDE, mode_tau))
+
+    # low gain stepping again, late
+    if late_step is not None:
+        envelope = np.where(time < late_step, envelope, 1.2 * envelope)
+
+    at_ctl = np.interp(CTL_EDGE, time, envelope)
+    return np.where(time < CTL_EDGE, envelope, toward(time, CTL_EDGE, at_ctl, TX_AMPLITUDE, TAU))
+
+
+def ring(time):
+    """Baseband step after the CTL edge, flat for a while, then falling exponentially."""
+    fall = np.exp(-np.clip(time - RING_START - RING_HOLD, 0, None) / RING_TAU)
+    return np.where(time < RING_START, 0.0, RING_HEIGHT * fall)
+
+
+def write_arm(folder, baseband=False, **envelope):
+    time = arm_time()
+    tone = np.sin(2 * np.pi * FREQUENCY * time)
+    out = arm_envelope(time, **envelope) * tone
+    if baseband:
+        out = out + ring(time)
+    write_wrdata(folder / "arm.txt", {"time": time, "v(rfout)": out, "v(src)": SOURCE_EMF * tone})
+
+
+def tone_gain_db(amplitude):
+    return db(amplitude / (SOURCE_EMF / 2))
+
+
+def settle_ns(before, after, tau, band=0.05):
+    return tau * math.log(abs(before - after) / (band * after)) * 1e9
+
+
+# BIAS
+
+HG_BIAS = {"psupply": 20e-3, "piref": 0.15e-3, "istage1": 4.4e-3, "istage2": 2.9e-3,
+           "vce1": 0.9, "vce2": 1.0, "vce3h": 0.8, "vce3l": 0.5, "vce4": 0.95}
+LG_BIAS = {"psupply": 14e-3, "piref": 0.16e-3, "istage1": 4.3e-3, "istage2": 1.2e-3,
+           "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1}
+
+
+def bias_columns():
+    """Constant values in 3 to 4 ns and 11 to 12 ns, half a step wider, others elsewhere."""
+    time = np.arange(2401) * 5e-12
+    margin = 2.5e-12
+    high = (time >= 3e-9 - margin) & (time <= 4e-9 + margin)
+    low = time >= 11e-9 - margin
+    columns = {"time": time}
+    for name in HG_BIAS:
+        elsewhere = 1.3 * HG_BIAS[name] * (1 + time / 12e-9)
+        columns[name] = np.where(high, HG_BIAS[name], np.where(low, LG_BIAS[name], elsewhere))
+    return columns
+
+
+def write_bias(folder, garble=None):
+    write_wrdata(folder / "bias.txt", bias_columns())
+    if garble:
+        path = folder / "bias.txt"
+        path.write_text(garble(path.read_text()))
+
+
+def truncate(text):
+    return text[:-30]
+
+
+def word_in_row(text):
+    lines = text.splitlines(keepends=True)
+    fields = lines[700].split()
+    fields[3] = "1.2e-3mA"
+    lines[700] = " " + "  ".join(fields) + "\n"
+    return "".join(lines)
+
+
+# RUNS
+
+RUNS = {
+    "sp_hg_above": ("sp_post.py", partial(write_sp, case="sp_hg_above")),
+    "sp_lg_above": ("sp_post.py", partial(write_sp, case="sp_lg_above")),
+    "sp_no_lg": ("sp_post.py", partial(write_sp, case="sp_hg_above", modes=("hg",))),
+    "nf": ("nf_post.py", write_nf),
+    "nf_off_frequency": ("nf_post.py", partial(write_nf, lg_frequency=59.5e9)),
+    "iso": ("iso_post.py", write_iso),
+    "arm": ("arm_post.py", write_arm),
+    "arm_ring": ("arm_post.py", partial(write_arm, baseband=True)),
+    "arm_slow_low_gain": ("arm_post.py", partial(write_arm, mode_tau=2e-9)),
+    "arm_late_step": ("arm_post.py", partial(write_arm, late_step=5.45e-9)),
+    "arm_slow_start": ("arm_post.py", partial(write_arm, start_tau=0.3e-9)),
+    "bias": ("bias_post.py", write_bias),
+    "bias_truncated": ("bias_post.py", partial(write_bias, garble=truncate)),
+    "bias_word_in_row": ("bias_post.py", partial(write_bias, garble=word_in_row)),
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every post script run once, all at the same time, from the project root."""
+    processes = {}
+    for name, (script, write) in RUNS.items():
+        folder = tmp_path_factory.mktemp(name)
+        write(folder)
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+        processes[name] = subprocess.Popen(
+            [sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
+            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+    results = {}
+    for name, process in processes.items():
+        stdout, stderr = process.communicate(timeout=120)
+        results[name] = Run(process.returncode, stdout, stderr)
+    return results
+
+
+def passed(run):
+    assert run.returncode == 0, run.stderr
+    return figures(run.stdout)
+
+
+def failed(run):
+    assert run.returncode != 0, run.stdout
+    return run.stderr
+
+
+# SP
+
+@pytest.mark.parametrize("case", ["sp_hg_above", "sp_lg_above"])
+def test_sp_figures(runs, case):
+    assert passed(runs[case]) == pytest.approx(sp_expected(case), abs=1e-4)
+
+
+def test_sp_gain_step_sign(runs):
+    assert passed(runs["sp_hg_above"])["gain_step_db"] == pytest.approx(11.25, abs=1e-4)
+    assert passed(runs["sp_lg_above"])["gain_step_db"] == pytest.approx(-3.5, abs=1e-4)
+
+
+def test_sp_missing_low_gain_file_fails(runs):
+    assert "sp_lg.txt" in failed(runs["sp_no_lg"])
+
+
+# NF
+
+def test_nf_figures(runs):
+    assert passed(runs["nf"]) == pytest.approx({"hg_nf_db": 3.0103, "lg_nf_db": 6.0206}, abs=1e-4)
+
+
+def test_nf_point_off_60_ghz_fails(runs):
+    assert "nf_lg.txt: expected one point at 60 GHz" in failed(runs["nf_off_frequency"])
+
+
+# ISO
+
+def test_iso_figure(runs):
+    shunt = ISO_OHMS + 2j * math.pi * FREQUENCY * ISO_HENRIES
+    isolation = -db(abs(2 * shunt / (2 * shunt + Z0)))
+    assert passed(runs["iso"]) == pytest.approx({"isolation_db": isolation}, abs=1e-4)
+
+
+# ARM
+
+ARM_NAMES = {f"{state}_gain_db" for state in ("hg", "lg", "tx")} | {
+    f"{edge}_{figure}" for edge in ("mode", "ctl") for figure in ("settle_ns", "ringdown_ns", "ring_peak_mv")}
+
+
+def test_arm_gains(runs):
+    values = passed(runs["arm"])
+    assert set(values) == ARM_NAMES
+    assert values["hg_gain_db"] == pytest.approx(tone_gain_db(HG_AMPLITUDE), abs=2e-3)
+    assert values["lg_gain_db"] == pytest.approx(tone_gain_db(LG_AMPLITUDE), abs=2e-3)
+    assert values["tx_gain_db"] == pytest.approx(tone_gain_db(TX_AMPLITUDE), abs=2e-3)
+
+
+def test_arm_settling(runs):
+    # Each envelope point is a one-period DFT stamped with the start of its
+    # period, so settling reads up to a period early.
+    values = passed(runs["arm"])
+    assert values["mode_settle_ns"] == pytest.approx(
+        settle_ns(HG_AMPLITUDE, LG_AMPLITUDE, TAU), abs=PERIOD * 1e9)
+    assert values["ctl_settle_ns"] == pytest.approx(
+        settle_ns(LG_AMPLITUDE, TX_AMPLITUDE, TAU), abs=PERIOD * 1e9)
+
+
+def test_arm_ring_after_ctl_edge(runs):
+    values = passed(runs["arm_ring"])
+    ringdown = (RING_START + RING_HOLD - CTL_EDGE) + RING_TAU * math.log(RING_HEIGHT / (0.01 * TX_AMPLITUDE))
+    assert values["ctl_ringdown_ns"] == pytest.approx(ringdown * 1e9, abs=PERIOD * 1e9)
+    assert values["ctl_ring_peak_mv"] == pytest.approx(RING_HEIGHT * 1e3, rel=5e-3)
+
+    # the tone alone leaves a far smaller ring, and the ring leaves the gains alone
+    assert passed(runs["arm"])["ctl_ring_peak_mv"] < 0.01 * values["ctl_ring_peak_mv"]
+    for state in ("hg", "lg", "tx"):
+        assert values[f"{state}_gain_db"] == pytest.approx(passed(runs["arm"])[f"{state}_gain_db"], abs=1e-4)
+
+
+def test_arm_low_gain_moving_in_its_window_fails(runs):
+    assert "lg: the tone moves" in failed(runs["arm_late_step"])
+
+
+def test_arm_low_gain_slow_settling_fails(runs):
+    assert settle_ns(HG_AMPLITUDE, LG_AMPLITUDE, 2e-9) > (5.4e-9 - MODE_EDGE) * 1e9
+    assert "lg: the tone moves" in failed(runs["arm_slow_low_gain"])
+
+
+def test_arm_high_gain_unsettled_at_start_fails(runs):
+    assert "hg: the tone moves" in failed(runs["arm_slow_start"])
+
+
+# BIAS
+
+def test_bias_figures(runs):
+    expected = {}
+    for mode, bias in (("hg", HG_BIAS), ("lg", LG_BIAS)):
+        expected[f"{mode}_power_mw"] = (bias["psupply"] + bias["piref"]) * 1e3
+        expected[f"{mode}_stage1_ma"] = bias["istage1"] * 1e3
+        expected[f"{mode}_stage2_ma"] = bias["istage2"] * 1e3
+        expected[f"{mode}_bias_ma"] = (bias["psupply"] / VDD - bias["istage1"] - bias["istage2"]) * 1e3
+    expected["hg_vce_min_v"] = HG_BIAS["vce3h"]
+    expected["lg_vce_min_v"] = LG_BIAS["vce2"]
+    assert passed(runs["bias"]) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["bias_truncated", "bias_word_in_row"])
+def test_bias_garbled_file_fails(runs, case):
+    assert "bias.txt" in failed(runs[case])
