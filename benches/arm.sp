@@ -24,6 +24,10 @@ rload rfout 0 50
 
 xdut ant rfout ctl mode iref vcc 0 varsel
 
+* Trapezoidal integration here: at 33 points a period, gear read the tone
+* 0.4 dB above the S-parameter gain at tt, and trap reads 0.15 dB above it.
+.option method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -40,7 +40,7 @@ ss_hot, ss_cold and ff_cold, or over 20 fixed-seed mismatch samples at tt.
 | Gain step at 60 GHz | 8 to 14 dB | 8.95 to 12.72 dB | ss_hot, ff_cold |
 | Rollett K, 1 to 110 GHz, high gain and low gain | above 1 | 3.67, 3.07 | ff_cold |
 | abs(Delta), 1 to 110 GHz, both modes | below 1 | 0.941 | every corner |
-| Whole arm, tone gain in the time domain, high gain | at least 12 dB | 18.66 dB (21.74 at tt) | ss_hot |
+| Whole arm, tone gain in the time domain, high gain | at least 12 dB | 18.80 dB (21.49 at tt) | ss_hot |
 | Supply power, high gain, tt | at most 26 mW | 17.52 mW | tt |
 | Power, gain and NF over bias mismatch | 26 mW, 12 dB, 7.5 dB | 22.21 mW, 19.01 dB, 5.69 dB | tt samples |
 | NF at tt (stretch) | at most 6 dB | 5.28 dB | tt |
