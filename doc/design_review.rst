@@ -185,3 +185,10 @@ the MODE edge only. Every operating point at ss_hot goes through ngspice's
 dynamic gmin stepping after the npn13G2 model reports a NaN from its
 temperature limiting, and it completes. We checked that in the run logs,
 and .nodeset on the thermal nodes did not remove it.
+
+After the CTL edge the tone at RFOUT settles within 5% in 1.8 to 2.6 ns in
+the arm bench. The switch's source node sits at 0 V through rhigh and Cres,
+a time constant of about 135 ns, so the on-state Ron keeps creeping well past
+the 10 ns of the run. The arm bench allows the TX tone 2% of movement across
+its window for that reason. The review's figure of about 40 ns for CTL
+settling was not checked by a run that long.

@@ -89,3 +89,22 @@ A first noise deck put a second DC block between RFOUT and its load, so RFOUT
 floated between two capacitors and the operating point failed to a singular
 matrix. The benches now terminate RFOUT and ANT directly, since Cout and the
 switch's rhigh already set their DC levels.
+
+Arm figures read from an unsettled record
+-----------------------------------------
+
+The first arm post script took each state's final value from the tail of
+its own segment, so a tone still drifting at the end of a segment was judged
+against itself. A synthetic record with a 2 ns settling constant passed with
+the low-gain figure 2.9 dB high, and a tone still rising in the high-gain
+window passed too. Each DFT window must now hold a steady tone, with its two
+halves within 0.5% (2% in TX), and the post-script tests keep both cases.
+
+Gear integration at 60 GHz
+--------------------------
+
+With the signoff configuration's gear method and 0.5 ps steps (33 a
+period), the arm transient read the high-gain tone 0.4 dB and the low-gain
+tone 0.8 dB above the S-parameter gains at tt. Halving the step brought it
+to 0.13 dB but took the run to 40,020 points. The arm deck sets trapezoidal
+integration, which reads 0.15 dB high at 0.5 ps.
