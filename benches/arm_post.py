@@ -16,7 +16,7 @@ WINDOWS = {"hg": 0.5e-9, "lg": 5.4e-9, "tx": 9.4e-9}
 PERIODS = 30
 
 data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "arm.txt"))
-time, out, src = data["time"], data["v(rfout)"], data["v(src)"]
+time, out = data["time"], data["v(rfout)"]
 
 # A state counts as settled only when both halves of its window agree, because
 # the tail of a record that is still moving says nothing about its final value.

@@ -22,8 +22,11 @@ def corners(limits):
         passive = {entry.get(key, "typ") for key in ("res", "cap", "hbt")}
         if len(passive) != 1:
             raise measure.MeasureError(f"corner {entry['name']}: mixed passive corners {sorted(passive)}")
-        yield kit.Corner(entry["name"], entry["process"], passive.pop(), entry["temp"], entry["vdd"],
-                         entry["params"]["vlogic"])
+        try:
+            vlogic = entry["params"]["vlogic"]
+        except KeyError:
+            raise measure.MeasureError(f"corner {entry['name']}: no vlogic parameter") from None
+        yield kit.Corner(entry["name"], entry["process"], passive.pop(), entry["temp"], entry["vdd"], vlogic)
 
 
 def deck(corner):
@@ -34,6 +37,13 @@ def deck(corner):
     return "\n".join([title, kit.header(corner), *cells, *rest, ""])
 
 
+def isolation_db(path):
+    """Isolation at 60 GHz, as a positive dB figure, from the iso bench's iso.txt."""
+    data = measure.read_wrdata(path)
+    network = measure.two_port(data["frequency"], data["S_1_1"], data["S_2_1"], data["S_1_2"], data["S_2_2"])
+    return -measure.s21_db_at(network, 60e9)
+
+
 def main(folder):
     limits = tomllib.loads(LIMITS.read_text())
     row = next(spec for spec in limits["spec"] if spec["name"] == "tx_isolation")
@@ -41,9 +51,7 @@ def main(folder):
     for corner in corners(limits):
         run = Path(folder) / corner.name
         kit.run(deck(corner), run, "iso", outputs=["iso.txt"])
-        data = measure.read_wrdata(run / "iso.txt")
-        network = measure.two_port(data["frequency"], data["S_1_1"], data["S_2_1"], data["S_1_2"], data["S_2_2"])
-        isolation = -measure.s21_db_at(network, 60e9)
+        isolation = isolation_db(run / "iso.txt")
         verdict = "met" if isolation >= row["min"] else "MISSED"
         print(f"isolation_db = {isolation:.4f} at {corner.name} ({verdict}, at least {row['min']} dB, schematic)")
         if isolation < row["min"]:
