@@ -3,7 +3,7 @@ CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates sim stages isolation test clean
+.PHONY: all venv tables estimates sim stages test clean
 
 all: test
 
@@ -37,12 +37,8 @@ stages: venv
 	  grep -E "^bias $$corner:" build/stages_$$corner.log || { cat build/stages_$$corner.log; exit 1; }; \
 	done
 
-isolation: venv
-	$(PYTHON) -m varsel.isolation
-
 test: venv
 	$(PYTHON) -m pytest -q
-	$(MAKE) --no-print-directory isolation
 	$(MAKE) --no-print-directory stages
 	signoff run $(CONFIG)
 

@@ -9,6 +9,8 @@ v1 ant 0 dc 0 ac 1 portnum 1 z0 50
 v2 out 0 dc 0 ac 0 portnum 2 z0 50
 
 * SWITCH WITH LSH, CSH AND ESTIMATES; LIN AND THE LNA LEFT OUT
+* The core's configuration lists only drawn leaves, so the coil comes in here.
+.include cells/varsel_coil.sp
 .include cells/varsel.sp
 .include cells/varsel_estimates.sp
 

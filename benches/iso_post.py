@@ -2,6 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from varsel.isolation import isolation_db
+from varsel import measure
 
-print(f"isolation_db = {isolation_db(os.path.join(os.environ['SIGNOFF_DIR'], 'iso.txt')):.4f}")
+FREQUENCY = 60e9
+
+data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "iso.txt"))
+network = measure.two_port(data["frequency"], data["S_1_1"], data["S_2_1"], data["S_1_2"], data["S_2_2"])
+print(f"isolation_db = {-measure.s21_db_at(network, FREQUENCY):.4f}")

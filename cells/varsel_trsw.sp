@@ -41,8 +41,11 @@ xrg15 ctl g15 gnd rhigh w=0.5u l=5u
 xrg16 ctl g16 gnd rhigh w=0.5u l=5u
 
 * DC REFERENCE OF DRAIN AND SOURCE
+* SRC returns through about 200 ohm, so the charge that a CTL edge puts on
+* Cres drains in about 0.5 ns. At 60 GHz it sits across the resonated Cres
+* branch (about 0.14 ohm), so its noise is shunted.
 xrant ant gnd gnd rhigh w=0.5u l=20u
-xrsrc src gnd gnd rhigh w=0.5u l=20u
+xrsrc src gnd gnd rppd w=1u l=0.8u
 
 * CRES, FOUR PLATES
 xcres1 src ret1 cap_cmim w=20.4u l=20.4u

@@ -241,6 +241,7 @@ RUNS = {
     "nf": ("nf_post.py", write_nf),
     "nf_off_frequency": ("nf_post.py", partial(write_nf, lg_frequency=59.5e9)),
     "iso": ("iso_post.py", write_iso),
+    "iso_missing": ("iso_post.py", lambda folder: None),
     "arm": ("arm_post.py", write_arm),
     "arm_ring": ("arm_post.py", partial(write_arm, baseband=True)),
     "arm_slow_low_gain": ("arm_post.py", partial(write_arm, mode_tau=2e-9)),
@@ -313,6 +314,10 @@ def test_iso_figure(runs):
     shunt = ISO_OHMS + 2j * math.pi * FREQUENCY * ISO_HENRIES
     isolation = -db(abs(2 * shunt / (2 * shunt + Z0)))
     assert passed(runs["iso"]) == pytest.approx({"isolation_db": isolation}, abs=1e-4)
+
+
+def test_iso_missing_output_fails(runs):
+    assert "iso.txt" in failed(runs["iso_missing"])
 
 
 # ARM
