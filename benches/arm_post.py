@@ -20,9 +20,8 @@ time, out = data["time"], data["v(rfout)"]
 
 # A state counts as settled only when both halves of its window agree, because
 # the tail of a record that is still moving says nothing about its final value.
-# TX gets a wider band: the switch's source node sits behind rhigh and Cres
-# (about 135 ns), so Ron creeps for far longer than this run after the CTL edge.
-STEADY = {"hg": 0.005, "lg": 0.005, "tx": 0.02}
+STEADY = {"hg": 0.005, "lg": 0.005, "tx": 0.005}
+TX_BAND_DB = 0.5
 
 figures = {}
 for state, start in WINDOWS.items():
@@ -61,6 +60,10 @@ for name, edge, stop, window in (("mode", MODE_EDGE, CTL_EDGE, WINDOWS["lg"]),
     figures[f"{name}_settle_ns"] = settle * 1e9
     figures[f"{name}_ringdown_ns"] = ring * 1e9
     figures[f"{name}_ring_peak_mv"] = np.abs(base[t >= edge] - base[-max(len(base) // 10, 1):].mean()).max() * 1e3
+
+# TX TONE WITHIN 0.5 DB
+t, env, _ = segment(CTL_EDGE, time[-1])
+figures["tx_settle_ns"] = measure.settle_time_db(t, env, CTL_EDGE, TX_BAND_DB) * 1e9
 
 for name, value in figures.items():
     print(f"{name} = {value:.4f}")

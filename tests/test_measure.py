@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 from varsel.measure import (
     MeasureError, delta_max, k_min, noise_figure_db, power_gain_db, read_wrdata,
-    s11_worst_db, s21_db_at, settle_time, tone_amplitude, two_port, worst)
+    s11_worst_db, s21_db_at, settle_time, settle_time_db, tone_amplitude, two_port, worst)
 
 CASES = Path(__file__).parent / "cases"
 SERIES_CAP = CASES / "measure_series_cap.txt"
@@ -413,3 +414,35 @@ def test_settle_refuses_garbled_record():
                       (time, None)):
         with pytest.raises(MeasureError):
             settle_time(*arguments, EDGE, 0.01)
+
+
+# SETTLING IN DB
+
+def _amplitude_record(start, end, stop=40e-9):
+    time = np.linspace(0, stop, 40001)
+    level_db = np.where(time < EDGE, start, end + (start - end) * np.exp(-(time - EDGE) / TAU))
+    return time, 10 ** (level_db / 20)
+
+
+@pytest.mark.parametrize("start, end", [(0.0, -20.0), (-20.0, 0.0)])
+def test_settle_db_either_way(start, end):
+    # 20 dB decaying exponentially in dB enters 0.5 dB after ln(40) time constants
+    time, amplitude = _amplitude_record(start, end)
+    assert settle_time_db(time, amplitude, EDGE, 0.5) == pytest.approx(math.log(40) * TAU, rel=1e-3)
+
+
+def test_settle_db_band_is_in_db_not_ratio():
+    time, amplitude = _amplitude_record(0.0, -20.0)
+    assert settle_time_db(time, amplitude, EDGE, 1.0) == pytest.approx(math.log(20) * TAU, rel=1e-3)
+
+
+def test_settle_db_refuses_a_zero_amplitude():
+    time, amplitude = _amplitude_record(0.0, -20.0)
+    amplitude[-5] = 0.0
+    with pytest.raises(MeasureError, match="positive"):
+        settle_time_db(time, amplitude, EDGE, 0.5)
+
+
+def test_settle_db_refuses_a_missing_record():
+    with pytest.raises(MeasureError):
+        settle_time_db(None, None, EDGE, 0.5)

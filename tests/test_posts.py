@@ -323,7 +323,8 @@ def test_iso_missing_output_fails(runs):
 # ARM
 
 ARM_NAMES = {f"{state}_gain_db" for state in ("hg", "lg", "tx")} | {
-    f"{edge}_{figure}" for edge in ("mode", "ctl") for figure in ("settle_ns", "ringdown_ns", "ring_peak_mv")}
+    f"{edge}_{figure}" for edge in ("mode", "ctl") for figure in ("settle_ns", "ringdown_ns", "ring_peak_mv")} | {
+    "tx_settle_ns"}
 
 
 def test_arm_gains(runs):
@@ -342,6 +343,10 @@ def test_arm_settling(runs):
         settle_ns(HG_AMPLITUDE, LG_AMPLITUDE, TAU), abs=PERIOD * 1e9)
     assert values["ctl_settle_ns"] == pytest.approx(
         settle_ns(LG_AMPLITUDE, TX_AMPLITUDE, TAU), abs=PERIOD * 1e9)
+
+    # the TX tone falls from above, so it enters 0.5 dB at 1.059 times its final amplitude
+    assert values["tx_settle_ns"] == pytest.approx(
+        settle_ns(LG_AMPLITUDE, TX_AMPLITUDE, TAU, band=10 ** (0.5 / 20) - 1), abs=PERIOD * 1e9)
 
 
 def test_arm_ring_after_ctl_edge(runs):

@@ -367,6 +367,18 @@ def settle_time(time, value, edge_time, tolerance):
     return float(crossing - edge_time)
 
 
+def settle_time_db(time, amplitude, edge_time, band_db):
+    """Time from edge_time until a tone amplitude last enters its final value +/- band_db.
+
+    The band is taken on the amplitude in dB, so a step down and a step up of
+    the same ratio settle alike.
+    """
+    time, amplitude = _record(time, amplitude)
+    if np.any(amplitude <= 0):
+        raise MeasureError("amplitude must be positive to be read in dB")
+    return settle_time(time, 20 * np.log10(amplitude), edge_time, _positive("band_db", band_db))
+
+
 # WORST CASE
 
 def worst(values, sense):
