@@ -3,7 +3,7 @@ CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates sim stages test clean
+.PHONY: all venv tables estimates sim stages crossings test clean
 
 all: test
 
@@ -36,6 +36,10 @@ stages: venv
 	  signoff sim $(CONFIG) bias --corner $$corner --samples 0 > build/stages_$$corner.log 2>&1 || { cat build/stages_$$corner.log; exit 1; }; \
 	  grep -E "^bias $$corner:" build/stages_$$corner.log || { cat build/stages_$$corner.log; exit 1; }; \
 	done
+
+# each block's shortest bench at the crossings, outside CI, recorded in runs/
+crossings: venv
+	$(PYTHON) -m varsel.crossings
 
 test: venv
 	$(PYTHON) -m pytest -q

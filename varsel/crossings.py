@@ -1,0 +1,109 @@
+"""Each block's shortest bench at the crossings of the specification's ranges."""
+
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/varsel_crossings.toml"
+LIMITS = ROOT / "signoff" / "varsel.limits.toml"
+RECORD = ROOT / "runs" / "crossings.md"
+
+# shortest bench of each block
+BENCHES = {
+    "iso": "varsel_trsw",
+    "sp": "varsel_lna1, varsel_lna2, varsel_gainmode",
+    "nf": "the whole arm in high gain",
+    "bias": "varsel_bias, varsel_gainmode",
+}
+
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.+)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)\b.*$")
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def parse(bench, corner, text):
+    """The figures and row verdicts of one signoff sim run, from its output."""
+    figures, rows = None, {}
+    for line in text.splitlines():
+        match = FIGURES.match(line)
+        if match and match["bench"] == bench and match["corner"] == corner:
+            figures = {}
+            for pair in match["figures"].split(", "):
+                name, equals, value = pair.partition("=")
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise CrossingError(f"{bench} {corner}: cannot read figure {pair!r}") from None
+                if not equals or not name.isidentifier():
+                    raise CrossingError(f"{bench} {corner}: cannot read figure {pair!r}")
+        match = ROW.match(line)
+        if match:
+            rows[match["row"]] = line
+    if figures is None:
+        raise CrossingError(f"{bench} {corner}: no figure line in the output")
+    return figures, rows
+
+
+def binding_rows():
+    """Rows that bind at every corner; stretch rows and rows of the typical corner alone do not."""
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    return {spec["name"] for spec in specs if not spec.get("stretch") and spec.get("corners") != ["tt"]}
+
+
+def crossings():
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    return [corner for corner in config["corner"]]
+
+
+def run(bench, corner):
+    result = subprocess.run(
+        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+        cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise CrossingError(f"{bench} {corner}: signoff sim exited {result.returncode}\n{result.stdout[-2000:]}")
+    return parse(bench, corner, result.stdout)
+
+
+def corner_text(corner):
+    return (f"{corner['process']} transistors, hbt {corner['hbt']}, res {corner['res']}, "
+            f"cap {corner['cap']}, {corner['vdd']} V, {corner['temp']} C, vlogic {corner['params']['vlogic']} V")
+
+
+def main():
+    lines = [
+        "# Crossings",
+        "",
+        f"Made by `make crossings` (varsel/crossings.py) on {date.today().isoformat()}, schematic netlists",
+        "with the parasitic estimates, no mismatch samples. Each block's shortest bench runs once at each",
+        "crossing. Rows are judged against the specification's limits as if the crossing were a corner.",
+        "",
+    ]
+    missed = []
+    binding = binding_rows()
+    for corner in crossings():
+        lines += [f"## {corner['name']}", "", corner_text(corner), ""]
+        for bench, blocks in BENCHES.items():
+            figures, rows = run(bench, corner["name"])
+            lines.append(f"- {bench} ({blocks}): " + ", ".join(f"{k} = {v:g}" for k, v in figures.items()))
+            for row, text in rows.items():
+                note = "" if row in binding else " (not bound here: stretch or typical only)"
+                lines.append(f"  - {text}{note}")
+                if row in binding and text.startswith(f"row {row}, missed"):
+                    missed.append(f"{corner['name']} {row}")
+        lines.append("")
+    lines += ["## Misses", ""]
+    lines += [f"- {item}" for item in missed] or ["None."]
+    RECORD.parent.mkdir(exist_ok=True)
+    RECORD.write_text("\n".join(lines) + "\n")
+    print(RECORD.read_text())
+
+
+if __name__ == "__main__":
+    sys.exit(main())
