@@ -186,9 +186,11 @@ dynamic gmin stepping after the npn13G2 model reports a NaN from its
 temperature limiting, and it completes. We checked that in the run logs,
 and .nodeset on the thermal nodes did not remove it.
 
-After the CTL edge the tone at RFOUT settles within 5% in 1.8 to 2.6 ns in
-the arm bench. The switch's source node sits at 0 V through rhigh and Cres,
-a time constant of about 135 ns, so the on-state Ron keeps creeping well past
-the 10 ns of the run. The arm bench allows the TX tone 2% of movement across
-its window for that reason. The review's figure of about 40 ns for CTL
-settling was not checked by a run that long.
+After the CTL edge the switch's source node returns to 0 V through about
+200 ohm of rppd against the 2.5 pF of Cres, a time constant of about 0.5 ns.
+In the arm bench at tt (``signoff sim signoff/varsel.toml arm --corner tt``,
+schematic) the TX tone settles within 0.5 dB 2.0 ns after the CTL edge, and
+the TX state is held to the same 0.5% steadiness across its window as the
+receive states. The return sits across the resonated Cres branch at 60 GHz,
+and the nf bench reads the same high-gain NF with it and with the first
+cut's rhigh return (5.2847 dB at tt, 7.3508 dB at ss_hot, schematic).

@@ -108,3 +108,14 @@ period), the arm transient read the high-gain tone 0.4 dB and the low-gain
 tone 0.8 dB above the S-parameter gains at tt. Halving the step brought it
 to 0.13 dB but took the run to 40,020 points. The arm deck sets trapezoidal
 integration, which reads 0.15 dB high at 0.5 ps.
+
+Switch source left on rhigh
+---------------------------
+
+The first cut returned the switch's source node to ground through 50 kohm of
+rhigh. Against the 2.5 pF of Cres that is a time constant of about 135 ns, so
+the charge that the CTL edge couples onto Cres held Ron off its final value
+long after the edge, and the arm bench had to allow the TX tone 2% of
+movement across its window. The source now returns through about 200 ohm of
+rppd. The TX tone settles within 0.5 dB in 2.0 ns at tt, and the NF is
+unchanged to 0.1 mdB at tt and ss_hot (schematic nf bench).
