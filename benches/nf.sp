@@ -27,9 +27,10 @@ set wr_singlescale
 set wr_vecnames
 set sqrnoise
 option numdgt=10
-noise v(rfout) vin lin 1 60e9 60e9
+noise v(rfout) vin lin 1 60e9 60e9 1
 setplot noise1
 wrdata nf_hg.txt inoise_spectrum onoise_spectrum
+print all > nf_hg_sources.txt
 alter vmode dc=0
 noise v(rfout) vin lin 1 60e9 60e9
 setplot noise2

@@ -2,12 +2,26 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from varsel import measure
+from varsel import measure, noise
 
 SOURCE_OHMS = 50
+FREQUENCY = 60e9
+SHOWN = 5  # largest contributions printed, high gain
 
+folder = os.environ["SIGNOFF_DIR"]
 for mode in ("hg", "lg"):
-    data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], f"nf_{mode}.txt"))
-    if data["frequency"].size != 1 or abs(data["frequency"][0] - 60e9) > 1:
+    data = measure.read_wrdata(os.path.join(folder, f"nf_{mode}.txt"))
+    if data["frequency"].size != 1 or abs(data["frequency"][0] - FREQUENCY) > 1:
         raise measure.MeasureError(f"nf_{mode}.txt: expected one point at 60 GHz")
     print(f"{mode}_nf_db = {measure.noise_figure_db(data['inoise_spectrum'][0], SOURCE_OHMS):.4f}")
+
+# Where the high-gain noise goes: each device's share of the noise the arm adds
+# at the output (the source and load resistors are noiseless in the deck).
+path = os.path.join(folder, "nf_hg_sources.txt")
+entries = noise.read_print(path)
+frequency = [value for name, value in entries if name == "frequency"]
+if len(frequency) != 1 or abs(frequency[0] - FREQUENCY) > 1:
+    raise measure.MeasureError(f"{path}: expected one point at 60 GHz")
+for rank, (device, share) in enumerate(noise.largest_shares(entries, SHOWN, path), 1):
+    print(f"hg_noise{rank}_pct = {share:.2f}")
+    print(f"hg noise {rank}: {device} {share:.2f}% of the added noise")

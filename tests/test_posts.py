@@ -40,9 +40,12 @@ def write_wrdata(path, columns):
         np.savetxt(file, np.column_stack(table), fmt="% .10e", delimiter=" ")
 
 
-def figures(stdout):
+def figures(stdout, text_prefix=None):
+    """The figure lines of a post script; lines starting with text_prefix are words."""
     values = {}
     for line in stdout.splitlines():
+        if text_prefix and line.startswith(text_prefix):
+            continue
         name, equals, number = line.partition(" = ")
         assert equals and name.isidentifier(), f"not a figure line: {line!r}"
         assert name not in values, f"{name} printed twice"
@@ -108,10 +111,21 @@ def sp_expected(case):
 
 # NOISE
 
-def write_nf(folder, lg_frequency=FREQUENCY):
+NF_SOURCES = {"q.xdut.xlna1.xq2.qnpn13g2": 4e-16, "n.xdut.xlna1.xr.nr1": 1e-16,
+              "r.xdut.xlin.rloss": 3e-16, "q.xdut.xlna1.xq1.qnpn13g2": 2e-16}
+
+
+def write_nf(folder, lg_frequency=FREQUENCY, sources=True, sources_frequency=FREQUENCY):
     for mode, density, frequency in (("hg", KT0_50, FREQUENCY), ("lg", 3 * KT0_50, lg_frequency)):
         write_wrdata(folder / f"nf_{mode}.txt",
                      {"frequency": frequency, "inoise_spectrum": density, "onoise_spectrum": 1e-15})
+    if sources:
+        # as `print all` writes them, a total and its parts for each device
+        lines = [f"frequency = {sources_frequency:.10e}", f"inoise_spectrum = {KT0_50:.10e}",
+                 "onoise_spectrum = 1.0000000000e-15"]
+        for device, density in NF_SOURCES.items():
+            lines += [f"onoise_{device} = {density:.10e}", f"onoise_{device}_thermal = {density:.10e}"]
+        (folder / "nf_hg_sources.txt").write_text("\n".join(lines) + "\n")
 
 
 # ISOLATION
@@ -240,6 +254,8 @@ RUNS = {
     "sp_no_lg": ("sp_post.py", partial(write_sp, case="sp_hg_above", modes=("hg",))),
     "nf": ("nf_post.py", write_nf),
     "nf_off_frequency": ("nf_post.py", partial(write_nf, lg_frequency=59.5e9)),
+    "nf_no_sources": ("nf_post.py", partial(write_nf, sources=False)),
+    "nf_sources_off_frequency": ("nf_post.py", partial(write_nf, sources_frequency=59.5e9)),
     "iso": ("iso_post.py", write_iso),
     "iso_missing": ("iso_post.py", lambda folder: None),
     "arm": ("arm_post.py", write_arm),
@@ -272,9 +288,14 @@ def runs(tmp_path_factory):
     return results
 
 
-def passed(run):
+def passed(run, text_prefix=None):
     assert run.returncode == 0, run.stderr
-    return figures(run.stdout)
+    return figures(run.stdout, text_prefix)
+
+
+def passed_text(run):
+    assert run.returncode == 0, run.stderr
+    return run.stdout.splitlines()
 
 
 def failed(run):
@@ -301,7 +322,26 @@ def test_sp_missing_low_gain_file_fails(runs):
 # NF
 
 def test_nf_figures(runs):
-    assert passed(runs["nf"]) == pytest.approx({"hg_nf_db": 3.0103, "lg_nf_db": 6.0206}, abs=1e-4)
+    assert passed(runs["nf"], "hg noise ") == pytest.approx(
+        {"hg_nf_db": 3.0103, "lg_nf_db": 6.0206, "hg_noise1_pct": 40, "hg_noise2_pct": 30,
+         "hg_noise3_pct": 20, "hg_noise4_pct": 10}, abs=1e-4)
+
+
+def test_nf_names_the_largest_sources(runs):
+    lines = [line for line in passed_text(runs["nf"]) if line.startswith("hg noise ")]
+    assert lines == [
+        "hg noise 1: q.xdut.xlna1.xq2.qnpn13g2 40.00% of the added noise",
+        "hg noise 2: r.xdut.xlin.rloss 30.00% of the added noise",
+        "hg noise 3: q.xdut.xlna1.xq1.qnpn13g2 20.00% of the added noise",
+        "hg noise 4: n.xdut.xlna1.xr.nr1 10.00% of the added noise"]
+
+
+def test_nf_missing_sources_fails(runs):
+    assert "nf_hg_sources.txt" in failed(runs["nf_no_sources"])
+
+
+def test_nf_sources_off_60_ghz_fail(runs):
+    assert "nf_hg_sources.txt: expected one point at 60 GHz" in failed(runs["nf_sources_off_frequency"])
 
 
 def test_nf_point_off_60_ghz_fails(runs):
