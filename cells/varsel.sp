@@ -1,7 +1,9 @@
 * VARSEL receive arm
 
 * COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
-.param varsel_lsh=74.7p varsel_lin=110p varsel_le1=34p varsel_lc1=115.7p varsel_le2=39.7p varsel_lc2=136.1p
+* Lc1 tunes the stage-1 tank above 60 GHz: centred, the gain step falls to
+* 6 to 8 dB at ss_hot (doc/failures.rst). Lin and Le1 are retuned for Q2 Nx 14.
+.param varsel_lsh=74.7p varsel_lin=106p varsel_le1=28p varsel_lc1=78p varsel_le2=39.7p varsel_lc2=136.1p
 
 .subckt varsel ant rfout ctl mode iref vcc gnd
 

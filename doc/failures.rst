@@ -108,3 +108,51 @@ period), the arm transient read the high-gain tone 0.4 dB and the low-gain
 tone 0.8 dB above the S-parameter gains at tt. Halving the step brought it
 to 0.13 dB but took the run to 40,020 points. The arm deck sets trapezoidal
 integration, which reads 0.15 dB high at 0.5 ps.
+
+Stage 1 redesigned for noise: the tries that failed
+----------------------------------------------------
+
+The first cut read hg_nf 7.35 dB at ss_hot, and 7.91 dB in the worst of 20
+bias-mismatch samples there. The nf bench's contribution printout put Q2
+(both halves) at 41% of the added noise at tt and 47% at ss_hot, the 15 ohm
+in series with Q2's base decoupling at 11% and 10%. The same 20 samples at
+ss_hot also gave a gain step of 7.74 dB (sample 10), below the 8 dB row.
+Each try below is schematic, with the estimates, and names what it changed
+from the one before unless it says otherwise; figures at ss_hot unless named.
+
+- Series damping removed, both plates straight to the return, Q2 still
+  Nx 4: hg_nf 6.86 dB (tt 4.90), K at least 10.7. Q2 alone was still 50% at
+  ss_hot (collector 13.5%, rbi 11.5%, rbp 10.2%, rbx 7.0%, re 6.7%). Short
+  of 6.6 dB.
+- Q2 as two Nx 3 halves, coils unchanged: hg_nf 6.29 dB, but the gain step
+  fell to 7.99 dB. Two Nx 5 halves: 5.89 dB and a step of 6.15 dB (low-gain
+  S21 12.2 dB). Q2's collector capacitance had pulled the Lc1 tank down.
+- Two Nx 5 halves with Lc1 re-centred at 100 to 140 pH: the step stayed at
+  6.3 to 7.7 dB at ss_hot, and at 130 to 140 pH fell to 7.5 to 8.1 dB at
+  ff_cold. The step only holds with the tank tuned above 60 GHz (Lc1 below
+  its resonant value), where low gain, with Q3l's capacitive input, loses
+  more than high gain.
+- Two Nx 5 halves, Lc1 90 pH: hg_nf 6.01 dB and 6.86 dB in the worst of 20
+  samples, but the step's worst sample was 8.39 dB and the gain's 14.72 dB.
+  Two Nx 7 halves at Lc1 82 pH: worst-sample step 7.67 dB (fails).
+- Two Nx 10 halves: hg_nf no lower than with Nx 7 (5.83 to 6.05 dB over Lc1
+  70 to 102 pH) and the step 7.1 to 9.2 dB at ss_hot; the lower current
+  density costs what the base resistance gains.
+- Two Nx 7 halves, Lc1 78 pH, both 20 um plates straight to the return: every
+  row met (hg_nf 5.96 dB, K 11.0 at ff_cold), but with the cas1 return
+  inductance raised from the estimate's 5 pH to 15 pH, K fell to 0.62 in low
+  gain at ff_cold near 71 GHz (the first cut, with its 15 ohm, kept 1.78).
+  With 1.2 pF the decoupling resonates with the return near 58 GHz and is
+  inductive above it, which gives the common-base stage negative resistance.
+- A 10 um direct plate with a 20 um plate behind 20 ohm in parallel: the
+  most robust base (K 7.5 at 15 pH, ff_cold), but hg_nf 6.50 dB and hg_s11
+  -8.55 dB at ff_cold.
+
+Kept: two Nx 7 halves; one 20 um plate straight to the return and the
+other behind 40 ohm of rppd as a parallel damping branch (K 3.48 or more at
+every corner with 15 pH, 0.4% of the added noise at tt); Lc1 78 pH, Lin
+106 pH, Le1 28 pH (Lin 102 pH with Le1 28 or 31 pH read up to 0.03 dB lower
+but left hg_s11 at -9.1 to -9.2 dB at ff_cold). The damping branch costs
+0.09 dB against two direct plates. At 30 pH of return inductance,
+six times the estimate, K still falls below 1 at tt, ss_cold and ff_cold, as
+it does for the first cut at ff_cold (0.15).
