@@ -10,21 +10,25 @@ xq1c mid in e1 gnd npn13G2 Nx=5
 xq1d mid in e1 gnd npn13G2 Nx=5
 
 * Q2, CASCODE
-* Nx 4 at 1.1 mA a unit, no larger than the current needs
-* (npn13G2 table: fT about 250 GHz at ss_hot near this density)
-xq2a c2 vcas mid gnd npn13G2 Nx=2
-xq2b c2 vcas mid gnd npn13G2 Nx=2
+* Nx 14 at about 0.33 mA a unit, sized for base resistance, not current: its
+* rb and collector noise reach the output through the admittance of mid.
+* rbx + rbi + rbp of the pair about 2.0 + 6.5 + 1.6 ohm, against 33 ohm with
+* the first cut's Nx 4 and series damping. Nx 20 gave no lower noise.
+xq2a c2 vcas mid gnd npn13G2 Nx=7
+xq2b c2 vcas mid gnd npn13G2 Nx=7
 
 * BASE FEED
 * 1 kohm from the replica node; the replica carries 20 kohm so the drops match
 xrb vb in gnd rppd w=1u l=3.7u
 
 * CASCODE BASE DECOUPLING
-* two 20 um plates, as the estimates plan them; 15 ohm in series damps the
-* base return near 100 GHz
-xccas1 vcas ncas cap_cmim w=20u l=20u
+* No resistor in Q2's base path at 60 GHz: xccas1 goes straight to the return.
+* xccas2 behind 40 ohm is a parallel damping branch that xccas1 shunts at
+* 60 GHz. It keeps K above 3 with three times the estimated return inductance,
+* where two direct plates fall to K = 0.6 at ff_cold.
+xccas1 vcas dec cap_cmim w=20u l=20u
 xccas2 vcas ncas cap_cmim w=20u l=20u
-xrcas ncas dec gnd rppd w=10u l=0.3u
+xrcas ncas dec gnd rppd w=4u l=0.35u
 
 * WIRE LOAD
 cwin in gnd 4f
