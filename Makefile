@@ -1,9 +1,12 @@
 PYTHON := .venv/bin/python
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
+LEAVES := varsel_trsw
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates sim stages test clean
+.PHONY: all venv tables estimates layout kit-rules layout-plot sim stages test clean
 
 all: test
 
@@ -19,6 +22,18 @@ tables: venv
 
 estimates: venv
 	$(PYTHON) layout/estimates.py
+
+# kit devices from the PCells, then the drawn leaves
+layout: venv
+	@mkdir -p build/devices build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py -rd out=build/devices/devices.gds
+	$(PYTHON) layout/core.py $(LEAVES)
+
+kit-rules: layout
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(LEAVES:%=build/gds/%.gds)
+
+layout-plot: layout
+	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_trsw.gds doc/plots/varsel_trsw_layout.png
 
 # main benches at typical, schematic, no mismatch samples
 sim: venv
@@ -37,7 +52,7 @@ stages: venv
 	  grep -E "^bias $$corner:" build/stages_$$corner.log || { cat build/stages_$$corner.log; exit 1; }; \
 	done
 
-test: venv
+test: venv layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory stages
 	signoff run $(CONFIG)

@@ -55,9 +55,4 @@ xcres4 src ret4 cap_cmim w=20.4u l=20.4u
 
 * DC BLOCK TO THE LNA
 xcdc ant out cap_cmim w=20u l=20u
-
-* WIRE LOAD
-cwant ant gnd 6f
-cwsrc src gnd 4f
-cwout out gnd 3f
 .ends varsel_trsw

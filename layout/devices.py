@@ -1,0 +1,42 @@
+# Run as: klayout -zz -r layout/devices.py -rd out=build/devices/devices.gds
+# KLAYOUT_PATH must hold the kit's klayout folder so that library SG13_dev loads.
+import pya
+
+# CELL NAME, PCELL, PARAMETERS
+# PCell parameters are strings with units, as the kit's forms give them.
+DEVICES = [
+    ("trsw_nmos", "nmos", {"w": "14u", "l": "0.13u", "ng": "7"}),
+    ("trsw_rgate", "rhigh", {"w": "0.5u", "l": "5u", "b": "0"}),
+    ("trsw_rant", "rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
+    ("trsw_rsrc", "rppd", {"w": "1u", "l": "0.8u", "b": "0"}),
+    ("trsw_cres", "cmim", {"w": "20.4u", "l": "20.4u"}),
+    ("trsw_cdc", "cmim", {"w": "20u", "l": "20u"}),
+]
+
+
+def main():
+    output = globals().get("out")
+    if not output:
+        raise SystemExit("devices.py: give -rd out=PATH")
+    if pya.Library.library_by_name("SG13_dev") is None:
+        raise SystemExit("devices.py: library SG13_dev is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    for name, pcell, parameters in DEVICES:
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        if variant is None:
+            raise SystemExit(f"devices.py: no PCell {pcell} in SG13_dev")
+        cell = layout.create_cell(name)
+        cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+        cell.flatten(True)
+        if cell.bbox().empty():
+            raise SystemExit(f"devices.py: {pcell} {parameters} drew nothing")
+
+    # Library proxies left behind by flattening are dropped before writing.
+    for index in [c.cell_index() for c in layout.each_cell() if c.name not in {d[0] for d in DEVICES}]:
+        layout.delete_cell(index)
+    layout.write(output)
+
+
+main()
