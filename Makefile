@@ -24,7 +24,9 @@ estimates: venv
 	$(PYTHON) layout/estimates.py
 
 # kit devices from the PCells, then the drawn leaves
-layout: venv
+# An existing .venv is taken as it is, because a copy of the tree can leave
+# requirements.txt newer than the stamp and make would rebuild it.
+layout: $(if $(wildcard .venv/bin/python),,venv)
 	@mkdir -p build/devices build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py -rd out=build/devices/devices.gds
 	$(PYTHON) layout/core.py $(LEAVES)

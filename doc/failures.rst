@@ -108,3 +108,16 @@ period), the arm transient read the high-gain tone 0.4 dB and the low-gain
 tone 0.8 dB above the S-parameter gains at tt. Halving the step brought it
 to 0.13 dB but took the run to 40,020 points. The arm deck sets trapezoidal
 integration, which reads 0.15 dB high at 0.5 ps.
+
+Drain and source facing on Metal2 in the drawn switch
+-----------------------------------------------------
+
+The first drawn varsel_trsw stacked Metal1 and Metal2 over every source and
+drain strip along the whole 2 um of the active, with five Via1 each, as the
+planned geometry has it. Magic then reported 78.1 fF between ANT and SRC,
+twice the 38.6 fF of the Cds estimate. Taking the ANT bus down to Metal2
+alone moved it only to 74.3 fF, so the buses were not the cause. Each strip
+now carries Metal2, its widened Metal1 and two Via1 only on its own half of
+the active (drain above 1 um, source below), and the coupling is 38.1 fF.
+The extra resistance of the bare Metal1 halves is a few milliohms over the
+whole row.

@@ -109,7 +109,7 @@ GATES = 7
 FINGER_SPLIT = 1.0         # drain metal above this height, source metal below
 FINGER_VIAS = 2            # Via1 on the half of a strip that carries its own net
 
-# Buses, y of their near edges from the active
+# Buses
 SOURCE_RUN = 1.0           # active edge to source bus
 BUS_WIDTH = 6.0
 ANT_GAP = 1.0              # active edge to ANT bus
@@ -197,8 +197,7 @@ def draw_trsw(devices):
     draw.stack(2, 5, 0, ant_bottom, row_right + 0.5, ant_top)
     draw.metal(6, 0, ant_bottom, row_right + 0.5, ant_top)
     draw.vias(5, 0, ant_bottom, row_right + 0.5, ant_top)
-    draw.metal(2, -12.2, ant_bottom, 0, ant_top)
-    draw.pin(2, "ant", -10.0, ant_bottom, -8.0, ant_top)
+    draw.pin(2, "ant", 0, ant_bottom, 2.0, ant_top)
 
     # SUBSTRATE TIE UNDER THE SOURCE BUS
     tie_bottom = TIE_TOP - TIE_HEIGHT
@@ -224,6 +223,7 @@ def draw_trsw(devices):
     head = rant_y + 20.15
     draw.metal(1, rant_x + 0.02, head, rant_x + 0.48, head + 0.45)
     draw.vias(1, rant_x + 0.02, head, rant_x + 0.48, head + 0.45)
+    draw.metal(2, rant_x - 0.2, head - 0.3, 0, head + 0.75)
     draw.metal(1, -13.2, rant_y - 0.41, rant_x + 0.48, rant_y - 0.15)
     draw.metal(1, -13.2, rant_y - 0.41, -12.7, TIE_TOP)
 

@@ -1,0 +1,170 @@
+Drawn core
+==========
+
+The T/R switch varsel_trsw is drawn. The first cascode stage and the bias
+mirror are not drawn yet. layout/core.py draws each leaf with gdstk into
+build/gds/CELL.gds, from device cells that layout/devices.py takes from the
+kit's PCells in KLayout (``make layout`` runs both). Every port is labelled
+on metal in the top cell.
+
+.. image:: plots/varsel_trsw_layout.png
+
+The figure is made by ``make layout-plot`` (layout/plot.py).
+
+Switch
+------
+
+The 16 sg13_lv_nmos instances (w = 14 um, ng = 7) sit in one row at a
+4.10 um pitch. Odd strips are drain (ANT) and even strips source (SRC). Each
+strip has Metal1 widened to 0.21 um, Metal2 and two Via1 only on its own
+half of the active, with drain above the middle and source below it, so
+that drain and source metal face each other on Metal1 alone. The drain
+Metal2 rises to the ANT bus above the row, and the source Metal2 falls to
+the source bus below it. Each instance's gates are joined by a poly bar on
+the drain side, contacted over every gate, and a Metal1 wire runs under the
+ANT bus to the instance's own rhigh gate feed. The 16 gate feeds end on the
+CTL bar.
+
+The source bus lies between the drain fingers and the Cres plates. The four
+plates are placed symmetrically about the centre of the source riser, so
+their feeds are equal. Each plate's Metal5 bottom plate continues into a
+ground bar that ends in its own pin (ret1 to ret4). The bars are not joined
+inside the leaf, because the estimates join them to gnd at the level above.
+
+A substrate tie (Activ and pSD, 1.6 um by 65.4 um) runs under the source
+bus along the whole row, at most 5.2 um from any N+ area. Its Metal1 is the
+gnd pin and also takes the low ends of the rppd from SRC and the rhigh from
+ANT. Cdc lies at the right end of the ANT bus, which reaches its top plate
+on TopMetal1.
+
+The cell is 104.7 um by 59.6 um (6238 um2).
+
+Return path as drawn
+--------------------
+
+Lengths run along the current unless the width is given. x is along the
+row, y across it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Layers
+     - Width
+     - Length
+     - Vias
+   * - Source strips to bus
+     - Metal1 and Metal2 (lower half of the active), Metal2 below it
+     - 0.21 um, 64 strips
+     - 1.0 um over the active, then 1.0 um to the bus
+     - 2 Via1 each
+   * - Source bus and riser
+     - Metal2 to Metal5
+     - 6.0 um
+     - 73.4 um along the row (4.0 um beyond each end)
+     - 1836 each of Via2, Via3 and Via4, 516 TopVia1
+   * - Source bus on TopMetal1
+     - TopMetal1
+     - 6.0 um
+     - 87.0 um, the span of the plates
+     -
+   * - Plate feed, each plate
+     - TopMetal1
+     - 19.2 um
+     - 5.0 um, bus edge to MIM edge
+     -
+   * - Cres plate, each
+     - cap_cmim, Metal5 bottom plate 0.6 um beyond MIM
+     - 20.4 um
+     - 20.4 um, at a 22.2 um pitch (0.6 um between bottom plates)
+     -
+   * - Ground bar, each plate
+     - Metal4 and Metal5
+     - 19.2 um
+     - 3.0 um beyond the bottom plate, ending in the ret pin
+     - 280 Via4
+
+The drawn geometry departs from layout/geometry.toml as follows.
+
+- The finger metal stacks Metal1 and Metal2 only on each strip's own half
+  of the active, with two Via1, not five along the whole strip. The facing
+  run of drain and source Metal2 is therefore zero, and Metal1 faces over
+  2.0 um.
+- The instances are not mirrored.
+- The ANT bus is Metal2 to Metal5 with TopMetal1 (6.0 um wide, 4.0 um from
+  the source bus), not Metal1 and Metal2, because the gate wires pass under
+  it on Metal1.
+- The source bus is Metal2 to TopMetal1, not Metal5 and TopMetal1 alone,
+  with 1836 vias at each of Via2 to Via4 and 516 TopVia1.
+
+Results
+-------
+
+Every figure below is from the runs named, on the GDS of ``make layout``.
+``signoff run signoff/varsel_core.toml`` as a whole, ``signoff run
+signoff/varsel.toml`` and ``make test`` were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Command
+   * - DRC, kit deck
+     - no violation (density and antenna rules are not run by signoff on this cell)
+     - ``signoff run signoff/varsel_core.toml --only drc,lvs,pex``
+   * - LVS
+     - match, 9 ports
+     - same
+   * - Extraction
+     - 221.1 fF of wiring capacitance
+     - same
+   * - LU.b and wide-line spacing, own measure
+     - no violation; closest wide pair 0.600 um (Metal5, between bottom plates, needs 0.6 um)
+     - ``make kit-rules``
+
+The largest couplings that the extraction reports
+(build/extracted/varsel_trsw.spice, ``signoff extract
+signoff/varsel_core.toml varsel_trsw``):
+
+===========  ========
+Nets         C (fF)
+===========  ========
+SRC to gnd   38.9
+ANT to SRC   38.1
+ANT to gnd   24.4
+CTL to gnd   7.5
+retN to gnd  6.0 to 6.8 each
+OUT to gnd   5.6
+===========  ========
+
+The ANT to SRC coupling is the drain-source coupling that the Cds estimate
+must lose once the estimates read the drawn switch. ANT to gnd (24.4 fF)
+and SRC to gnd replace the 6 fF and 4 fF wire loads that the schematic
+carried.
+
+Transmit isolation of the extracted switch, with Lsh, Csh and the estimates
+of the planned geometry, each from ``signoff sim signoff/varsel_core.toml iso
+--corner CORNER``:
+
+=========  ==============  =======
+Corner     Isolation (dB)  Limit
+=========  ==============  =======
+tt         19.45           15
+ss_hot     17.76           15
+ss_cold    18.97           15
+ff_cold    20.48           15
+=========  ==============  =======
+
+``signoff sim signoff/varsel.toml iso --corner ss_hot --samples 0`` runs
+the arm's configuration with the extracted switch and gives the same
+17.76 dB.
+
+Layout fault
+------------
+
+tests/faults/joined_plate_returns.patch joins the far ends of the four
+ground bars with one Metal5 rail, a slip that a return meant to be short
+and wide invites. LVS then finds ret1 to ret4 shorted. It was checked in a
+copy of the tree (patch, ``make layout``, ``signoff run
+signoff/varsel_core.toml --only drc,lvs``), where DRC passed and LVS failed.

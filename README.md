@@ -49,6 +49,14 @@ The model rows (agreement within 1 dB, low-gain P1dB) are not measured,
 because the model is not built. signoff/pending lists every row and part
 that is still open, with its reason.
 
+## Drawn core
+
+The T/R switch is drawn and clean in DRC and LVS, and the isolation bench
+runs on its extracted netlist in both configurations. Its transmit
+isolation is 17.76 dB at ss_hot, the worst corner. doc/layout.rst gives the drawn return
+path, the extracted couplings and the results at every corner. The first
+cascode stage and the bias mirror are not drawn.
+
 ## Commands
 
 | Command | What it does |
@@ -57,6 +65,9 @@ that is still open, with its reason.
 | `make sim` | the main benches at tt, with their figures |
 | `make tables` | the sizing tables of sg13_lv_nmos and npn13G2 (doc/tables.rst, doc/plots/) |
 | `make estimates` | regenerates cells/varsel_estimates.sp from layout/geometry.toml |
+| `make layout` | draws the core's leaves into build/gds (varsel_trsw so far) from the kit's PCells |
+| `make kit-rules` | measures LU.b and the wide-line spacing rules on every drawn leaf |
+| `make layout-plot` | doc/plots/varsel_trsw_layout.png |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
 
@@ -65,6 +76,8 @@ that is still open, with its reason.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`).
 - Python 3.11 with the packages of requirements.txt, installed into `.venv`
   by `make venv`.
+- KLayout 0.30 for the kit's PCells, and the EDA python (`$PYTHON_EXE`,
+  default /opt/eda/bin/python3) with its klayout module for `make kit-rules`.
 - `signoff`, the project's sign-off command. Its last line is the verdict,
   and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
   that failed is on signoff/pending.
