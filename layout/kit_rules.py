@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Needs the klayout module, which the EDA python ($PYTHON_EXE) carries and .venv does not.
 import argparse
 import bisect
 import math
@@ -7,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+import klayout.db as db  # run with $PYTHON_EXE, since .venv has no klayout module
 
 # LAYERS (GDS number, datatype), from the kit's layer map and DRC deck
 ACTIV = (1, 0)

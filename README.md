@@ -53,9 +53,9 @@ that is still open, with its reason.
 
 The T/R switch is drawn and clean in DRC and LVS, and the isolation bench
 runs on its extracted netlist in both configurations. Its transmit
-isolation is 17.76 dB at ss_hot, the worst corner. doc/layout.rst gives the drawn return
-path, the extracted couplings and the results at every corner. The first
-cascode stage and the bias mirror are not drawn.
+isolation is 17.76 dB at ss_hot, the worst corner. The drawn-core note gives
+the drawn return path, the extracted couplings and the results at every
+corner. The first cascode stage and the bias mirror are not drawn.
 
 ## Commands
 
