@@ -101,8 +101,10 @@ Results
 -------
 
 Every figure below is from the runs named, on the GDS of ``make layout``.
-``signoff run signoff/varsel_core.toml`` as a whole, ``signoff run
-signoff/varsel.toml`` and ``make test`` were not run.
+``signoff run signoff/varsel_core.toml`` ends in SIGNOFF PASS, with DRC,
+LVS, extraction, the isolation row at the four corners and the layout fault
+passed (lock, LEF, rebuilt views and goals have nothing to judge).
+``signoff run signoff/varsel.toml`` and ``make test`` were not run.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +167,6 @@ Layout fault
 
 tests/faults/joined_plate_returns.patch joins the far ends of the four
 ground bars with one Metal5 rail, a slip that a return meant to be short
-and wide invites. LVS then finds ret1 to ret4 shorted. It was checked in a
-copy of the tree (patch, ``make layout``, ``signoff run
-signoff/varsel_core.toml --only drc,lvs``), where DRC passed and LVS failed.
+and wide invites. LVS then finds ret1 to ret4 shorted, while DRC still passes. The faults
+check of ``signoff run signoff/varsel_core.toml`` plants it and sees LVS
+fail.
