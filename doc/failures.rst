@@ -167,3 +167,16 @@ but left hg_s11 at -9.1 to -9.2 dB at ff_cold). The damping branch costs
 0.09 dB against two direct plates. At 30 pH of return inductance,
 six times the estimate, K still falls below 1 at tt, ss_cold and ff_cold, as
 it does for the first cut at ff_cold (0.15).
+
+Drain and source facing on Metal2 in the drawn switch
+-----------------------------------------------------
+
+The first drawn varsel_trsw stacked Metal1 and Metal2 over every source and
+drain strip along the whole 2 um of the active, with five Via1 each, as the
+planned geometry has it. Magic then reported 78.1 fF between ANT and SRC,
+twice the 38.6 fF of the Cds estimate. Taking the ANT bus down to Metal2
+alone moved it only to 74.3 fF, so the buses were not the cause. Each strip
+now carries Metal2, its widened Metal1 and two Via1 only on its own half of
+the active (drain above 1 um, source below), and the coupling is 38.1 fF.
+The extra resistance of the bare Metal1 halves is a few milliohms over the
+whole row.
