@@ -28,10 +28,6 @@ xrb vb in gnd rppd w=1u l=3.7u
 * where two direct plates fall to K = 0.6 at ff_cold.
 xccas1 vcas dec cap_cmim w=20u l=20u
 xccas2 vcas ncas cap_cmim w=20u l=20u
-xrcas ncas dec gnd rppd w=4u l=0.35u
-
-* WIRE LOAD
-cwin in gnd 4f
-cwmid mid gnd 3f
-cwc2 c2 gnd 4f
+* rppd is drawn at its least length of 0.5u, so the width rises to keep 40 ohm
+xrcas ncas dec gnd rppd w=4.97u l=0.5u
 .ends varsel_lna1

@@ -167,3 +167,30 @@ but left hg_s11 at -9.1 to -9.2 dB at ff_cold). The damping branch costs
 0.09 dB against two direct plates. At 30 pH of return inductance,
 six times the estimate, K still falls below 1 at tt, ss_cold and ff_cold, as
 it does for the first cut at ff_cold (0.15).
+
+Drawn first stage: the tries that failed
+----------------------------------------
+
+The kit's rppd PCell takes no length under 0.5 um, so xrcas (w 4u, l 0.35u)
+could not be drawn. It is now w 4.97u, l 0.5u, which keeps 40.2 ohm by the
+model's sheet and end resistance. On the schematic at ss_hot, hg_nf moved from
+5.8747 to 5.8745 dB and hg_s11 from -10.367 to -10.369 dB, and hg_k_min at
+ff_cold from 10.99 to 10.98.
+
+- The first LVS run joined only Q1a's base strip to in. The other three bases
+  came out as nets of their own, so netgen found five npn13g2 classes where
+  the schematic has two. The base strips are now joined along the whole row.
+- A later cut dropped the collector join in the middle gap of the Q1 row, on
+  the belief that Q2's emitter bands tied the two inner Q1 together. Each
+  band is separate, so mid split in two and LVS failed. All three gaps are
+  joined again.
+- e1 as one Metal2 sheet from the emitter bands down over the base strips put
+  4.9 fF between in and e1 and 4.3 fF between e1 and mid in the extraction.
+  On Metal4, landed on the lower half of each band through Metal3, it gives
+  3.3 and 3.8 fF.
+- The plates first stood side by side left of the row, both fed from one
+  riser at Q2a's end. Q2b's base then reached the decoupling over up to 32 um
+  of the 0.24 um Metal1 base strip, and the cell was 90 um wide. The plates
+  now sit over Q2, fed through a Metal5 and TopMetal1 sheet from a riser at
+  each end of the row. A third riser in the middle was dropped because it
+  added 0.3 fF to c2 and 0.35 fF to mid.

@@ -248,7 +248,158 @@ def draw_trsw(devices):
     return cell
 
 
-LEAVES = {"varsel_trsw": draw_trsw}
+# VARSEL_LNA1
+
+# Device rows. Neighbouring npn13G2 PCells share their substrate rings.
+Q1_COUNT = 4
+Q1_PITCH = 13.2            # Nx 5: 4 x 1.85 of emitters plus 5.8 ring to ring
+Q2_COUNT = 2
+Q2_PITCH = 16.9            # Nx 7
+Q2_Y = 6.21                # Q2 ring bottom on Q1 ring top
+Q2_X = 9.5                 # Q2 row centred over the Q1 row
+EMITTER_PITCH = 1.85
+
+# PCell terminals, y from the instance origin
+COLLECTOR = (1.02, 1.46)   # Metal1
+BASE = (-1.26, -1.02)      # Metal1
+EMITTER = (-0.785, 0.77)   # Metal2 band
+STRIP_END = 0.925          # collector strip and emitter band beyond the end emitters
+BASE_END = 0.975
+RING = (-3.13, -2.63)      # lower side of the Activ ring
+RING_END = 3.15
+
+# Link from Q1 collectors to Q2 emitters
+MID_STRAP_WIDTH = 0.8
+
+# Cascode base decoupling
+CAS_SIDE = 20.0
+CAS_FEED = 18.8
+CAS_BAR = 4.0
+CAS_VIAS = 3.0             # depth of the via stack at the far end of the bar
+CAS_GAP = 1.8              # MIM to MIM, for 0.6 um between the Metal5 plates
+RISERS = [(3.4, 6.0), (41.0, 43.6)]  # x of the vcas stacks beside Q2's bases
+SHEET = (10.0, 12.4)       # y of the vcas sheet, Metal5 and TopMetal1, between Q2 and the plates
+
+# Emitter sheet and base feed
+EMITTER_BOTTOM = -5.5
+E1_TOP = 0.2
+RB_ORIGIN = (-6.0, -5.1)
+
+
+def draw_lna1(devices):
+    cell = gdstk.Cell("varsel_lna1")
+    draw = Drawing(cell)
+    q1 = devices["lna1_q1"]
+    q2 = devices["lna1_q2"]
+    rb = devices["lna1_rb"]
+    ccas = devices["lna1_ccas"]
+    rcas = devices["lna1_rcas"]
+
+    q1_span = 4 * EMITTER_PITCH
+    q2_span = 6 * EMITTER_PITCH
+    q1_left = -STRIP_END
+    q1_right = (Q1_COUNT - 1) * Q1_PITCH + q1_span + STRIP_END
+    q2_origins = [Q2_X + index * Q2_PITCH for index in range(Q2_COUNT)]
+    q2_left = q2_origins[0] - STRIP_END
+    q2_right = q2_origins[-1] + q2_span + STRIP_END
+    row_left = -RING_END
+    row_right = (Q1_COUNT - 1) * Q1_PITCH + q1_span + RING_END
+
+    # DEVICES
+    for index in range(Q1_COUNT):
+        draw.place(q1, index * Q1_PITCH, 0)
+    for x in q2_origins:
+        draw.place(q2, x, Q2_Y)
+
+    # MID
+    # One strap for each Q1, over its own collector or the joined strip beside it
+    gaps = [(index * Q1_PITCH + q1_span + STRIP_END, (index + 1) * Q1_PITCH - STRIP_END) for index in range(Q1_COUNT - 1)]
+    for left, right in gaps:
+        draw.metal(1, left - 0.1, COLLECTOR[0], right + 0.1, COLLECTOR[1])
+    straps = [sum(gaps[0]) / 2, Q1_PITCH + q1_span / 2, 2 * Q1_PITCH + q1_span / 2, sum(gaps[-1]) / 2]
+    for xc in straps:
+        left, right = xc - MID_STRAP_WIDTH / 2, xc + MID_STRAP_WIDTH / 2
+        draw.metal(2, left, COLLECTOR[0], right, Q2_Y + EMITTER[0] + 0.1)
+        draw.vias(1, left, COLLECTOR[0], right, COLLECTOR[1])
+
+    # E1 ON METAL4, DOWN TO THE COIL EDGE
+    # Metal4 keeps the sheet off the base strips and away from the collector strips. As a Metal2
+    # sheet it put 4.9 fF between in and e1.
+    for index in range(Q1_COUNT):
+        left = index * Q1_PITCH - STRIP_END
+        draw.metal(3, left, EMITTER[0], left + q1_span + 2 * STRIP_END, E1_TOP)
+        draw.vias(2, left, EMITTER[0], left + q1_span + 2 * STRIP_END, E1_TOP)
+        draw.vias(3, left, EMITTER[0], left + q1_span + 2 * STRIP_END, E1_TOP)
+    draw.metal(4, q1_left, EMITTER_BOTTOM, q1_right, E1_TOP)
+    draw.pin(4, "e1", 20.0, EMITTER_BOTTOM, 28.0, EMITTER_BOTTOM + 1.0)
+
+    # IN AND THE BASE FEED
+    draw.metal(1, RB_ORIGIN[0] + 0.02, BASE[0], q1_right + BASE_END - STRIP_END, BASE[1])
+    draw.place(rb, *RB_ORIGIN)
+    head = RB_ORIGIN[1] + 3.83
+    draw.metal(1, RB_ORIGIN[0] + 0.02, head, -3.6, head + 0.45)
+    draw.pin(1, "in", -4.9, head, -3.6, head + 0.45)
+    foot = RB_ORIGIN[1] - 0.43
+    draw.metal(1, RB_ORIGIN[0] + 0.02, foot - 0.4, RB_ORIGIN[0] + 0.98, foot + 0.3)
+    draw.pin(1, "vb", RB_ORIGIN[0] + 0.02, foot - 0.4, RB_ORIGIN[0] + 0.98, foot + 0.3)
+
+    # SUBSTRATE TIE ON THE LOWER RING
+    ring_bottom = RING[0]
+    for column in range(int((row_right - row_left - 0.3 + 0.2) / 0.36)):
+        x = row_left + 0.15 + column * 0.36
+        draw.rect(CONT, x, ring_bottom + 0.17, x + 0.16, ring_bottom + 0.33)
+    draw.metal(1, row_left, ring_bottom, row_right, RING[1])
+    draw.pin(1, "gnd", q1_right + 0.5, ring_bottom, row_right, RING[1])
+
+    # C2 TO THE RIGHT EDGE
+    c2_low, c2_high = Q2_Y + COLLECTOR[0], Q2_Y + COLLECTOR[1]
+    draw.metal(1, q2_left, c2_low, row_right + 0.2, c2_high)
+    draw.stack(1, 2, row_right - 6.0, c2_low - 0.8, row_right + 0.2, c2_high + 0.8)
+    draw.pin(2, "c2", row_right - 2.0, c2_low - 0.8, row_right + 0.2, c2_high + 0.8)
+
+    # VCAS: BASE STRIPS TO THE SHEET UNDER THE PLATES
+    # A riser at each end of the row feeds the nearer half. A third in the middle added 0.3 fF to
+    # c2 and 0.35 fF to mid, because it crosses the collector join and faces both emitter bands.
+    base_low, base_high = Q2_Y + BASE[0], Q2_Y + BASE[1]
+    draw.metal(1, RISERS[0][0], base_low, RISERS[-1][1], base_high)
+    for left, right in RISERS:
+        draw.metal(1, left, base_low - 0.35, right, base_high + 0.11)
+        draw.vias(1, left, base_low - 0.35, right, base_high + 0.11)
+        draw.stack(2, 5, left, base_low - 0.35, right, SHEET[1])
+    draw.metal(5, RISERS[0][0], SHEET[0], RISERS[-1][1], SHEET[1])
+    draw.metal(6, RISERS[0][0], SHEET[0], RISERS[-1][1], SHEET[1])
+    draw.vias(5, RISERS[0][0], SHEET[0], RISERS[-1][1], SHEET[1])
+    draw.pin(1, "vcas", RISERS[0][0], base_low - 0.35, RISERS[0][1], base_high + 0.11)
+
+    # DECOUPLING PLATES, XCCAS1 OVER Q2A AND XCCAS2 OVER Q2B
+    cas_y = SHEET[1] + 1.2
+    centre = (q2_left + q2_right) / 2
+    plates = [centre - CAS_GAP / 2 - CAS_SIDE, centre + CAS_GAP / 2]
+    margin = (CAS_SIDE - CAS_FEED) / 2
+    for x in plates:
+        draw.place(ccas, x, cas_y)
+        draw.metal(6, x + margin, SHEET[0], x + margin + CAS_FEED, cas_y + 0.7)
+
+    # RETURN BARS ON THE FAR EDGES
+    bar_bottom = cas_y + CAS_SIDE + 0.5
+    bar_top = bar_bottom + CAS_BAR
+    for x in plates:
+        draw.metal(5, x + margin, bar_bottom - 0.2, x + margin + CAS_FEED, bar_top)
+        draw.stack(1, 5, x + margin, bar_top - CAS_VIAS, x + margin + CAS_FEED, bar_top)
+    dec_right = plates[0] + margin + CAS_FEED
+    ncas_left = plates[1] + margin
+    draw.pin(1, "dec", plates[0] + 14.0, bar_top - CAS_VIAS, plates[0] + 16.0, bar_top)
+
+    # XRCAS ACROSS THE GAP BETWEEN THE BARS
+    origin_x = (dec_right + ncas_left) / 2 + 0.25
+    draw.place(rcas, origin_x, bar_top - CAS_VIAS, rotation=90)
+    draw.metal(1, dec_right, bar_top - CAS_VIAS, origin_x - 0.63, bar_top)
+    draw.metal(1, origin_x + 0.13, bar_top - CAS_VIAS, ncas_left, bar_top)
+
+    return cell
+
+
+LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1}
 
 
 def main(argv=None):

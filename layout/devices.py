@@ -11,6 +11,11 @@ DEVICES = [
     ("trsw_rsrc", "rppd", {"w": "1u", "l": "0.8u", "b": "0"}),
     ("trsw_cres", "cmim", {"w": "20.4u", "l": "20.4u"}),
     ("trsw_cdc", "cmim", {"w": "20u", "l": "20u"}),
+    ("lna1_q1", "npn13G2", {"Nx": "5"}),
+    ("lna1_q2", "npn13G2", {"Nx": "7"}),
+    ("lna1_rb", "rppd", {"w": "1u", "l": "3.7u", "b": "0"}),
+    ("lna1_ccas", "cmim", {"w": "20u", "l": "20u"}),
+    ("lna1_rcas", "rppd", {"w": "4.97u", "l": "0.5u", "b": "0"}),
 ]
 
 
