@@ -6,7 +6,7 @@ CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates layout kit-rules layout-plot sim stages crossings test clean
+.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings test clean
 
 all: test
 
@@ -20,8 +20,16 @@ venv: .venv/.done
 tables: venv
 	$(PYTHON) -m varsel.tables
 
-estimates: venv
+# estimates read the drawn switch and its extracted coupling
+estimates: layout extract
 	$(PYTHON) layout/estimates.py
+
+extract: layout
+	signoff extract signoff/varsel_core.toml varsel_trsw
+
+# S11 with the Cds remainder at both ends of its uncertainty, outside CI, recorded in runs/
+cds-bounds: estimates
+	$(PYTHON) -m varsel.cds_bounds
 
 # kit devices from the PCells, then the drawn leaves
 # An existing .venv is taken as it is, because a copy of the tree can leave
@@ -58,7 +66,7 @@ stages: venv
 crossings: venv
 	$(PYTHON) -m varsel.crossings
 
-test: venv layout
+test: venv estimates
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory kit-rules
 	$(MAKE) --no-print-directory stages

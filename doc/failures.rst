@@ -180,3 +180,17 @@ now carries Metal2, its widened Metal1 and two Via1 only on its own half of
 the active (drain above 1 um, source below), and the coupling is 38.1 fF.
 The extra resistance of the bare Metal1 halves is a few milliohms over the
 whole row.
+
+Estimates from the drawn switch
+-------------------------------
+
+- The first ``make cds-bounds`` stopped at ss_hot, because signoff sim
+  exits 1 when a row is missed and varsel/cds_bounds.py took any non-zero
+  exit as a failed run. It now accepts exit 1 when the figure line is
+  printed, and still fails on any other exit or a missing figure.
+- The first drawn test case put a 3.5 um by 6 um ANT bus beside the source
+  bus, and the reader refused it, since a bus must run along x. The case's
+  ANT bus is now 8 um long.
+- The first case with unequal plates placed the larger plate away from its
+  feed, so the reader did not take it for a Cres plate and the test saw no
+  error. Each plate now sits under its own feed whatever its size.

@@ -84,18 +84,9 @@ row, y across it.
      - 3.0 um beyond the bottom plate, ending in the ret pin
      - 280 Via4
 
-The drawn geometry departs from layout/geometry.toml as follows.
-
-- The finger metal stacks Metal1 and Metal2 only on each strip's own half
-  of the active, with two Via1, not five along the whole strip. The facing
-  run of drain and source Metal2 is therefore zero, and Metal1 faces over
-  2.0 um.
-- The instances are not mirrored.
-- The ANT bus is Metal2 to Metal5 with TopMetal1 (6.0 um wide, 4.0 um from
-  the source bus), not Metal1 and Metal2, because the gate wires pass under
-  it on Metal1.
-- The source bus is Metal2 to TopMetal1, not Metal5 and TopMetal1 alone,
-  with 1836 vias at each of Via2 to Via4 and 516 TopVia1.
+layout/estimates.py measures every part of this table from the polygons of
+build/gds/varsel_trsw.gds (see Estimates from the drawing below), so a
+change to the drawing moves the estimates.
 
 Results
 -------
@@ -140,13 +131,13 @@ retN to gnd  6.0 to 6.8 each
 OUT to gnd   5.6
 ===========  ========
 
-The ANT to SRC coupling is the drain-source coupling that the Cds estimate
-must lose once the estimates read the drawn switch. ANT to gnd (24.4 fF)
+The estimates take the ANT to SRC coupling off their Cds estimate (see
+below). ANT to gnd (24.4 fF)
 and SRC to gnd replace the 6 fF and 4 fF wire loads that the schematic
 carried.
 
 Transmit isolation of the extracted switch, with Lsh, Csh and the estimates
-of the planned geometry, each from ``signoff sim signoff/varsel_core.toml iso
+of the planned geometry (before the estimates read the drawing), each from ``signoff sim signoff/varsel_core.toml iso
 --corner CORNER``:
 
 =========  ==============  =======
@@ -161,6 +152,76 @@ ff_cold    20.48           15
 ``signoff sim signoff/varsel.toml iso --corner ss_hot --samples 0`` runs
 the arm's configuration with the extracted switch and gives the same
 17.76 dB.
+
+Estimates from the drawing
+--------------------------
+
+``make estimates`` draws the switch, extracts it and runs
+layout/estimates.py, which reads the switch's geometry from
+build/gds/varsel_trsw.gds and the ANT to SRC coupling from
+build/extracted/varsel_trsw.spice. The decoupling returns of cas1, cas2 and
+vcc keep their planned geometry from layout/geometry.toml. Once
+build/gds/varsel_lna1.gds exists, the script stops until a reader of its
+cas1 decoupling is added to its DECOUPLING table, so the plan never stands
+in for a drawn part. The generated file's header names the source of every
+part.
+
+The figures below are estimates of the drawn switch, as written into
+cells/varsel_estimates.sp.
+
+=============================================  ===================
+Quantity                                       Estimate
+=============================================  ===================
+Rret, typical metal at 27 C                    101.3 mohm
+Lret                                           0.36 pH
+Loop resonance with the 20.4 um plates         60.41 GHz
+Recommended square plate for 60 GHz            20.51 um
+Cds, 127 strip pairs and the buses             21.99 fF
+ANT to SRC in the extraction                   38.08 fF
+Cds carried (remainder)                        0 fF
+=============================================  ===================
+
+Of Rret, 70.3 mohm is the two Via1 on each of the 64 source strips, which
+carry the whole strip current because the source Metal1 stops at the edge
+of the active. The plan counted no via there. The riser adds 19.0 mohm,
+the source strips 9.6 mohm, the ground bars 1.7 mohm and the source bus
+0.7 mohm.
+
+The Cds estimate counts only the strips' Metal1, which faces over the
+whole 2.0 um active at a 0.325 um gap (16.85 fF), and the two buses
+(5.14 fF). It is below the extracted coupling, so no Cds is carried. Its
+uncertainty is taken as its own top-face fringe term (7.21 fF) either way,
+because the method leaves out a bottom-face fringe of about the same size
+and can overstate the top one where layers above shield it. Even the high
+end (29.2 fF) stays below 38.08 fF, so the remainder is zero at both ends
+and ``make cds-bounds`` gives the same S11 at both (runs/cds_bounds.md).
+The shortfall against Magic is coupling that the method does not model,
+for example between a drain strip's Metal2 and the source Metal1 beside
+it, which lie on different layers.
+
+Figures of ``signoff sim signoff/varsel.toml BENCH --corner CORNER
+--samples 0``, extracted switch, schematic rest. The first column carries
+the estimates of the planned geometry, with the full 38.6 fF Cds added to
+the extracted coupling. The second carries the estimates of the drawn
+switch.
+
+=============================  ============  ============  =======
+Figure                         Plan          Drawn         Limit
+=============================  ============  ============  =======
+iso, ss_hot (dB)               17.76         17.52         >= 15
+sp hg_s11, ss_hot (dB)         -3.31         -6.50         <= -8
+sp lg_s11, ss_hot (dB)         -3.43         -6.85         <= -8
+sp hg_s11, ff_cold (dB)        -4.61         -7.90         <= -8
+sp lg_s11, ff_cold (dB)        -4.64         -7.78         <= -8
+sp hg_gain, ss_hot (dB)        16.26         17.28         >= 12
+nf hg_nf, ss_hot (dB)          7.76          6.57          <= 7.5
+nf lg_nf, ss_hot (dB)          9.17          8.04
+=============================  ============  ============  =======
+
+S11 still misses at ss_hot, ss_cold (high gain, -7.32 dB) and ff_cold.
+The input match was tuned on the schematic switch, and the extraction adds
+24.4 fF from ANT and 38.9 fF from SRC to ground in place of the 6 fF and
+4 fF wire loads. The match is not retuned here.
 
 Layout fault
 ------------

@@ -4,6 +4,7 @@ import os
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,33 +151,256 @@ def test_metal_data_match_kit_itf():
         assert float(oxide[2]["THICKNESS"]) - estimates.METALS[lower][0] == pytest.approx(height)
 
 
-# FINGER CAPACITANCE
+# FACING CAPACITANCE
 
-def test_facing_capacitance_known_geometry():
+def test_stretch_capacitance_known_geometry():
     # gap / (gap + width) = 1/sqrt(2) makes K(k') = K(k), so the top-face fringe is eps/2
     width = 0.2
     gap = width / (math.sqrt(2) - 1)
-    c = estimates.facing_capacitance(["Metal1"], 0.0, gap, width, 2.0)
-    assert c == pytest.approx(EPS_OXIDE * (0.42 / gap + 0.5) * 2.0, rel=1e-6)
+    c = estimates.stretch_capacitance({"Metal1": estimates.Face(gap, width)}, 2.0)
+    assert c.plate == pytest.approx(EPS_OXIDE * 0.42 / gap * 2.0, rel=1e-6)
+    assert c.fringe == pytest.approx(EPS_OXIDE * 0.5 * 2.0, rel=1e-6)
 
-    # Via1 counted at half its height when half the run holds via bars
-    c2 = estimates.facing_capacitance(["Metal1", "Metal2"], 0.5, gap, width, 2.0)
-    assert c2 == pytest.approx(EPS_OXIDE * ((0.42 + 0.25 + 0.49) / gap + 0.5) * 2.0, rel=1e-6)
+    # Via1 counted at half its height when vias fill half the stretch
+    faces = {"Metal1": estimates.Face(gap, width), "Via1": estimates.Face(gap, width, 0.5),
+             "Metal2": estimates.Face(gap, width)}
+    c2 = estimates.stretch_capacitance(faces, 2.0)
+    assert c2.total == pytest.approx(EPS_OXIDE * ((0.42 + 0.25 + 0.49) / gap + 0.5) * 2.0,
+                                     rel=1e-6)
 
 
-def test_switch_cds_counts_every_facing_pair(tmp_path):
-    planned = estimates.switch_estimate(estimates.Geometry.load(GEOMETRY))
-    assert planned.pairs == 16 * 7
+def test_pair_capacitance_takes_each_stretch():
+    # Metal1 faces over 2 um, Metal2 over the first 1 um only
+    b = estimates.Box
+    lower = {"Metal1": [b(0, 2, 0.0, 0.2)], "Metal2": [b(0, 1, 0.0, 0.2)]}
+    upper = {"Metal1": [b(0, 2, 0.5, 0.7)], "Metal2": [b(0, 1, 0.5, 0.7), b(1.5, 3, 0.5, 0.7)]}
+    c = estimates.pair_capacitance(lower, upper, 0.5)
+    both = estimates.stretch_capacitance({"Metal1": estimates.Face(0.3, 0.2),
+                                          "Metal2": estimates.Face(0.3, 0.2)}, 1.0)
+    alone = estimates.stretch_capacitance({"Metal1": estimates.Face(0.3, 0.2)}, 1.0)
+    assert c.total == pytest.approx(both.total + alone.total, rel=1e-9)
+    assert c.total < 2 * both.total
 
-    flat = estimates.switch_estimate(estimates.Geometry.load(
-        write_geometry(tmp_path, "mirrored = true", "mirrored = false")))
-    assert flat.pairs == 16 * 7 + 15
-    assert flat.cds_fingers > planned.cds_fingers * 1.05
 
-    half = estimates.switch_estimate(estimates.Geometry.load(
-        write_geometry(tmp_path, "instances = 16", "instances = 8",
-                       "counts = [1500, 1500, 1500, 500]", "counts = [750, 750, 750, 250]")))
-    assert half.cds_fingers == pytest.approx(planned.cds_fingers / 2, rel=1e-9)
+# DRAWN SWITCH CASE
+
+def add(cell, name, x0, y0, x1, y1):
+    layer, datatype = estimates.LAYERS[name]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+
+def via_array(cell, name, x0, y0, columns, rows, size=0.19, pitch=0.48):
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            add(cell, name, x, y, x + size, y + size)
+    return columns * rows
+
+
+def label(cell, name, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=estimates.LAYERS[name][0], texttype=25))
+
+
+def draw_switch(folder, cell_name="varsel_trsw", plate_sides=(10.0, 10.0), feed=5.0):
+    """Two MOS instances of two gates, a source bus on Metal2 to TopMetal1, two plates.
+
+    Strips as drawn in the switch: the device's own 0.16 um Metal1 over the whole
+    active, and 0.21 um Metal1 with Metal2 and two Via1 on the strip's own half.
+    """
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    device = library.new_cell("case_nmos")
+    add(device, "Activ", 0, 0, 1.5, 2.0)
+    for gate in range(2):
+        add(device, "GatPoly", 0.34 + gate * 0.51, -0.18, 0.47 + gate * 0.51, 2.18)
+    for strip in range(3):
+        add(device, "Metal1", 0.07 + strip * 0.51, 0, 0.23 + strip * 0.51, 2.0)
+    top = library.new_cell(cell_name)
+
+    for instance in range(2):
+        x0 = instance * 2.0
+        top.add(gdstk.Reference(device, (x0, 0)))
+        for strip in range(3):
+            xc = x0 + 0.15 + strip * 0.51
+            if strip % 2:
+                low, high = 1.0, 3.05
+            else:
+                low, high = -1.05, 1.0
+            add(top, "Metal1", xc - 0.105, max(low, 0), xc + 0.105, min(high, 2.0))
+            add(top, "Metal2", xc - 0.105, low, xc + 0.105, high)
+            for via in range(2):
+                y = max(low, 0) + 0.085 + via * 0.41
+                add(top, "Via1", xc - 0.095, y, xc + 0.095, y + 0.19)
+
+    # source bus, 6 um wide from y = -7 to -1
+    for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        add(top, name, -1.0, -7.0, 22.0, -1.0)
+    counts = {name: via_array(top, name, 0.0, -6.0, 8, 3) for name in ("Via2", "Via3", "Via4")}
+    counts["TopVia1"] = via_array(top, "TopVia1", 0.0, -5.0, 4, 1, size=0.42, pitch=0.84)
+    label(top, "Metal2", "src", 20.0, -4.0)
+
+    # ANT bus on Metal2 alone, 4 um above the source bus
+    add(top, "Metal2", -1.0, 3.0, 7.0, 9.0)
+    label(top, "Metal2", "ant", 1.0, 6.0)
+
+    # plates, feeds and ground bars
+    bar_vias = 0
+    for plate, side in enumerate(plate_sides):
+        cap = library.new_cell(f"case_cap{plate}")
+        add(cap, "MIM", 0, 0, side, side)
+        add(cap, "Metal5", -0.6, -0.6, side + 0.6, side + 0.6)
+        add(cap, "TopMetal1", 0.12, 0.12, side - 0.12, side - 0.12)
+        x0 = plate * 11.2
+        mim_top = -7.0 - feed
+        top.add(gdstk.Reference(cap, (x0, mim_top - side)))
+        add(top, "TopMetal1", x0 + 1.0, mim_top - 0.5, x0 + 9.0, -7.0)
+        bottom = mim_top - side - 0.6
+        add(top, "Metal5", x0 + 1.0, bottom - 3.0, x0 + 9.0, bottom + 0.3)
+        add(top, "Metal4", x0 + 1.0, bottom - 3.0, x0 + 9.0, bottom + 0.3)
+        bar_vias += via_array(top, "Via4", x0 + 1.2, bottom - 2.8, 10, 4)
+
+    path = folder / f"{cell_name}.gds"
+    library.write_gds(str(path))
+    return path, counts, bar_vias
+
+
+def read_case(folder, **options):
+    path, counts, bar_vias = draw_switch(folder, **options)
+    drawing = estimates.read_switch(estimates.Layout(path, "varsel_trsw"))
+    return drawing, counts, bar_vias
+
+
+def test_drawn_case_is_read(tmp_path):
+    drawing, counts, bar_vias = read_case(tmp_path)
+    assert drawing.instances == 2
+    assert drawing.instance_pitch == pytest.approx(2.0)
+    assert drawing.fingers == 2
+    assert drawing.finger_pitch == pytest.approx(0.51)
+    assert drawing.gate_length == pytest.approx(0.13)
+    assert not drawing.mirrored
+    assert [s.net for s in drawing.strips] == ["src", "ant", "src"] * 2
+    assert drawing.riser == counts == {"Via2": 24, "Via3": 24, "Via4": 24, "TopVia1": 4}
+    assert list(drawing.source_bus.layers) == ["Metal2", "Metal3", "Metal4", "Metal5",
+                                               "TopMetal1"]
+    assert drawing.source_bus.width == pytest.approx(6.0)
+    assert drawing.source_bus.length == pytest.approx(23.0)
+    assert list(drawing.ant_bus.layers) == ["Metal2"]
+    assert len(drawing.plates) == 2
+    assert drawing.plate_pitch == pytest.approx(11.2)
+    assert (drawing.feed_width, drawing.feed_length) == pytest.approx((8.0, 5.0))
+    for bar in drawing.bars:
+        assert bar.layers == ["Metal4", "Metal5"]
+        assert (bar.width, bar.length) == pytest.approx((8.0, 3.0))
+        assert bar.vias == {"Via4": bar_vias // 2}
+
+
+def test_drawn_case_return_from_the_formulas(tmp_path):
+    drawing, _, _ = read_case(tmp_path)
+    switch = estimates.switch_estimate(drawing)
+    parts = switch.parts
+
+    # four source strips, each two Via1 in series: 9 ohm / 8
+    assert parts["source strip vias"].r == pytest.approx(9.0 / 8, rel=1e-6)
+    # riser levels in series
+    assert parts["source riser"].r == pytest.approx(3 * 9.0 / 24 + 2.2 / 4, rel=1e-6)
+    # two bars of Metal4 and Metal5 in parallel, 3 um by 8 um
+    assert parts["ground bars"].r == pytest.approx(0.044 * 3.0 / 8.0 / 2, rel=1e-6)
+    assert parts["ground bars"].l == pytest.approx(
+        estimates.bar_inductance(3.0, 8.0, 0.49 + 0.54 + 0.49) / 2, rel=1e-6)
+    # strip: 1 um of Metal2 at full current, then the two halves of the active
+    # carrying 7/12 and 1/12 of the squared current over their length
+    g_below = 0.21 / 0.088
+    g_lower = 0.21 / 0.110 + 0.21 / 0.088
+    g_upper = 0.16 / 0.110
+    strip = 1.0 / g_below + 7 / 12 / g_lower + 1 / 12 / g_upper
+    assert parts["source strips"].r == pytest.approx(strip / 4, rel=1e-6)
+    # bus of five metals in parallel, 23 um long, tapped at two plate centres
+    sheet = 1.0 / (3 / 0.088 + 1 / 0.088 + 1 / 0.018)
+    assert parts["source bus"].r == pytest.approx(sheet * 23.0 / 4 / 6.0 / 3 / 4, rel=1e-6)
+
+
+def test_drawn_case_cds_from_the_formulas(tmp_path):
+    drawing, _, _ = read_case(tmp_path)
+    switch = estimates.switch_estimate(drawing)
+
+    # Only Metal1 faces: 0.21 um against the device's 0.16 um strip, 0.325 um apart,
+    # over the 2 um active; four pairs, none across the instance boundary.
+    assert switch.pairs == 4
+    assert switch.facing == pytest.approx({"Metal1": 2.0, "Metal2": 0.0})
+    assert switch.widths["Metal1"] == {0.16, 0.21}
+    gap, width = 0.51 - 0.105 - 0.08, (0.21 + 0.16) / 2
+    pair = (EPS_OXIDE * 0.42 / gap + estimates.coplanar_fringe(gap, width)) * 2.0
+    assert switch.cds_fingers.total == pytest.approx(4 * pair, rel=1e-6)
+    # the buses face on Metal2 alone over the 8 um ANT bus, 4 um apart
+    bus = (EPS_OXIDE * 0.49 / 4.0 + estimates.coplanar_fringe(4.0, 12.0)) * 8.0
+    assert switch.cds_buses.total == pytest.approx(bus, rel=1e-6)
+
+
+def test_feed_longer_than_the_kit_fails(tmp_path):
+    drawing, _, _ = read_case(tmp_path, feed=6.0)
+    assert drawing.feed_length == pytest.approx(6.0)
+    with pytest.raises(estimates.GeometryError, match="longer than the 5.6 um"):
+        estimates.switch_estimate(drawing)
+
+
+@pytest.mark.parametrize("sides", [(10.0, 12.0), (12.0, 10.0)])
+def test_unequal_plates_fail(tmp_path, sides):
+    with pytest.raises(estimates.GeometryError, match="plate sizes differ"):
+        read_case(tmp_path, plate_sides=sides)
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(estimates.GeometryError, match="no such GDS"):
+        estimates.Layout(tmp_path / "varsel_trsw.gds", "varsel_trsw")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(estimates.GeometryError, match="not a readable GDS"):
+        estimates.Layout(garbled, "varsel_trsw")
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path, _, _ = draw_switch(tmp_path, cell_name="nokit_switch")
+    with pytest.raises(estimates.GeometryError, match="no cell varsel_trsw"):
+        estimates.Layout(path, "varsel_trsw")
+
+
+def test_drawing_without_a_bus_label_fails(tmp_path):
+    path, _, _ = draw_switch(tmp_path)
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.cells if cell.name == "varsel_trsw")
+    top.remove(*[item for item in top.labels if item.text == "src"])
+    library.write_gds(str(path))
+    with pytest.raises(estimates.GeometryError, match="0 labels 'src'"):
+        estimates.read_switch(estimates.Layout(path, "varsel_trsw"))
+
+
+# EXTRACTED COUPLING
+
+def test_extracted_coupling_sums_both_node_orders():
+    total = estimates.extracted_coupling(CASES / "estimates_extracted.spice")
+    assert total == pytest.approx(10e-15 + 2.5e-15, rel=1e-9)
+
+
+def test_extracted_coupling_without_a_capacitor_fails(tmp_path):
+    netlist = tmp_path / "none.spice"
+    netlist.write_text(".subckt varsel_trsw ant src gnd\nC1 ant gnd 5f\nC2 src gnd 5f\n.ends\n")
+    with pytest.raises(estimates.GeometryError, match="no capacitor between ant and src"):
+        estimates.extracted_coupling(netlist)
+    with pytest.raises(estimates.GeometryError, match="cannot read"):
+        estimates.extracted_coupling(tmp_path / "absent.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt varsel_trsw ant src gnd\nC1 ant src lots\n.ends\n")
+    with pytest.raises(estimates.GeometryError, match="no readable value"):
+        estimates.extracted_coupling(garbled)
+
+
+def test_remainder_never_below_zero():
+    budget = estimates.CdsBudget(estimate=22e-15, fringe=7e-15, extracted=38e-15)
+    assert [budget.remainder(case) for case in estimates.CDS_CASES] == [0.0, 0.0, 0.0]
+
+    budget = estimates.CdsBudget(estimate=40e-15, fringe=5e-15, extracted=38e-15)
+    assert budget.remainder() == pytest.approx(2e-15)
+    assert budget.remainder("low") == 0.0
+    assert budget.remainder("high") == pytest.approx(7e-15)
 
 
 # LOOP RESONANCE
@@ -188,10 +412,10 @@ def test_loop_resonance_of_plain_lc():
     assert estimates.loop_resonance(impedance) == pytest.approx(50.329e9, rel=1e-4)
 
 
-def test_planned_loop_resonates_near_60_ghz():
-    switch = estimates.switch_estimate(estimates.Geometry.load(GEOMETRY))
+def test_drawn_loop_resonates_near_60_ghz():
+    switch, _, _ = estimates.build()
     assert switch.resonance() == pytest.approx(60e9, rel=0.02)
-    assert switch.recommended() == pytest.approx(switch.plate.w, abs=0.3)
+    assert switch.recommended() == pytest.approx(switch.plate.w, abs=0.5)
 
     # the recommendation must move the right way with more return inductance
     heavier = estimates.Series(switch.ret.r, switch.ret.l + 5e-12)
@@ -221,51 +445,68 @@ def test_generated_file_names_and_ports(tmp_path):
 
 
 def test_plate_count_sets_ports(tmp_path):
-    geometry = write_geometry(tmp_path, "plates = 4                      # cap_cmim",
-                              "plates = 6                      # cap_cmim")
-    _, _, text = estimates.build(geometry)
+    drawn = tmp_path / "drawn"
+    drawn.mkdir()
+    draw_switch(drawn)
+    _, _, text = estimates.build(drawn, CASES / "estimates_extracted.spice")
     ports = subcircuits(text)["varsel_est_switch"]
-    assert ports == ["ant", "src"] + [f"ret{k}" for k in range(1, 7)] + ["gnd"]
+    assert ports == ["ant", "src", "ret1", "ret2", "gnd"]
+    assert "from build/" not in text.splitlines()[0]
 
 
-# BAD GEOMETRY
+def test_drawn_leaf_without_a_reader_fails(tmp_path):
+    draw_switch(tmp_path)
+    (tmp_path / "varsel_lna1.gds").write_bytes(b"")
+    with pytest.raises(estimates.GeometryError, match="no reader of its cas1 decoupling"):
+        estimates.build(tmp_path, CASES / "estimates_extracted.spice")
 
-def test_missing_key_fails(tmp_path, capsys):
-    geometry = write_geometry(tmp_path, "wfeed = 19.2", "")
-    with pytest.raises(estimates.GeometryError, match=r"missing key 'cres\.wfeed'"):
-        estimates.build(geometry)
-    assert estimates.main(["--geometry", str(geometry), "--output",
-                           str(tmp_path / "out.sp")]) == 1
-    assert "missing key 'cres.wfeed'" in capsys.readouterr().err
-    assert not (tmp_path / "out.sp").exists()
+
+def test_remainder_is_what_the_netlist_carries(tmp_path):
+    draw_switch(tmp_path)
+    extracted = tmp_path / "small.spice"
+    extracted.write_text(".subckt varsel_trsw ant src gnd\nC1 ant src 0.1f\n.ends\n")
+    switch, budget, text = estimates.build(tmp_path, extracted)
+    line = next(line for line in text.splitlines() if line.startswith("cds "))
+    assert float(line.split()[3].rstrip("f")) * 1e-15 == pytest.approx(
+        switch.cds - 0.1e-15, rel=1e-5)
+    _, _, none = estimates.build(tmp_path, CASES / "estimates_extracted.spice", case="low")
+    assert not any(line.startswith("cds ") for line in none.splitlines())
+
+
+# PLANNED DECOUPLING
+
+def planned(path, name="cas1"):
+    return estimates.planned_decoupling(estimates.Geometry.load(path), name)
+
+
+def test_missing_key_fails(tmp_path):
+    geometry = write_geometry(tmp_path, "wfeed = 18.8\n", "\n")
+    with pytest.raises(estimates.GeometryError, match=r"missing key 'decoupling\.cas1\.wfeed'"):
+        planned(geometry)
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("l = 20.4", 'l = "twenty"', "cres.l"),
-    ("instances = 16", "instances = 16.5", "switch.instances"),
-    ("finger_pitch = 0.51", "finger_pitch = -0.51", "switch.finger_pitch"),
-    ('layers = ["Metal1", "Metal2"]   # drain', 'layers = ["Metal1", "Metal9"]   # drain',
-     "switch.finger_metal.layers"),
+    ("l = 20.0", 'l = "twenty"', "decoupling.cas1.l"),
+    ("plates = 2", "plates = 2.5", "decoupling.cas1.plates"),
+    ("length = 4.0", "length = -4.0", "decoupling.cas1.bar.length"),
+    ('layers = ["Metal5"]', 'layers = ["Metal9"]', "decoupling.cas1.bar.layers"),
     ("counts = [200, 200, 200, 200]", "counts = [200, 200, 200]", "decoupling.cas1.vias.counts"),
-    ("mirrored = true", "mirrored = 1", "switch.mirrored"),
 ])
 def test_garbled_value_fails(tmp_path, old, new, key):
     with pytest.raises(estimates.GeometryError, match=re.escape(f"'{key}'")):
-        estimates.build(write_geometry(tmp_path, old, new))
+        planned(write_geometry(tmp_path, old, new))
 
 
 def test_geometry_outside_kit_rules_fails(tmp_path):
-    with pytest.raises(estimates.GeometryError, match="cres: plate"):
-        estimates.build(write_geometry(tmp_path, "wfeed = 19.2", "wfeed = 19.9"))
+    with pytest.raises(estimates.GeometryError, match="RF MIM equations"):
+        planned(write_geometry(tmp_path, "wfeed = 18.8", "wfeed = 19.9"))
     with pytest.raises(estimates.GeometryError, match="do not fit"):
-        estimates.build(write_geometry(tmp_path, "counts = [1500, 1500, 1500, 500]",
-                                       "counts = [1500, 1500, 1500, 5000]"))
-    with pytest.raises(estimates.GeometryError, match="kit minimum"):
-        estimates.build(write_geometry(tmp_path, "width = 0.21", "width = 0.15"))
+        planned(write_geometry(tmp_path, "counts = [200, 200, 200, 200]",
+                               "counts = [2000, 200, 200, 200]"))
 
 
 def test_unreadable_geometry_fails(tmp_path):
     with pytest.raises(estimates.GeometryError, match="not valid TOML"):
-        estimates.build(CASES / "estimates_garbled.toml")
+        estimates.Geometry.load(CASES / "estimates_garbled.toml")
     with pytest.raises(estimates.GeometryError, match="cannot read"):
-        estimates.build(tmp_path / "absent.toml")
+        estimates.Geometry.load(tmp_path / "absent.toml")

@@ -52,8 +52,9 @@ that is still open, with its reason.
 ## Drawn core
 
 The T/R switch is drawn and clean in DRC and LVS, and the isolation bench
-runs on its extracted netlist in both configurations. Its transmit
-isolation is 17.76 dB at ss_hot, the worst corner. The drawn-core note gives
+runs on its extracted netlist in both configurations. With the estimates
+read from its drawing, its transmit isolation is 17.52 dB at ss_hot, the
+worst corner. The drawn-core note gives
 the drawn return path, the extracted couplings and the results at every
 corner. The first cascode stage and the bias mirror are not drawn.
 
@@ -64,7 +65,8 @@ corner. The first cascode stage and the bias mirror are not drawn.
 | `make test` | pytest, the isolation check, stage currents at every corner, then `signoff run signoff/varsel.toml` |
 | `make sim` | the main benches at tt, with their figures |
 | `make tables` | the sizing tables of sg13_lv_nmos and npn13G2 (doc/tables.rst, doc/plots/) |
-| `make estimates` | regenerates cells/varsel_estimates.sp from layout/geometry.toml |
+| `make estimates` | draws and extracts the switch, then regenerates cells/varsel_estimates.sp from its drawing, its extracted coupling and layout/geometry.toml |
+| `make cds-bounds` | runs the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md) |
 | `make layout` | draws the core's leaves into build/gds (varsel_trsw so far) from the kit's PCells |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on every drawn leaf |
 | `make layout-plot` | doc/plots/varsel_trsw_layout.png |
