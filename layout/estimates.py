@@ -376,7 +376,7 @@ def check_plate(w, l, wfeed):
     if not 7.0 <= w <= 75.0 or not 7.0 <= l <= 75.0:
         raise GeometryError(f"plate w = {w:g} um, l = {l:g} um: the RF MIM equations "
                             "hold from 7 to 75 um")
-    if not 1.0 <= wfeed <= min(30.0, w - 1.2):
+    if not 1.0 <= wfeed <= min(30.0, w - 1.2) + EPS:
         raise GeometryError(f"plate wfeed = {wfeed:g} um: the RF MIM equations hold "
                             f"from 1 um to {min(30.0, w - 1.2):g} um for w = {w:g} um")
 
@@ -1183,11 +1183,73 @@ def planned_decoupling(geometry, name):
     return Decoupling(name, plates, plate, metal.scaled(1.0 / plates))
 
 
+def feed_width(layout, mim):
+    """Width of the TopMetal1 feed that leaves a MIM plate, across its run."""
+    feeds = [box for box in layout.boxes("TopMetal1") if overlap(box, mim) and not inside(box, mim)]
+    if len(feeds) != 1:
+        raise GeometryError(f"{layout.where}: {len(feeds)} TopMetal1 feeds leave the plate at "
+                            f"({mim[0]:g}, {mim[1]:g}), expected one")
+    box = feeds[0]
+    along_y = box[1] < mim[1] - EPS or box[3] > mim[3] + EPS
+    return box[2] - box[0] if along_y else box[3] - box[1]
+
+
+def read_decoupling(layout, pin, name):
+    """A decoupling return drawn as a Metal5 bar from the bottom plates down a via stack to pin."""
+    where = layout.where
+    metal, (x, y) = layout.label(pin)
+    found = [box for box in layout.boxes(metal)
+             if box[0] - EPS <= x <= box[2] + EPS and box[1] - EPS <= y <= box[3] + EPS]
+    if not found:
+        raise GeometryError(f"{where}: no {metal} under the label '{pin}'")
+    footprint = max(found, key=area)
+    layers, vias = stacked_layers(layout, metal, footprint, same_across=False)
+    if "Metal5" not in layers:
+        raise GeometryError(f"{where}: the '{pin}' stack does not reach Metal5")
+    bar_box = max(layers["Metal5"], key=area)
+
+    # plates whose bottom plate the bar touches
+    plates, bars = [], []
+    for reference in layout.references(["MIM"]):
+        bottom = max(reference_boxes(reference, "Metal5", where), key=area)
+        if not overlap(bottom, bar_box):
+            continue
+        mim = max(reference_boxes(reference, "MIM", where), key=area)
+        # the bar runs from the bottom plate's edge to the far side of the stack
+        if footprint[1] >= bottom[3] - EPS:
+            bars.append((bar_box[3] - bottom[3], bar_box[2] - bar_box[0]))
+        elif footprint[3] <= bottom[1] + EPS:
+            bars.append((bottom[1] - bar_box[1], bar_box[2] - bar_box[0]))
+        elif footprint[0] >= bottom[2] - EPS:
+            bars.append((bar_box[2] - bottom[2], bar_box[3] - bar_box[1]))
+        elif footprint[2] <= bottom[0] + EPS:
+            bars.append((bottom[0] - bar_box[0], bar_box[3] - bar_box[1]))
+        else:
+            raise GeometryError(f"{where}: the '{pin}' stack lies over its plate")
+        plates.append(rf_plate(mim[2] - mim[0], mim[3] - mim[1], feed_width(layout, mim)))
+    if not plates:
+        raise GeometryError(f"{where}: no MIM plate on the '{pin}' bar")
+    if any(abs(p.w - plates[0].w) > EPS or abs(p.l - plates[0].l) > EPS for p in plates):
+        raise GeometryError(f"{where}: the plates on the '{pin}' bar differ")
+
+    levels = [level for level in STACK if level in vias]
+    counts = [len(vias[level]) for level in levels]
+    width, depth = footprint[2] - footprint[0], footprint[3] - footprint[1]
+    length, bar_width = max(bars)
+    metal_return = bar(["Metal5"], length, bar_width)
+    metal_return = metal_return + via_stack(levels, counts, width, depth)
+    return Decoupling(name, len(plates), plates[0], metal_return.scaled(1.0 / len(plates)))
+
+
+def read_cas1(layout):
+    return read_decoupling(layout, "dec", "cas1")
+
+
 # Each decoupling return, the leaf that will hold it, and the reader of that
 # leaf's drawing. A leaf drawn without a reader stops the script, because the
 # plan must not stand in for a drawn part.
 DECOUPLING = {
-    "cas1": ("varsel_lna1", None),
+    "cas1": ("varsel_lna1", read_cas1),
     "cas2": (None, None),
     "vcc": (None, None),
 }
@@ -1280,7 +1342,8 @@ def netlist(switch, budget, case, decouplings, sources):
     ]
     for name, item in decouplings:
         r60, l60 = at_center(item.impedance)
-        lines.append(f"* {name} return: {item.plates} plates of w = {item.plate.w:.2f} um, "
+        count = f"{item.plates} plates" if item.plates > 1 else "1 plate"
+        lines.append(f"* {name} return: {count} of w = {item.plate.w:.2f} um, "
                      f"l = {item.plate.l:.2f} um, C = {item.c * 1e12:.3f} pF; "
                      f"carried L = {l60 * 1e12:.2f} pH, R = {r60:.3f} ohm at 60 GHz")
     lines.append("")

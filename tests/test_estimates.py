@@ -454,11 +454,66 @@ def test_plate_count_sets_ports(tmp_path):
     assert "from build/" not in text.splitlines()[0]
 
 
-def test_drawn_leaf_without_a_reader_fails(tmp_path):
+def test_unreadable_drawn_leaf_fails(tmp_path):
     draw_switch(tmp_path)
     (tmp_path / "varsel_lna1.gds").write_bytes(b"")
-    with pytest.raises(estimates.GeometryError, match="no reader of its cas1 decoupling"):
+    with pytest.raises(estimates.GeometryError, match="varsel_lna1.gds"):
         estimates.build(tmp_path, CASES / "estimates_extracted.spice")
+
+
+# DRAWN DECOUPLING CASE
+
+def draw_decoupling(folder, plates=1, stack_top="Metal5"):
+    """Plates of 20 um on one Metal5 bar, 3.9 um beyond the bottom plates, stacked down to dec."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cap = library.new_cell("case_ccas")
+    add(cap, "MIM", 0, 0, 20, 20)
+    add(cap, "Metal5", -0.6, -0.6, 20.6, 20.6)
+    add(cap, "TopMetal1", 0.55, 0.55, 19.45, 19.45)
+    top = library.new_cell("varsel_lna1")
+    for plate in range(plates):
+        x0 = plate * 21.8
+        top.add(gdstk.Reference(cap, (x0, 0)))
+        add(top, "TopMetal1", x0 + 0.6, -3.0, x0 + 19.4, 0.7)
+    width = 18.8 + (plates - 1) * 21.8
+    add(top, "Metal5", 0.6, 20.3, 0.6 + width, 24.5)
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    counts = {}
+    for lower, via in zip(metals, ["Via1", "Via2", "Via3", "Via4"]):
+        if lower == stack_top:
+            break
+        add(top, lower, 0.6, 21.5, 19.4, 24.5)
+        counts[via] = via_array(top, via, 0.8, 21.7, 38, 6)
+    label(top, "Metal1", "dec", 10.0, 23.0)
+    path = folder / "varsel_lna1.gds"
+    library.write_gds(str(path))
+    return path, counts
+
+
+def test_drawn_decoupling_from_the_formulas(tmp_path):
+    path, counts = draw_decoupling(tmp_path)
+    item = estimates.read_cas1(estimates.Layout(path, "varsel_lna1"))
+    metal = (estimates.bar(["Metal5"], 3.9, 18.8)
+             + estimates.via_stack(list(counts), list(counts.values()), 18.8, 3.0))
+    assert item.plates == 1
+    assert item.plate == estimates.rf_plate(20, 20, 18.8)
+    assert item.metal.r == pytest.approx(metal.r, rel=1e-6)
+    assert item.metal.l == pytest.approx(metal.l, rel=1e-6)
+
+
+def test_two_plates_on_one_bar_share_its_return(tmp_path):
+    one = estimates.read_cas1(estimates.Layout(draw_decoupling(tmp_path)[0], "varsel_lna1"))
+    folder = tmp_path / "two"
+    folder.mkdir()
+    two = estimates.read_cas1(estimates.Layout(draw_decoupling(folder, plates=2)[0], "varsel_lna1"))
+    assert two.plates == 2
+    assert two.impedance(60e9).imag < 0.75 * one.impedance(60e9).imag
+
+
+def test_decoupling_stack_short_of_metal5_fails(tmp_path):
+    path, _ = draw_decoupling(tmp_path, stack_top="Metal3")
+    with pytest.raises(estimates.GeometryError, match="does not reach Metal5"):
+        estimates.read_cas1(estimates.Layout(path, "varsel_lna1"))
 
 
 def test_remainder_is_what_the_netlist_carries(tmp_path):
