@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save vsrc iref xdut.c2 xdut.c4 xdut.e1 xdut.e2 xdut.xlna1.mid xdut.xlna2.mid xdut.xlna2.el vsup#branch @r.xdut.xlc1.rloss[i] @r.xdut.xlc2.rloss[i]
-tran 5p 12n 0 5p
+tran 5p 40n 0 5p
 let psupply = -i(vsup)*v(vsrc)
 let piref = 100u*v(iref)
 let istage1 = @r.xdut.xlc1.rloss[i]

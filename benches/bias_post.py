@@ -7,8 +7,13 @@ sys.path.insert(0, os.getcwd())
 from varsel import measure
 
 # settled windows before and after the MODE edge at 4 ns
-WINDOWS = {"hg": (3.0e-9, 4.0e-9), "lg": (11.0e-9, 12.0e-9)}
-CASCODE = {"hg": ("vce1", "vce2", "vce3h", "vce4"), "lg": ("vce1", "vce2", "vce3l", "vce4")}
+WINDOWS = {"hg": (3.0e-9, 4.0e-9), "lg": (39.0e-9, 40.0e-9)}
+
+# the devices that carry current in each mode
+CASCODE = {
+    "hg": {"q1": "vce1", "q2": "vce2", "q3h": "vce3h", "q4": "vce4"},
+    "lg": {"q1": "vce1", "q2": "vce2", "q3l": "vce3l", "q4": "vce4"},
+}
 
 data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "bias.txt"))
 time = data["time"]
@@ -32,7 +37,10 @@ for mode, window in WINDOWS.items():
     figures[f"{mode}_stage1_ma"] = stage1 * 1e3
     figures[f"{mode}_stage2_ma"] = stage2 * 1e3
     figures[f"{mode}_bias_ma"] = (total - stage1 - stage2) * 1e3
-    figures[f"{mode}_vce_min_v"] = min(average(name, window) for name in CASCODE[mode])
+    vce = {device: average(name, window) for device, name in CASCODE[mode].items()}
+    figures[f"{mode}_vce_min_v"] = min(vce.values())
+    for device, value in vce.items():
+        figures[f"{mode}_vce_{device}_v"] = value
 
 for name, value in figures.items():
     print(f"{name} = {value:.4f}")

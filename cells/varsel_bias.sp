@@ -2,26 +2,64 @@
 .subckt varsel_bias iref vcc vb1 vb3h vb3l vcas1 vcas2 gnd
 
 * REFERENCE AND MULTIPLIER
-xqref iref iref gnd gnd npn13G2 Nx=1
-xqm   pd   iref gnd gnd npn13G2 Nx=1
-xmpd1 pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmpd2 pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* eight Nx 1 each in common centroid, so the 10% area draw of each instance
+* averages to about 3.5% at no cost in current
+xqrefa iref iref gnd gnd npn13G2 Nx=1
+xqrefb iref iref gnd gnd npn13G2 Nx=1
+xqrefc iref iref gnd gnd npn13G2 Nx=1
+xqrefd iref iref gnd gnd npn13G2 Nx=1
+xqrefe iref iref gnd gnd npn13G2 Nx=1
+xqreff iref iref gnd gnd npn13G2 Nx=1
+xqrefg iref iref gnd gnd npn13G2 Nx=1
+xqrefh iref iref gnd gnd npn13G2 Nx=1
+xqma pd iref gnd gnd npn13G2 Nx=1
+xqmb pd iref gnd gnd npn13G2 Nx=1
+xqmc pd iref gnd gnd npn13G2 Nx=1
+xqmd pd iref gnd gnd npn13G2 Nx=1
+xqme pd iref gnd gnd npn13G2 Nx=1
+xqmf pd iref gnd gnd npn13G2 Nx=1
+xqmg pd iref gnd gnd npn13G2 Nx=1
+xqmh pd iref gnd gnd npn13G2 Nx=1
 
-* STAGE 1 SOURCE, 2.5 X IREF
+* PMOS MIRROR, 50 UA A 20 UM UNIT
+xmpda pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmpdb pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* STAGE 1 SOURCE, 10 X IREF
 xmp1a vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp1b vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp1c vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp1d vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp1e vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1f vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1g vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1h vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1i vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1j vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1k vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1l vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1m vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1n vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1o vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1p vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1q vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1r vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1s vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp1t vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * STAGE 1 REPLICA
-* Nx 1 against Q1's 20, at Q1's 0.25 mA a unit (npn13G2 table);
-* 20 kohm matches the drop of Q1's 1 kohm base feed
-xqr1 vb1 b1r gnd gnd npn13G2 Nx=1
-xrr1 vb1 b1r gnd rppd w=0.5u l=38u
+* four Nx 1 at Q1's 0.25 mA a unit, a fifth of Q1's 20. The base and emitter
+* resistors are five times Q1's base feed and the series loss of Le1, so both
+* drops match and stage 1 runs at 5 mA.
+xqr1a vb1 b1r e1r gnd npn13G2 Nx=1
+xqr1b vb1 b1r e1r gnd npn13G2 Nx=1
+xqr1c vb1 b1r e1r gnd npn13G2 Nx=1
+xqr1d vb1 b1r e1r gnd npn13G2 Nx=1
+xrr1 vb1 b1r gnd rppd w=0.5u l=9.65u
+xrer1 e1r gnd gnd rppd w=40u l=0.4u
 xcb1 vb1 gnd cap_cmim w=20u l=20u
 
-* STAGE 2 SOURCES, 5 X IREF EACH
+* STAGE 2 HIGH-GAIN SOURCE, 10 X IREF
 xmp3ha vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3hb vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3hc vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -32,6 +70,19 @@ xmp3hg vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmp3hh vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3hi vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3hj vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hk vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hl vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hm vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hn vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3ho vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hp vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hq vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hr vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3hs vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmp3ht vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* STAGE 2 LOW-GAIN SOURCE, 4.5 X IREF
+* Q3l runs about 2.65 mA, so Rdeg drops 0.16 V and Q3l keeps 0.8 V at ss_cold.
 xmp3la vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3lb vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3lc vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -41,22 +92,35 @@ xmp3lf vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmp3lg vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3lh vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3li vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmp3lj vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * STAGE 2 REPLICAS
-* Nx 1 against 6 for Q3h and Q3l; Q3l's replica carries 6 x Rdeg
-xqr3h vb3h b3hr gnd gnd npn13G2 Nx=1
-xrr3h vb3h b3hr gnd rppd w=0.5u l=11.3u
+* Q3h's two Nx 1 at 0.5 mA a unit carry three times its base feed and the
+* loss of Le2. Q3l's single Nx 1 carries six times its base feed and six times
+* Rdeg plus that loss. The 0.16 V of ballast cuts its area sensitivity to
+* about an eighth.
+xqr3ha vb3h b3hr e3hr gnd npn13G2 Nx=1
+xqr3hb vb3h b3hr e3hr gnd npn13G2 Nx=1
+xrr3h vb3h b3hr gnd rppd w=0.5u l=5.67u
+xrer3h e3hr gnd gnd rppd w=60u l=0.4u
 xcb3h vb3h gnd cap_cmim w=20u l=20u
 xqr3l vb3l b3lr e3lr gnd npn13G2 Nx=1
-xrr3l vb3l b3lr gnd rppd w=0.5u l=11.3u
-xrdr3l e3lr gnd gnd rppd w=0.667u l=0.8u
+xrr3l vb3l b3lr gnd rppd w=0.5u l=3.54u
+xrer3l e3lr gnd gnd rppd w=0.667u l=0.615u
 xcb3l vb3l gnd cap_cmim w=20u l=20u
 
 * CASCODE BASES
-* a small drop below VCC, so both devices of a cascode share the supply
+* Each feed carries base current only. Q4's is 1.8 kohm because beta falls
+* when hot, so its drop grows from about 10 mV at ss_cold, where Q3l needs the
+* room, to about 20 mV at ss_hot, where Q4 does.
 xrcas1 vcc vcas1 gnd rppd w=0.5u l=7.4u
-xrcas2 vcc vcas2 gnd rppd w=0.5u l=7.4u
+xrcas2 vcc vcas2 gnd rppd w=0.5u l=3.2u
+
+* MODE EDGE BALANCE
+* At a MODE edge 20 source drains swing one way and 9 the other. Their net
+* gate-drain charge kicked pd by 7 mV, which settles in about 10 ns and held
+* the stage currents 2 to 3% off 4 ns after the edge. 31 fF from vb3l returns
+* the difference and leaves 0.5%.
+xcbal vb3l pd cap_cmim w=4.5u l=4.5u
 
 * WIRE LOAD
 cwiref iref gnd 5f

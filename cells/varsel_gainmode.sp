@@ -2,12 +2,16 @@
 .subckt varsel_gainmode mode vb3h vb3l gnd
 
 * HIGH GAIN: MODE HIGH SHUNTS Q3L'S REPLICA
-xmnl vb3l mode gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 3.9 um sinks 0.59 mA, 1.3 times the 0.45 mA source, at 0.15 V with
+* the 1.14 V of vlogic at ss_hot
+xmnl vb3l mode gnd gnd sg13_lv_nmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u
 
 * LOW GAIN: Q3L'S RISEN REPLICA NODE SHUNTS Q3H'S
-* vb3l stands for MODE inverted, so no level above 1.1 V reaches either device.
+* vb3l stands for MODE inverted, so no level above vlogic reaches either device.
 * vb3l depends on MODE alone, so the pair has no loop and no second state.
-xmnh vb3h vb3l gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 14 um in 2 um fingers sinks 1.3 mA, 1.3 times the 1 mA source, at 0.15 V
+* with the 0.96 V that vb3l gives at ss_hot
+xmnh vb3h vb3l gnd gnd sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 
 * WIRE LOAD
 cwmode mode gnd 3f

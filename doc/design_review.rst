@@ -6,7 +6,9 @@ calculation. A second reading of the plan added one case. The table keeps
 each failing case in our own terms, its severity, the fix or the reason for
 none, what covers it, and where it stands after the first transistor cut.
 Every figure in the last column is from ``make test`` on 2026-12-23, on the
-schematic netlists with the estimates of the planned geometry. Nothing has
+schematic netlists with the estimates of the planned geometry. Findings 6,
+10, 12 and 13 instead give ``signoff sim`` runs of the redesigned bias, on
+the same netlists, as listed in the note Bias and gain mode. Nothing has
 been drawn or extracted.
 
 Plan figures against the PDK
@@ -91,12 +93,13 @@ Findings
      - A 100 uA mirror inside 0.5 mA cannot hold each stage at its density,
        and a 100 kohm bench source steals IREF.
      - medium
-     - An npn mirror and an hv PMOS multiplier feed one replica a stage at
-       its own density. IREF has 1 Mohm.
+     - An npn mirror and an hv PMOS multiplier feed the replicas at each
+       stage's own density. Each replica carries its stage's base feed and
+       emitter loss, scaled by the area ratio. IREF has 1 Mohm.
      - bias bench at every corner (``make stages``); hg_power and its
        mismatch row
-     - stage 1 4.34 to 4.55 mA, stage 2 2.77 to 2.95 mA, 17.52 mW at tt,
-       22.21 mW worst over mismatch (finding 12)
+     - stage 1 4.89 to 5.15 mA, stage 2 2.97 to 3.13 mA in high gain and
+       2.58 to 2.67 mA in low gain, 21.35 mW at tt (finding 12)
    * - 7
      - The switch shorts ANT in transmit, so a transmitter joined at ANT
        would lose about 15 dB.
@@ -131,8 +134,9 @@ Findings
        Q3l's replica node shunts Q3h's. No terminal pair sees more than
        1.26 V, and vb3l depends on MODE alone, so there is no loop.
      - sp gain_step at every corner; arm bench
-     - Q3h carries about 1 pA in low gain at tt, ss_hot and ff_cold
-       (design sweep, not a bench figure)
+     - Each shunt sinks 1.3 times its source at ss_hot with 0.15 V across
+       it. The shunted node sits at 0.06 to 0.11 V at every corner
+       (operating points of the bias deck, not a bench figure).
    * - 11
      - Lc1 and Lc2 on one decoupled node close a loop between the stages
        through the decoupling return (K -6.5 near 40 GHz at tt).
@@ -146,19 +150,23 @@ Findings
        kit's 10% area mismatch moves the supply power by about 25% over
        20 samples.
      - medium
-     - Not fixed in the first cut. The replicas and mirror are to average
-       several instances, at the cost of bias current.
-     - hg_power_mismatch, hg_gain_mismatch and hg_nf_mismatch
-     - rows met (13.2 to 22.2 mW, gain 19.01 dB and NF 5.69 dB worst),
-       spread still open
+     - The reference and mirror devices are eight Nx 1 each, the stage-1
+       replica averages four, Q3h's two, and Q3l's single replica is
+       ballasted by six times Rdeg. The bias takes 2.65 mA with IREF.
+     - hg_power_mismatch, hg_gain_mismatch, gain_step_mismatch and
+       hg_nf_mismatch
+     - 19.46 to 23.19 mW at tt. Step 8.31 to 13.38 dB and gain 17.82 dB
+       worst over every corner. NF misses in one sample of 20 at ss_hot
+       (7.70 dB), with near-nominal bias currents.
    * - 13
      - Q3l's Vce in low gain is 0.75 V at ss_cold with the Rdeg drop, below
        the plan's 0.8 V headroom.
      - low
-     - Not fixed in the first cut. No row fails. The cascode bases already sit
-       only a few tens of mV below VCC.
-     - bias bench, lg_vce_min_v, at every corner
-     - open
+     - Rdeg is 57 ohm at about 2.65 mA, so it drops 0.16 V. Q4's base feed
+       is 1.8 kohm, whose drop grows with temperature as beta falls.
+     - bias bench, the Vce of each device at every corner
+     - Q3l 0.820 V at ss_cold and Q4 0.804 V at ss_hot, every device at
+       least 0.8 V at each corner. Samples reach 0.782 V (Q3l, ss_cold).
    * - 14
      - Counting the drain-source coupling twice, once in the estimate and
        once in what Magic extracts, is not pessimistic for a tuned input.

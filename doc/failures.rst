@@ -108,3 +108,49 @@ period), the arm transient read the high-gain tone 0.4 dB and the low-gain
 tone 0.8 dB above the S-parameter gains at tt. Halving the step brought it
 to 0.13 dB but took the run to 40,020 points. The arm deck sets trapezoidal
 integration, which reads 0.15 dB high at 0.5 ps.
+
+Gain-mode shunt too small for the averaged replicas
+---------------------------------------------------
+
+With Q3h's replica averaged over two instances its source carries 1 mA. The
+first cut's 5 um shunt, driven by vb3l at 0.97 V, could only pull vb3h down
+to 0.72 V in low gain at ss_hot (operating point of the bias deck), so Q3h
+stayed partly on. The Q3h shunt is now 14 um in seven fingers, sized for
+1.33 mA at 0.15 V with that gate drive, and holds vb3h near 0.1 V. The Q3l
+shunt is 3.9 um, sized the same way for its 0.45 mA source at vlogic.
+
+Gain step tail after Rdeg was lowered
+-------------------------------------
+
+Rdeg went from 70 to 57 ohm and Q3l's current from 2.9 to about 2.65 mA at tt,
+so the Rdeg drop fell to 0.16 V and Q3l kept 0.8 V at ss_cold. With Q3l's
+1 kohm base feed the step at ss_hot fell to 8.80 dB, and 7.85 dB in sample 10
+(one of 20 samples outside the row). Q3l's base feed also loads its base
+behind the 10 fF Cic at 60 GHz, so it sets the low-gain drive without
+touching the headroom or the high-gain path. Over 20 samples at ss_hot and
+ff_cold, schematic:
+
+=========  =====================  =====================
+Feed       Step, ss_hot, worst    Step, ff_cold, worst
+=========  =====================  =====================
+1 kohm     7.85 dB                not run
+500 ohm    8.06 dB                12.97 dB
+250 ohm    8.55 dB                13.80 dB
+330 ohm    8.31 dB                13.39 dB
+=========  =====================  =====================
+
+330 ohm leaves about the same margin at both ends, and the replica's base
+resistor is six times that.
+
+Low-gain bias read while the mirror was still settling
+------------------------------------------------------
+
+After the sources grew to 20, 20 and 9 units, the bias bench read stage 1 at
+5.13 mA in low gain against 5.04 mA in high gain at tt, and a 300 ns run
+showed the low-gain value settling back to 5.04 mA within about 30 ns. At a
+MODE edge 20 source drains fall and 9 rise, and their net gate-drain charge
+moved the PMOS gate node by about 7 mV. That node recovers in about 10 ns.
+A 31 fF cap_cmim from vb3l to the gate node returns the difference, and the
+stage currents are now within 0.5% of their final values 4 ns after the edge
+at every corner (40 ns runs of the bias deck). The bias bench reads low gain
+from 39 to 40 ns.

@@ -200,21 +200,21 @@ LG_BIAS = {"psupply": 14e-3, "piref": 0.16e-3, "istage1": 4.3e-3, "istage2": 1.2
            "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1}
 
 
-def bias_columns():
-    """Constant values in 3 to 4 ns and 11 to 12 ns, half a step wider, others elsewhere."""
-    time = np.arange(2401) * 5e-12
+def bias_columns(stop=40e-9):
+    """Constant values in 3 to 4 ns and 39 to 40 ns, half a step wider, others elsewhere."""
+    time = np.arange(round(stop / 5e-12) + 1) * 5e-12
     margin = 2.5e-12
     high = (time >= 3e-9 - margin) & (time <= 4e-9 + margin)
-    low = time >= 11e-9 - margin
+    low = time >= 39e-9 - margin
     columns = {"time": time}
     for name in HG_BIAS:
-        elsewhere = 1.3 * HG_BIAS[name] * (1 + time / 12e-9)
+        elsewhere = 1.3 * HG_BIAS[name] * (1 + time / 40e-9)
         columns[name] = np.where(high, HG_BIAS[name], np.where(low, LG_BIAS[name], elsewhere))
     return columns
 
 
-def write_bias(folder, garble=None):
-    write_wrdata(folder / "bias.txt", bias_columns())
+def write_bias(folder, garble=None, stop=40e-9):
+    write_wrdata(folder / "bias.txt", bias_columns(stop))
     if garble:
         path = folder / "bias.txt"
         path.write_text(garble(path.read_text()))
@@ -250,6 +250,7 @@ RUNS = {
     "bias": ("bias_post.py", write_bias),
     "bias_truncated": ("bias_post.py", partial(write_bias, garble=truncate)),
     "bias_word_in_row": ("bias_post.py", partial(write_bias, garble=word_in_row)),
+    "bias_short": ("bias_post.py", partial(write_bias, stop=12e-9)),
 }
 
 
@@ -380,7 +381,15 @@ def test_bias_figures(runs):
         expected[f"{mode}_bias_ma"] = (bias["psupply"] / VDD - bias["istage1"] - bias["istage2"]) * 1e3
     expected["hg_vce_min_v"] = HG_BIAS["vce3h"]
     expected["lg_vce_min_v"] = LG_BIAS["vce2"]
+    for device in ("q1", "q2", "q3h", "q4"):
+        expected[f"hg_vce_{device}_v"] = HG_BIAS["vce" + device[1:]]
+    for device in ("q1", "q2", "q3l", "q4"):
+        expected[f"lg_vce_{device}_v"] = LG_BIAS["vce" + device[1:]]
     assert passed(runs["bias"]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_bias_record_ending_before_low_gain_window_fails(runs):
+    assert "too few samples" in failed(runs["bias_short"])
 
 
 @pytest.mark.parametrize("case", ["bias_truncated", "bias_word_in_row"])
