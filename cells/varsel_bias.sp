@@ -2,24 +2,42 @@
 .subckt varsel_bias iref vcc vb1 vb3h vb3l vcas1 vcas2 gnd
 
 * REFERENCE AND MULTIPLIER
-* eight Nx 1 each in common centroid, so the 10% area draw of each instance
-* averages to about 3.5% at no cost in current
-xqrefa iref iref gnd gnd npn13G2 Nx=1
-xqrefb iref iref gnd gnd npn13G2 Nx=1
-xqrefc iref iref gnd gnd npn13G2 Nx=1
-xqrefd iref iref gnd gnd npn13G2 Nx=1
-xqrefe iref iref gnd gnd npn13G2 Nx=1
-xqreff iref iref gnd gnd npn13G2 Nx=1
-xqrefg iref iref gnd gnd npn13G2 Nx=1
-xqrefh iref iref gnd gnd npn13G2 Nx=1
-xqma pd iref gnd gnd npn13G2 Nx=1
-xqmb pd iref gnd gnd npn13G2 Nx=1
-xqmc pd iref gnd gnd npn13G2 Nx=1
-xqmd pd iref gnd gnd npn13G2 Nx=1
-xqme pd iref gnd gnd npn13G2 Nx=1
-xqmf pd iref gnd gnd npn13G2 Nx=1
-xqmg pd iref gnd gnd npn13G2 Nx=1
-xqmh pd iref gnd gnd npn13G2 Nx=1
+* Eight Nx 1 each in common centroid, so the 10% area draw of each instance
+* averages to about 3.5% at no cost in current. 8 kohm under each emitter
+* drops 0.1 V, which cuts the area term to a fifth and averages the
+* resistors' own spread over eight.
+xqrefa iref iref erefa gnd npn13G2 Nx=1
+xrerefa erefa gnd gnd rppd w=0.5u l=15u
+xqrefb iref iref erefb gnd npn13G2 Nx=1
+xrerefb erefb gnd gnd rppd w=0.5u l=15u
+xqrefc iref iref erefc gnd npn13G2 Nx=1
+xrerefc erefc gnd gnd rppd w=0.5u l=15u
+xqrefd iref iref erefd gnd npn13G2 Nx=1
+xrerefd erefd gnd gnd rppd w=0.5u l=15u
+xqrefe iref iref erefe gnd npn13G2 Nx=1
+xrerefe erefe gnd gnd rppd w=0.5u l=15u
+xqreff iref iref ereff gnd npn13G2 Nx=1
+xrereff ereff gnd gnd rppd w=0.5u l=15u
+xqrefg iref iref erefg gnd npn13G2 Nx=1
+xrerefg erefg gnd gnd rppd w=0.5u l=15u
+xqrefh iref iref erefh gnd npn13G2 Nx=1
+xrerefh erefh gnd gnd rppd w=0.5u l=15u
+xqma pd iref ema gnd npn13G2 Nx=1
+xrema ema gnd gnd rppd w=0.5u l=15u
+xqmb pd iref emb gnd npn13G2 Nx=1
+xremb emb gnd gnd rppd w=0.5u l=15u
+xqmc pd iref emc gnd npn13G2 Nx=1
+xremc emc gnd gnd rppd w=0.5u l=15u
+xqmd pd iref emd gnd npn13G2 Nx=1
+xremd emd gnd gnd rppd w=0.5u l=15u
+xqme pd iref eme gnd npn13G2 Nx=1
+xreme eme gnd gnd rppd w=0.5u l=15u
+xqmf pd iref emf gnd npn13G2 Nx=1
+xremf emf gnd gnd rppd w=0.5u l=15u
+xqmg pd iref emg gnd npn13G2 Nx=1
+xremg emg gnd gnd rppd w=0.5u l=15u
+xqmh pd iref emh gnd npn13G2 Nx=1
+xremh emh gnd gnd rppd w=0.5u l=15u
 
 * PMOS MIRROR, 50 UA A 20 UM UNIT
 xmpda pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -48,7 +66,7 @@ xmp1s vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=4
 xmp1t vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * STAGE 1 REPLICA
-* four Nx 1 at Q1's 0.25 mA a unit, a fifth of Q1's 20. The base and emitter
+* Four Nx 1 at Q1's 0.25 mA a unit, a fifth of Q1's 20. The base and emitter
 * resistors are five times Q1's base feed and the series loss of Le1, so both
 * drops match and stage 1 runs at 5 mA.
 xqr1a vb1 b1r e1r gnd npn13G2 Nx=1
@@ -82,7 +100,7 @@ xmp3hs vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmp3ht vb3h pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * STAGE 2 LOW-GAIN SOURCE, 4.5 X IREF
-* Q3l runs about 2.65 mA, so Rdeg drops 0.16 V and Q3l keeps 0.8 V at ss_cold.
+* Q3l runs about 2.6 mA, so Rdeg drops 0.15 V and Q3l keeps 0.8 V at ss_cold.
 xmp3la vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3lb vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmp3lc vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -96,7 +114,7 @@ xmp3li vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 * STAGE 2 REPLICAS
 * Q3h's two Nx 1 at 0.5 mA a unit carry three times its base feed and the
 * loss of Le2. Q3l's single Nx 1 carries six times its base feed and six times
-* Rdeg plus that loss. The 0.16 V of ballast cuts its area sensitivity to
+* Rdeg plus that loss. The 0.15 V of ballast cuts its area sensitivity to
 * about an eighth.
 xqr3ha vb3h b3hr e3hr gnd npn13G2 Nx=1
 xqr3hb vb3h b3hr e3hr gnd npn13G2 Nx=1
@@ -104,16 +122,16 @@ xrr3h vb3h b3hr gnd rppd w=0.5u l=5.67u
 xrer3h e3hr gnd gnd rppd w=60u l=0.4u
 xcb3h vb3h gnd cap_cmim w=20u l=20u
 xqr3l vb3l b3lr e3lr gnd npn13G2 Nx=1
-xrr3l vb3l b3lr gnd rppd w=0.5u l=3.54u
-xrer3l e3lr gnd gnd rppd w=0.667u l=0.615u
+xrr3l vb3l b3lr gnd rppd w=0.5u l=3.19u
+xrer3l e3lr gnd gnd rppd w=0.667u l=0.575u
 xcb3l vb3l gnd cap_cmim w=20u l=20u
 
 * CASCODE BASES
-* Each feed carries base current only. Q4's is 1.8 kohm because beta falls
-* when hot, so its drop grows from about 10 mV at ss_cold, where Q3l needs the
-* room, to about 20 mV at ss_hot, where Q4 does.
+* Each feed carries base current only. Q4's is 2.5 kohm because beta falls
+* when hot, so its drop grows from about 13 mV at ss_cold, where Q3l needs the
+* room, to about 28 mV at ss_hot, where Q4 does.
 xrcas1 vcc vcas1 gnd rppd w=0.5u l=7.4u
-xrcas2 vcc vcas2 gnd rppd w=0.5u l=3.2u
+xrcas2 vcc vcas2 gnd rppd w=0.5u l=4.6u
 
 * MODE EDGE BALANCE
 * At a MODE edge 20 source drains swing one way and 9 the other. Their net

@@ -9,9 +9,9 @@ xmnl vb3l mode gnd gnd sg13_lv_nmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8
 * LOW GAIN: Q3L'S RISEN REPLICA NODE SHUNTS Q3H'S
 * vb3l stands for MODE inverted, so no level above vlogic reaches either device.
 * vb3l depends on MODE alone, so the pair has no loop and no second state.
-* 14 um in 2 um fingers sinks 1.3 mA, 1.3 times the 1 mA source, at 0.15 V
-* with the 0.96 V that vb3l gives at ss_hot
-xmnh vb3h vb3l gnd gnd sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+* 14.35 um sinks 1.29 mA, 1.3 times the 0.99 mA source, at 0.15 V with the
+* 0.95 V that vb3l gives at ss_hot
+xmnh vb3h vb3l gnd gnd sg13_lv_nmos w=14.35u l=0.13u ng=7 as=3.034p ad=3.034p ps=19.36u pd=19.36u
 
 * WIRE LOAD
 cwmode mode gnd 3f

@@ -18,15 +18,15 @@ xq3hc mid bh e2 gnd npn13G2 Nx=2
 xq3la mid bl el gnd npn13G2 Nx=2
 xq3lb mid bl el gnd npn13G2 Nx=2
 xq3lc mid bl el gnd npn13G2 Nx=2
-* about 57 ohm (63 at wcs), 0.16 V at the 2.6 mA of ss_cold
-xrdeg el e2 gnd rppd w=4u l=0.6u
+* about 54 ohm (59 at wcs), 0.15 V at the 2.6 mA of ss_cold
+xrdeg el e2 gnd rppd w=4u l=0.56u
 
 * BASE FEEDS
-* 1 kohm to Q3h. Q3l's 330 ohm also loads its base behind Cic at 60 GHz and
+* 1 kohm to Q3h. Q3l's 300 ohm also loads its base behind Cic at 60 GHz and
 * sets the low-gain drive, which centres the step between ss_hot and ff_cold.
 * The replicas carry the same drops.
 xrbh vbh bh gnd rppd w=1u l=3.7u
-xrbl vbl bl gnd rppd w=1u l=1u
+xrbl vbl bl gnd rppd w=1u l=0.88u
 
 * Q4, SHARED CASCODE
 xq4a c4 vcas mid gnd npn13G2 Nx=2

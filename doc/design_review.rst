@@ -98,8 +98,8 @@ Findings
        emitter loss, scaled by the area ratio. IREF has 1 Mohm.
      - bias bench at every corner (``make stages``); hg_power and its
        mismatch row
-     - stage 1 4.89 to 5.15 mA, stage 2 2.97 to 3.13 mA in high gain and
-       2.58 to 2.67 mA in low gain, 21.35 mW at tt (finding 12)
+     - stage 1 4.88 to 5.13 mA, stage 2 2.96 to 3.12 mA in high gain and
+       2.58 to 2.66 mA in low gain, 21.30 mW at tt (finding 12)
    * - 7
      - The switch shorts ANT in transmit, so a transmitter joined at ANT
        would lose about 15 dB.
@@ -150,23 +150,24 @@ Findings
        kit's 10% area mismatch moves the supply power by about 25% over
        20 samples.
      - medium
-     - The reference and mirror devices are eight Nx 1 each, the stage-1
-       replica averages four, Q3h's two, and Q3l's single replica is
-       ballasted by six times Rdeg. The bias takes 2.65 mA with IREF.
+     - The reference and mirror devices are eight Nx 1 each with 8 kohm
+       under each emitter, the stage-1 replica averages four, Q3h's two,
+       and Q3l's single replica is ballasted by six times Rdeg. The bias
+       takes 2.64 mA with IREF.
      - hg_power_mismatch, hg_gain_mismatch, gain_step_mismatch and
        hg_nf_mismatch
-     - 19.46 to 23.19 mW at tt. Step 8.31 to 13.38 dB and gain 17.82 dB
+     - 19.63 to 22.79 mW at tt. Step 8.43 to 13.37 dB and gain 17.97 dB
        worst over every corner. NF misses in one sample of 20 at ss_hot
-       (7.70 dB), with near-nominal bias currents.
+       (7.59 dB), which has the highest stage-1 current of the 20.
    * - 13
      - Q3l's Vce in low gain is 0.75 V at ss_cold with the Rdeg drop, below
        the plan's 0.8 V headroom.
      - low
-     - Rdeg is 57 ohm at about 2.65 mA, so it drops 0.16 V. Q4's base feed
-       is 1.8 kohm, whose drop grows with temperature as beta falls.
+     - Rdeg is 54 ohm at about 2.6 mA, so it drops 0.15 V. Q4's base feed
+       is 2.5 kohm, whose drop grows with temperature as beta falls.
      - bias bench, the Vce of each device at every corner
-     - Q3l 0.820 V at ss_cold and Q4 0.804 V at ss_hot, every device at
-       least 0.8 V at each corner. Samples reach 0.782 V (Q3l, ss_cold).
+     - Q3l 0.824 V at ss_cold and Q4 0.811 V at ss_hot. Every device holds
+       0.8 V at each corner and in each of 20 samples (0.802 V lowest).
    * - 14
      - Counting the drain-source coupling twice, once in the estimate and
        once in what Magic extracts, is not pessimistic for a tuned input.

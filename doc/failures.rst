@@ -115,9 +115,10 @@ Gain-mode shunt too small for the averaged replicas
 With Q3h's replica averaged over two instances its source carries 1 mA. The
 first cut's 5 um shunt, driven by vb3l at 0.97 V, could only pull vb3h down
 to 0.72 V in low gain at ss_hot (operating point of the bias deck), so Q3h
-stayed partly on. The Q3h shunt is now 14 um in seven fingers, sized for
-1.33 mA at 0.15 V with that gate drive, and holds vb3h near 0.1 V. The Q3l
-shunt is 3.9 um, sized the same way for its 0.45 mA source at vlogic.
+stayed partly on. The Q3h shunt is now 14.35 um in seven fingers, which
+sinks 1.3 times its 0.99 mA source at 0.15 V with the final 0.95 V of gate
+drive, and holds vb3h near 0.1 V. The Q3l shunt is 3.9 um, sized the same
+way for its 0.45 mA source at vlogic.
 
 Gain step tail after Rdeg was lowered
 -------------------------------------
@@ -139,8 +140,22 @@ Feed       Step, ss_hot, worst    Step, ff_cold, worst
 330 ohm    8.31 dB                13.39 dB
 =========  =====================  =====================
 
-330 ohm leaves about the same margin at both ends, and the replica's base
-resistor is six times that.
+330 ohm left about the same margin at both ends. The final cut uses 300 ohm
+with Rdeg at 54 ohm, once the mirror was degenerated (next entry), and the
+replica's base resistor is six times the feed.
+
+Mismatch tails with a plain reference mirror
+--------------------------------------------
+
+With the reference and mirror devices as eight plain Nx 1 each, their 5%
+ratio spread moved every stage current together. Over 20 samples the
+high-gain power at tt ran from 19.46 to 23.19 mW, low-gain stage 2 spread by
+7% (sigma), and Q3l's Vce at ss_cold fell to 0.782 V in one sample, while Q4
+at ss_hot reached 0.795 V. 8 kohm of rppd under each of the sixteen emitters
+drops 0.1 V, so the area term falls to about a fifth, and the resistors' own
+spread averages over eight. Low-gain stage 2 then spread by 2.8% at tt, and
+Rdeg at 54 ohm with Q4's feed at 2.5 kohm keeps both devices at 0.80 V or
+more in every sample at ss_cold and ss_hot.
 
 Low-gain bias read while the mirror was still settling
 ------------------------------------------------------
