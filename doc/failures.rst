@@ -221,3 +221,64 @@ Estimates from the drawn switch
 - The first case with unequal plates placed the larger plate away from its
   feed, so the reader did not take it for a Cres plate and the test saw no
   error. Each plate now sits under its own feed whatever its size.
+
+Gain-mode shunt too small for the averaged replicas
+---------------------------------------------------
+
+With Q3h's replica averaged over two instances its source carries 1 mA. The
+first cut's 5 um shunt, driven by vb3l at 0.97 V, could only pull vb3h down
+to 0.72 V in low gain at ss_hot (operating point of the bias deck), so Q3h
+stayed partly on. The Q3h shunt is now 14.35 um in seven fingers, which
+sinks 1.3 times its 0.99 mA source at 0.15 V with the final 0.95 V of gate
+drive, and holds vb3h near 0.1 V. The Q3l shunt is 3.9 um, sized the same
+way for its 0.45 mA source at vlogic.
+
+Gain step tail after Rdeg was lowered
+-------------------------------------
+
+Rdeg went from 70 to 57 ohm and Q3l's current from 2.9 to about 2.65 mA at tt,
+so the Rdeg drop fell to 0.16 V and Q3l kept 0.8 V at ss_cold. With Q3l's
+1 kohm base feed the step at ss_hot fell to 8.80 dB, and 7.85 dB in sample 10
+(one of 20 samples outside the row). Q3l's base feed also loads its base
+behind the 10 fF Cic at 60 GHz, so it sets the low-gain drive without
+touching the headroom or the high-gain path. Over 20 samples at ss_hot and
+ff_cold, schematic:
+
+=========  =====================  =====================
+Feed       Step, ss_hot, worst    Step, ff_cold, worst
+=========  =====================  =====================
+1 kohm     7.85 dB                not run
+500 ohm    8.06 dB                12.97 dB
+250 ohm    8.55 dB                13.80 dB
+330 ohm    8.31 dB                13.39 dB
+=========  =====================  =====================
+
+330 ohm left about the same margin at both ends. The final cut uses 300 ohm
+with Rdeg at 54 ohm, once the mirror was degenerated (next entry), and the
+replica's base resistor is six times the feed.
+
+Mismatch tails with a plain reference mirror
+--------------------------------------------
+
+With the reference and mirror devices as eight plain Nx 1 each, their 5%
+ratio spread moved every stage current together. Over 20 samples the
+high-gain power at tt ran from 19.46 to 23.19 mW, low-gain stage 2 spread by
+7% (sigma), and Q3l's Vce at ss_cold fell to 0.782 V in one sample, while Q4
+at ss_hot reached 0.795 V. 8 kohm of rppd under each of the sixteen emitters
+drops 0.1 V, so the area term falls to about a fifth, and the resistors' own
+spread averages over eight. Low-gain stage 2 then spread by 2.8% at tt, and
+Rdeg at 54 ohm with Q4's feed at 2.5 kohm keeps both devices at 0.80 V or
+more in every sample at ss_cold and ss_hot.
+
+Low-gain bias read while the mirror was still settling
+------------------------------------------------------
+
+After the sources grew to 20, 20 and 9 units, the bias bench read stage 1 at
+5.13 mA in low gain against 5.04 mA in high gain at tt, and a 300 ns run
+showed the low-gain value settling back to 5.04 mA within about 30 ns. At a
+MODE edge 20 source drains fall and 9 rise, and their net gate-drain charge
+moved the PMOS gate node by about 7 mV. That node recovers in about 10 ns.
+A 31 fF cap_cmim from vb3l to the gate node returns the difference, and the
+stage currents are now within 0.5% of their final values 4 ns after the edge
+at every corner (40 ns runs of the bias deck). The bias bench reads low gain
+from 39 to 40 ns.
