@@ -3,7 +3,7 @@
 * COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
 * Lc1 tunes the stage-1 tank above 60 GHz, because centred it leaves a gain
 * step of 6 to 8 dB at ss_hot.
-.param varsel_lsh=74.7p varsel_lin=106p varsel_le1=28p varsel_lc1=78p varsel_le2=39.7p varsel_lc2=136.1p
+.param varsel_lsh=58p varsel_lin=114p varsel_le1=28p varsel_lc1=78p varsel_le2=39.7p varsel_lc2=136.1p
 
 .subckt varsel ant rfout ctl mode iref vcc gnd
 

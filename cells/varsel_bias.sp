@@ -129,8 +129,10 @@ xcb3l vb3l gnd cap_cmim w=20u l=20u
 * CASCODE BASES
 * Each feed carries base current only. Q4's is 2.5 kohm because beta falls
 * when hot, so its drop grows from about 13 mV at ss_cold, where Q3l needs the
-* room, to about 28 mV at ss_hot, where Q4 does.
-xrcas1 vcc vcas1 gnd rppd w=0.5u l=7.4u
+* room, to about 28 mV at ss_hot, where Q4 does. Q2's is about 9.7 kohm: Nx 14
+* sits about 35 mV higher on mid than Q2 of Nx 4 did, and the larger drop
+* gives Q1 and Q2 about 0.9 V each at ss_hot and ss_cold.
+xrcas1 vcc vcas1 gnd rppd w=0.5u l=18u
 xrcas2 vcc vcas2 gnd rppd w=0.5u l=4.6u
 
 * MODE EDGE BALANCE
