@@ -34,10 +34,10 @@ xq4b c4 vcas mid gnd npn13G2 Nx=2
 
 * CASCODE BASE DECOUPLING
 * two 20 um plates; 15 ohm in series, since 33 ohm let the output show
-* negative resistance near 75 GHz at ff_cold
+* negative resistance near 75 GHz at ff_cold. rppd at its least length, 0.5 um
 xccas1 vcas ncas cap_cmim w=20u l=20u
 xccas2 vcas ncas cap_cmim w=20u l=20u
-xrcas ncas dec gnd rppd w=10u l=0.3u
+xrcas ncas dec gnd rppd w=13.5u l=0.5u
 
 * OUTPUT DC BLOCK
 * 25 fF, the series arm of the output L match into 50 ohm
