@@ -43,3 +43,9 @@ def test_every_crossing_names_its_passives():
     for corner in crossings.crossings():
         assert {corner["res"], corner["cap"], corner["hbt"]} <= {"bcs", "wcs"}
         assert 1.14 <= corner["params"]["vlogic"] <= 1.26
+
+
+def test_low_headroom_lists_each_device_below_0p8_v():
+    figures = {"hg_vce_q2_v": 0.757, "hg_vce_q1_v": 1.07, "hg_vce_min_v": 0.757, "lg_vce_q4_v": 0.79}
+    assert crossings.low_headroom(figures) == {"hg_vce_q2_v": 0.757, "lg_vce_q4_v": 0.79}
+    assert crossings.low_headroom({"hg_vce_q2_v": 0.8}) == {}

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/varsel_crossings.toml"
 LIMITS = ROOT / "signoff" / "varsel.limits.toml"
+HEADROOM_V = 0.8
 RECORD = ROOT / "runs" / "crossings.md"
 
 # shortest bench of each block
@@ -57,6 +58,16 @@ def binding_rows():
     return {spec["name"] for spec in specs if not spec.get("stretch") and spec.get("corners") != ["tt"]}
 
 
+def drawn_leaves():
+    config = tomllib.loads((ROOT / "signoff" / "varsel.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def low_headroom(figures):
+    return {name: value for name, value in figures.items()
+            if "_vce_" in name and not name.endswith("_min_v") and value < HEADROOM_V}
+
+
 def crossings():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     return [corner for corner in config["corner"]]
@@ -80,12 +91,14 @@ def main():
     lines = [
         "# Crossings",
         "",
-        f"Made by `make crossings` (varsel/crossings.py) on {date.today().isoformat()}, schematic netlists",
-        "with the parasitic estimates, no mismatch samples. Each block's shortest bench runs once at each",
-        "crossing. Rows are judged against the specification's limits as if the crossing were a corner.",
+        f"Made by `make crossings` (varsel/crossings.py) on {date.today().isoformat()}, with the drawn leaves",
+        f"extracted ({', '.join(drawn_leaves())}), the rest schematic, the parasitic estimates, and no",
+        "mismatch samples. Each block's shortest bench runs once at each crossing. Rows are judged against",
+        "the specification's limits as if the crossing were a corner. Vce below the 0.8 V headroom rule",
+        "of the design is listed too, although no row bounds it.",
         "",
     ]
-    missed = []
+    missed, low = [], []
     binding = binding_rows()
     for corner in crossings():
         lines += [f"## {corner['name']}", "", corner_text(corner), ""]
@@ -97,9 +110,13 @@ def main():
                 lines.append(f"  - {text}{note}")
                 if row in binding and text.startswith(f"row {row}, missed"):
                     missed.append(f"{corner['name']} {row}")
+            low += [f"{corner['name']} {name} = {value:g} V"
+                    for name, value in low_headroom(figures).items()]
         lines.append("")
     lines += ["## Misses", ""]
     lines += [f"- {item}" for item in missed] or ["None."]
+    lines += ["", "## Below the headroom rule", ""]
+    lines += [f"- {item}" for item in low] or ["None."]
     RECORD.parent.mkdir(exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
     print(RECORD.read_text())
