@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
-LEAVES := varsel_trsw varsel_lna1
+LEAVES := varsel_trsw varsel_lna1 varsel_bias
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -45,6 +45,7 @@ kit-rules: layout
 layout-plot: layout
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_trsw.gds doc/plots/varsel_trsw_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_lna1.gds doc/plots/varsel_lna1_layout.png
+	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_bias.gds doc/plots/varsel_bias_layout.png
 
 # main benches at typical, schematic, no mismatch samples
 sim: venv

@@ -69,12 +69,15 @@ xmp1t vb1 pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=4
 * Four Nx 1 at Q1's 0.25 mA a unit, a fifth of Q1's 20. The base and emitter
 * resistors are five times Q1's base feed and the series loss of Le1, so both
 * drops match and stage 1 runs at 5 mA.
+* The kit's rppd takes no length under 0.5 um, so xrer1 and xrer3h are
+* 0.5 um long and widened to keep 4.35 and 2.90 ohm. xrer3l sits on the 5 nm
+* grid at the same 327 ohm.
 xqr1a vb1 b1r e1r gnd npn13G2 Nx=1
 xqr1b vb1 b1r e1r gnd npn13G2 Nx=1
 xqr1c vb1 b1r e1r gnd npn13G2 Nx=1
 xqr1d vb1 b1r e1r gnd npn13G2 Nx=1
 xrr1 vb1 b1r gnd rppd w=0.5u l=9.65u
-xrer1 e1r gnd gnd rppd w=40u l=0.4u
+xrer1 e1r gnd gnd rppd w=45.98u l=0.5u
 xcb1 vb1 gnd cap_cmim w=20u l=20u
 
 * STAGE 2 HIGH-GAIN SOURCE, 10 X IREF
@@ -119,11 +122,11 @@ xmp3li vb3l pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xqr3ha vb3h b3hr e3hr gnd npn13G2 Nx=1
 xqr3hb vb3h b3hr e3hr gnd npn13G2 Nx=1
 xrr3h vb3h b3hr gnd rppd w=0.5u l=5.67u
-xrer3h e3hr gnd gnd rppd w=60u l=0.4u
+xrer3h e3hr gnd gnd rppd w=68.965u l=0.5u
 xcb3h vb3h gnd cap_cmim w=20u l=20u
 xqr3l vb3l b3lr e3lr gnd npn13G2 Nx=1
 xrr3l vb3l b3lr gnd rppd w=0.5u l=3.19u
-xrer3l e3lr gnd gnd rppd w=0.667u l=0.575u
+xrer3l e3lr gnd gnd rppd w=0.675u l=0.585u
 xcb3l vb3l gnd cap_cmim w=20u l=20u
 
 * CASCODE BASES
@@ -142,7 +145,11 @@ xrcas2 vcc vcas2 gnd rppd w=0.5u l=4.6u
 * the difference and leaves 0.5%.
 xcbal vb3l pd cap_cmim w=4.5u l=4.5u
 
-* WIRE LOAD
-cwiref iref gnd 5f
-cwpd pd gnd 5f
+* ROW END DUMMIES
+* The drawn bipolar row ends in a dummy at each side of the reference and
+* mirror, and one more at the far end of the replicas. Every terminal is on
+* gnd, so LVS drops them and they carry no current.
+xqdum1 gnd gnd gnd gnd npn13G2 Nx=1
+xqdum2 gnd gnd gnd gnd npn13G2 Nx=1
+xqdum3 gnd gnd gnd gnd npn13G2 Nx=1
 .ends varsel_bias

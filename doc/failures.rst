@@ -282,3 +282,27 @@ A 31 fF cap_cmim from vb3l to the gate node returns the difference, and the
 stage currents are now within 0.5% of their final values 4 ns after the edge
 at every corner (40 ns runs of the bias deck). The bias bench reads low gain
 from 39 to 40 ns.
+
+Drawn bias mirror: the tries that failed
+----------------------------------------
+
+- The kit's rppd PCell takes no length under 0.5 um, so xrer1 (w 40u,
+  l 0.4u) and xrer3h (w 60u, l 0.4u) could not be drawn, and xrer3l
+  (w 0.667u) was off the 5 nm grid. By the model's sheet and end resistance
+  they are now w 45.98u, 68.965u and 0.675u at l 0.5u, 0.5u and 0.585u
+  (4.35, 2.90 and 327 ohm, each within 0.02% of before). The bias bench
+  reads the same to the fourth digit at tt (see the drawn-core note).
+- The first bias runs before the change gave no value, because signoff sim
+  needs build/gds/varsel_trsw.gds and build/gds was empty. ``make layout``
+  comes first.
+- With one n-well tie above the 20 um PMOS fingers, the far ends of the
+  fingers were 21 um from it (LU.a). A second ntap1 now runs under the gate
+  bar, joined to the upper one by Metal1 at the end of the row.
+- That tie first sat 0.18 um from the ThickGateOx edge (TGO.b, 0.27 um); it
+  is now 0.38 um away.
+- The Q3h replica's base feed first sat under the first Q3h device, where
+  its Metal4 strap met the cb3h riser on the vb3h bus, and the two Via3
+  arrays overlapped (V3.a, V3.b). The feed now hangs under the second
+  device.
+- The vcc pin started 0.1 um from the end of the ntap1, whose Metal1 stops
+  0.11 um short of its ends (Pin.e). The pin now lies inside the Metal1.

@@ -1,8 +1,8 @@
 Drawn core
 ==========
 
-The T/R switch varsel_trsw is drawn. The first cascode stage and the bias
-mirror are not drawn yet. layout/core.py draws each leaf with gdstk into
+The T/R switch varsel_trsw, the first cascode stage varsel_lna1 and the
+bias mirror varsel_bias are drawn. layout/core.py draws each leaf with gdstk into
 build/gds/CELL.gds, from device cells that layout/devices.py takes from the
 kit's PCells in KLayout (``make layout`` runs both). Every port is labelled
 on metal in the top cell.
@@ -231,3 +231,155 @@ ground bars with one Metal5 rail, a slip that a return meant to be short
 and wide invites. LVS then finds ret1 to ret4 shorted, while DRC still passes. The faults
 check of ``signoff run signoff/varsel_core.toml`` plants it and sees LVS
 fail.
+
+Bias mirror
+-----------
+
+.. image:: plots/varsel_bias_layout.png
+
+varsel_bias is 153.5 um by 64.3 um (9867 um2). Its bipolar devices stand
+in one row of 26 npn13G2 (Nx 1) at a 5.8 um pitch, so that neighbours share
+their substrate rings. The contacted lower side of the rings is the
+substrate tie and carries gnd. Left to right the row holds a dummy, the four
+stage-1 replicas, the Q3l replica, the two Q3h replicas, a dummy, the
+sixteen reference (R) and mirror (M) devices, and a dummy. The sixteen are
+placed in the order
+
+    R M M R  R M M R  R M M R  R M M R
+
+so both groups have their centroid at the centre of the sixteen. Each
+dummy has its collector, base and emitter on gnd, and cells/varsel_bias.sp
+holds the three as shorted instances, which LVS drops.
+
+Each of the sixteen has its own 15 um rppd straight below its emitter, and
+the lower heads land on the gnd rail. The collectors rise on Metal2 to
+five Metal3 buses between the row and the PMOS (iref, pd, vb1, vb3h and
+vb3l, bottom first). The bases of the sixteen are joined along the row,
+and every reference device also ties its base to the iref bus.
+
+The 51 hv PMOS units are one pmosHV PCell of 51 gates of 20 um by 1 um in
+one n-well, so the diode and all three sources share finger size,
+orientation and well. The drain strips are assigned as below, with the
+diode in the middle. The last strip drains only the last gate.
+
+======  ================================================
+Strips  Drain
+======  ================================================
+1-5     vb1
+6-10    vb3h
+11-12   vb3l
+13      pd (diode, also on the gate bar)
+14-15   vb3l
+16-20   vb3h
+21-25   vb1
+26      vb3l
+======  ================================================
+
+The drains fall on Metal2 to their buses, and the sources rise on Metal1
+to an ntap1 above the fingers. The gates are joined by a contacted poly bar
+under the active. A second ntap1 runs under that bar, so that no part of
+the 20 um fingers is more than 20 um from a well tie (LU.a).
+
+Each replica group has its base feed under one of its devices, reached
+from its own bus by a Metal4 strap that crosses the row. The emitters of
+the stage-1 and Q3h replicas are joined by Metal3 bars under the row. Their
+emitter resistors are 46 um and 69 um wide, so they lie under the gnd rail,
+with one head inside the rail and the other under a Metal2 and Metal3 bar
+that rises to the emitter bar. Q3l's 327 ohm resistor sits directly under
+its emitter.
+
+xcb1, xcb3h and xcb3l stand over the replicas. Their bottom plates are one
+Metal5 sheet, tied to the gnd rail by a Metal4 riser at the left edge, and
+each top plate is reached from its bus through Metal4, Metal5 and
+TopMetal1. xcbal stands beside xcb3l, with its top plate joined to xcb3l's
+on TopMetal1 and its bottom plate on pd. xrcas1 and xrcas2 lie above the
+upper well tie, each with its vcc head on the tie's Metal1.
+
+======  =========  =================================
+Port    Layer      Place
+======  =========  =================================
+iref    Metal3     right end of the iref bus
+vb1     Metal3     right end of the vb1 bus
+vb3h    Metal3     right end of the vb3h bus
+vb3l    Metal3     right end of the vb3l bus
+vcc     Metal1     left end of the upper well tie
+vcas1   Metal1     free head of xrcas1
+vcas2   Metal1     free head of xrcas2
+gnd     Metal1     right end of the gnd rail
+======  =========  =================================
+
+Sizes changed for the PCells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rppd PCell takes no length under 0.5 um, and a width must lie on
+the 5 nm grid. Three emitter resistors were therefore moved to the nearest
+legal size with the same resistance, by the model's sheet and end
+resistance.
+
+=======  ===================  =====================  ==========
+Device   Was                  Drawn                  Resistance
+=======  ===================  =====================  ==========
+xrer1    w 40 um, l 0.4 um    w 45.98 um, l 0.5 um   4.35 ohm
+xrer3h   w 60 um, l 0.4 um    w 68.965 um, l 0.5 um  2.90 ohm
+xrer3l   w 0.667 um, l 0.575  w 0.675 um, l 0.585    327 ohm
+=======  ===================  =====================  ==========
+
+Each is within 0.02% of its old value at typical sheet resistance. At wcs
+and bcs the new split between sheet and end resistance moves xrer1 and
+xrer3h by up to 0.6%.
+
+Results
+~~~~~~~
+
+``signoff run signoff/varsel_core.toml --only drc,lvs,pex`` passes DRC,
+LVS and extraction on all three leaves. ``make test`` and a whole
+``signoff run`` were not run.
+
+=============================  ==================================================
+Check                          Result
+=============================  ==================================================
+DRC, kit deck                  no violation
+LVS                            match, 8 ports, 3 shorted dummies dropped
+Extraction                     471.8 fF of wiring capacitance
+LU.b and wide-line spacing     no violation (``make kit-rules``)
+=============================  ==================================================
+
+The largest couplings in build/extracted/varsel_bias.spice are pd to vcc
+(135.9 fF, mostly the gate bar over the well), e3hr to gnd (27.4 fF), pd to
+vb1 (25.2 fF), e1r to gnd (21.1 fF) and iref to gnd (19.2 fF). pd meets
+vb3h with 14.5 fF and vb3l with 8.5 fF. That adds about 6 fF of net drain
+to gate coupling toward vb3h at a MODE edge, against the 31 fF of xcbal.
+The 4 ns settling after a MODE edge was not rerun on the extracted block.
+
+Bias bench, ``signoff sim signoff/varsel.toml bias --corner CORNER
+--samples 0``, with the other leaves as drawn. The first figure is the
+schematic bias block before these changes, the second the extracted one.
+
+=======  ===============  ===============  ===============  ===============
+Corner   HG power (mW)    Stage 1 (mA)     HG stage 2 (mA)  LG stage 2 (mA)
+=======  ===============  ===============  ===============  ===============
+tt       21.496, 21.496   5.1253, 5.1252   3.0419, 3.0419   2.6341, 2.6335
+ss_hot   19.915, 19.922   4.9386, 4.9414   2.9573, 2.9584   2.5783, 2.5787
+ss_cold  20.145, 20.148   5.0517, 5.0528   2.9723, 2.9727   2.6069, 2.6067
+ff_cold  23.055, 23.040   5.2809, 5.2754   3.1171, 3.1152   2.6623, 2.6605
+=======  ===============  ===============  ===============  ===============
+
+The least Vce in either mode is unchanged to 0.1 mV at every corner
+(0.8306, 0.8114, 0.8237 and 0.8247 V).
+
+Over 20 mismatch samples the figures move more, because the kit draws each
+instance's mismatch in netlist order and the extracted netlist lists the
+bias devices in another order. The same schematic with its device lines
+reversed moves them as much.
+
+==================================  ================  ================  ==================
+Figure, 20 samples                  Schematic         Extracted         Reversed schematic
+==================================  ================  ================  ==================
+HG power at tt (mW)                 19.60 to 23.49    20.38 to 22.68    20.11 to 23.18
+Gain step at ss_hot (dB)            8.36 to 10.86     8.15 to 10.80     7.89 to 10.87
+Gain step sigma at ss_hot (dB)      0.665             0.680             0.698
+==================================  ================  ================  ==================
+
+The worst gain step is sample 16 in all three. The gain_step_mismatch row
+(at least 8 dB) is met on the extracted block, but its margin depends on
+which draw lands on which device, and the reversed schematic misses it.

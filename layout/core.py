@@ -15,6 +15,7 @@ GRID = 0.005
 ACTIV = (1, 0)
 CONT = (6, 0)
 PSD = (14, 0)
+NWELL = (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 GATPOLY = (5, 0)
@@ -399,7 +400,260 @@ def draw_lna1(devices):
     return cell
 
 
-LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1}
+# VARSEL_BIAS
+
+# Bipolar row, Nx 1 at a shared-ring pitch. R are reference devices (collector at iref), M mirror devices.
+Q_PITCH = 5.8
+ROW = ["dummy", "q1r", "q1r", "q1r", "q1r", "q3lr", "q3hr", "q3hr", "dummy",
+       *"RMMRRMMRRMMRRMMR", "dummy"]
+
+# Nx 1 terminals, from the instance origin
+Q_COLLECTOR = (1.01, 1.25)
+Q_BASE = (-1.26, -1.02)
+Q_BASE_END = 0.975
+Q_EMITTER_BOTTOM = -0.785
+Q_RING = (-3.13, -2.63)
+Q_RING_END = 3.15
+PAD_TOP = 1.75             # collector Metal1 raised clear of the strip for Via1
+BASE_PAD = (-1.75, 1.2, 1.7)  # bottom, strap left and right of the device centre
+HEAD_TOP = -5.0            # upper heads of the resistors under the row
+
+# Buses on Metal3 between the row and the PMOS, bottom first
+BUSES = {"iref": 4.5, "pd": 6.1, "vb1": 7.7, "vb3h": 9.3, "vb3l": 10.9}
+BUS_WIDTH_BIAS = 1.0
+
+# Ground rail, and the wide emitter resistors of the replicas under it
+RAIL = (-22.6, -20.56)
+WIDE_Y = -23.23            # origin of the wide rppd, upper head inside the rail
+E_BAR = (-4.6, -3.8)       # replica emitter bars, Metal3
+RER1_X = -5.0
+RER3H_X = 43.0
+E1_STRAP = (16.5, 19.5)
+E3H_STRAP = (43.5, 46.5)
+GROUND_RISER = (-4.5, -1.5)
+
+# PMOS, 51 gates of 20 um at a 1.38 um pitch, drains on odd strips
+PMOS_ORIGIN = (72.5, 14.0)
+PMOS_PITCH = 1.38
+PMOS_STRIPS = 52
+PMOS_GATES = 51
+PMOS_HEIGHT = 20.0
+# Drain strips left to right, with the diode in the middle and each source split about it.
+# The last strip drains only the last gate.
+DRAINS = ["vb1"] * 5 + ["vb3h"] * 5 + ["vb3l"] * 2 + ["pd"] + ["vb3l"] * 2 + ["vb3h"] * 5 + ["vb1"] * 5 + ["vb3l"]
+DRAIN_VIA_RUN = 3.0
+NTAP_ORIGIN = (72.0, 35.0)
+NTAP_LOW = 12.0            # second tie under the gate bar, for LU.a at the far side of the fingers
+NTAP_JOIN = (143.35, 143.65)
+
+# Decoupling plates, bottom plates on one Metal5 ground sheet
+CAP_Y = 16.0
+CAPS = {"vb1": -1.0, "vb3h": 21.2, "vb3l": 43.4}
+CAP_RISER = {"vb1": (7.0, 11.0), "vb3h": (33.2, 37.2), "vb3l": (51.4, 55.4)}
+RISER_PAD = (12.6, 14.4)
+CBAL_X = 65.6
+PD_RISER = (66.5, 69.5)
+
+# Cascode base feeds above the n-well tie
+RCAS_Y = 37.5
+RCAS = [("bias_rcas1", "vcas1", 92.0, 18.0), ("bias_rcas2", "vcas2", 100.0, 4.6)]
+
+
+def draw_bias(devices):
+    cell = gdstk.Cell("varsel_bias")
+    draw = Drawing(cell)
+    q = devices["bias_q"]
+    xs = [index * Q_PITCH for index in range(len(ROW))]
+    row_left, row_right = -Q_RING_END, xs[-1] + Q_RING_END
+
+    # BIPOLAR ROW
+    for x in xs:
+        draw.place(q, x, 0)
+
+    # SUBSTRATE TIE ON THE LOWER RING
+    for column in range(int((row_right - row_left - 0.3 + 0.2) / 0.36)):
+        x = row_left + 0.15 + column * 0.36
+        draw.rect(CONT, x, Q_RING[0] + 0.17, x + 0.16, Q_RING[0] + 0.33)
+    draw.metal(1, row_left, Q_RING[0], row_right, Q_RING[1])
+
+    # GROUND RAIL
+    rail_left = RER1_X
+    draw.metal(1, rail_left, RAIL[0], row_right, RAIL[1])
+    draw.pin(1, "gnd", row_right - 4.0, RAIL[0], row_right, RAIL[1])
+
+    # BUSES
+    for name, bottom in BUSES.items():
+        draw.metal(3, row_left, bottom, row_right, bottom + BUS_WIDTH_BIAS)
+        if name != "pd":
+            draw.pin(3, name, row_right - 3.0, bottom, row_right, bottom + BUS_WIDTH_BIAS)
+
+    def bus(name):
+        return BUSES[name], BUSES[name] + BUS_WIDTH_BIAS
+
+    def collector_to(x, name):
+        low, high = bus(name)
+        draw.metal(1, x - 0.5, Q_COLLECTOR[0], x + 0.5, PAD_TOP)
+        draw.vias(1, x - 0.5, Q_COLLECTOR[0], x + 0.5, PAD_TOP)
+        draw.metal(2, x - 0.5, Q_COLLECTOR[0], x + 0.5, high)
+        draw.vias(2, x - 0.5, low, x + 0.5, high)
+
+    def base_pad(x):
+        bottom, left, right = BASE_PAD
+        draw.metal(1, x + 0.5, bottom, x + right, Q_BASE[1])
+        draw.vias(1, x + left, bottom, x + right, Q_BASE[1])
+        return x + left, x + right
+
+    def base_rail(first, last):
+        draw.metal(1, xs[first] - Q_BASE_END, Q_BASE[0], xs[last] + Q_BASE_END, Q_BASE[1])
+
+    def head_via(x0, x1, top):
+        draw.vias(1, x0, top - 0.30, x1, top)
+
+    # DUMMIES, EVERY TERMINAL TO THE RING AND THE RAIL
+    for index, kind in enumerate(ROW):
+        if kind == "dummy":
+            draw.metal(1, xs[index] - 0.35, RAIL[1] - 0.1, xs[index] + 0.35, Q_COLLECTOR[1])
+
+    # REFERENCE AND MIRROR
+    mirror = [index for index, kind in enumerate(ROW) if kind in "RM"]
+    base_rail(mirror[0], mirror[-1])
+    rdeg = devices["bias_rdeg"]
+    for index in mirror:
+        x = xs[index]
+        collector_to(x, "iref" if ROW[index] == "R" else "pd")
+        if ROW[index] == "R":
+            left, right = base_pad(x)
+            draw.metal(2, left, BASE_PAD[0], right, bus("iref")[1])
+            draw.vias(2, left, bus("iref")[0], right, bus("iref")[1])
+        draw.place(rdeg, x - 0.25, HEAD_TOP - 15.43)
+        draw.metal(2, x - 0.3, HEAD_TOP - 0.3, x + 0.3, Q_EMITTER_BOTTOM + 0.1)
+        head_via(x - 0.23, x + 0.23, HEAD_TOP)
+
+    # REPLICAS
+    groups = {kind: [i for i, k in enumerate(ROW) if k == kind] for kind in ("q1r", "q3hr", "q3lr")}
+    nets = {"q1r": "vb1", "q3hr": "vb3h", "q3lr": "vb3l"}
+    feeds = {"q1r": ("bias_rr1", 9.65, 2), "q3hr": ("bias_rr3h", 5.67, 7), "q3lr": ("bias_rr3l", 3.19, 5)}
+    for kind, members in groups.items():
+        net = nets[kind]
+        base_rail(members[0], members[-1])
+        for index in members:
+            collector_to(xs[index], net)
+
+        # Base feed under one member, from the replica's bus down on Metal4
+        name, length, index = feeds[kind]
+        left, right = base_pad(xs[index])
+        origin_y = HEAD_TOP - length - 0.43
+        draw.place(devices[name], left, origin_y)
+        draw.metal(2, left, HEAD_TOP - 0.3, right, BASE_PAD[0] + 0.73)
+        head_via(left + 0.02, right - 0.02, HEAD_TOP)
+        foot = origin_y - 0.43
+        draw.metal(1, left + 0.02, foot, right - 0.02, foot + 0.3)
+        draw.vias(1, left + 0.02, foot, right - 0.02, foot + 0.3)
+        draw.metal(2, left - 0.2, foot - 0.35, right + 0.2, foot + 0.3)
+        draw.stack(2, 4, left - 0.2, foot - 0.35, right + 0.2, foot + 0.3)
+        draw.metal(4, left - 0.2, foot - 0.35, right + 0.2, bus(net)[1])
+        draw.vias(3, left - 0.2, bus(net)[0], right + 0.2, bus(net)[1])
+
+    # Emitters of q1r and q3hr to their bars, q3lr straight to its own rppd
+    for kind in ("q1r", "q3hr"):
+        members = groups[kind]
+        for index in members:
+            x = xs[index]
+            draw.metal(2, x - 0.3, E_BAR[0], x + 0.3, Q_EMITTER_BOTTOM + 0.1)
+            draw.vias(2, x - 0.3, E_BAR[0], x + 0.3, E_BAR[1])
+        strap = E1_STRAP if kind == "q1r" else E3H_STRAP
+        draw.metal(3, min(xs[members[0]] - 0.3, strap[0]), E_BAR[0], max(xs[members[-1]] + 0.3, strap[1]), E_BAR[1])
+    x = xs[groups["q3lr"][0]]
+    rer3l = devices["bias_rer3l"]
+    origin_y = HEAD_TOP - 0.585 - 0.43
+    draw.place(rer3l, x - 0.3375, origin_y)
+    draw.metal(2, x - 0.3, HEAD_TOP - 0.3, x + 0.3, Q_EMITTER_BOTTOM + 0.1)
+    head_via(x - 0.3, x + 0.3, HEAD_TOP)
+    draw.metal(1, x - 0.3, RAIL[1] - 0.1, x + 0.3, origin_y - 0.13)
+
+    # WIDE EMITTER RESISTORS UNDER THE RAIL
+    for name, origin_x, width, strap in (("bias_rer1", RER1_X, 45.98, E1_STRAP), ("bias_rer3h", RER3H_X, 68.965, E3H_STRAP)):
+        draw.place(devices[name], origin_x, WIDE_Y)
+        head = WIDE_Y - 0.43
+        draw.metal(2, origin_x + 0.02, head - 2.4, origin_x + width - 0.02, head + 0.3)
+        draw.vias(1, origin_x + 0.02, head, origin_x + width - 0.02, head + 0.3)
+        draw.metal(3, origin_x + 0.02, head - 2.4, origin_x + width - 0.02, head - 0.4)
+        draw.vias(2, origin_x + 0.02, head - 2.4, origin_x + width - 0.02, head - 0.4)
+        draw.metal(3, strap[0], head - 2.4, strap[1], E_BAR[1])
+
+    # PMOS MIRROR
+    px, py = PMOS_ORIGIN
+    draw.place(devices["bias_pmos"], px, py)
+    draw.rect(NWELL, px - 0.62, NTAP_LOW - 0.24, NTAP_ORIGIN[0] + 71.6 + 0.24, NTAP_ORIGIN[1] + 1.24)
+    draw.place(devices["bias_ntap"], *NTAP_ORIGIN)
+    draw.place(devices["bias_ntap"], NTAP_ORIGIN[0], NTAP_LOW)
+    draw.metal(1, NTAP_JOIN[0], NTAP_LOW + 0.2, NTAP_JOIN[1], NTAP_ORIGIN[1] + 0.8)
+    draw.pin(1, "vcc", NTAP_ORIGIN[0] + 0.3, NTAP_ORIGIN[1] + 0.2, NTAP_ORIGIN[0] + 3.0, NTAP_ORIGIN[1] + 0.8)
+
+    # Gates joined by a contacted poly bar under the active
+    bar = (py - 0.48, py - 0.18)
+    gates = [px + 0.34 + 0.5 + gate * PMOS_PITCH for gate in range(PMOS_GATES)]
+    draw.rect(GATPOLY, gates[0] - 0.5, bar[0], gates[-1] + 0.5, bar[1])
+    for xc in gates:
+        draw.rect(CONT, xc - 0.08, bar[0] + 0.07, xc + 0.08, bar[0] + 0.23)
+    draw.metal(1, gates[0] - 0.5, bar[0] + 0.02, gates[-1] + 0.5, bar[1] - 0.04)
+
+    for strip in range(PMOS_STRIPS):
+        xc = px + 0.15 + strip * PMOS_PITCH
+        if strip % 2 == 0:
+            draw.metal(1, xc - 0.08, py + PMOS_HEIGHT - 1.0, xc + 0.08, NTAP_ORIGIN[1] + 0.5)
+            continue
+        net = DRAINS[strip // 2]
+        draw.metal(1, xc - 0.105, py, xc + 0.105, py + DRAIN_VIA_RUN)
+        for via in range(int((DRAIN_VIA_RUN - 0.1) / 0.48)):
+            y = py + 0.1 + via * 0.48
+            draw.rect(VIA[1], xc - 0.095, y, xc + 0.095, y + 0.19)
+        low, high = bus(net)
+        draw.metal(2, xc - 0.25, low, xc + 0.25, py + DRAIN_VIA_RUN)
+        draw.vias(2, xc - 0.25, low, xc + 0.25, high)
+        if net == "pd":
+            draw.rect(VIA[1], xc - 0.095, bar[0] + 0.035, xc + 0.095, bar[0] + 0.225)
+
+    # DECOUPLING PLATES
+    cb = devices["bias_cb"]
+    for net, x0 in CAPS.items():
+        draw.place(cb, x0, CAP_Y)
+        left, right = CAP_RISER[net]
+        low, high = bus(net)
+        draw.metal(4, left, low, right, RISER_PAD[1])
+        draw.vias(3, left, low, right, high)
+        draw.stack(4, 5, left, RISER_PAD[0], right, RISER_PAD[1])
+        draw.metal(6, left, RISER_PAD[0], right, CAP_Y + 1.0)
+        draw.vias(5, left, RISER_PAD[0], right, RISER_PAD[1])
+    sheet_right = CAPS["vb3l"] + 20.6
+    draw.metal(5, GROUND_RISER[0], CAP_Y - 0.6, sheet_right, CAP_Y + 20.6)
+
+    # Ground riser from the rail to the sheet
+    draw.stack(1, 4, GROUND_RISER[0], RAIL[0], GROUND_RISER[1], RAIL[1])
+    draw.metal(4, GROUND_RISER[0], RAIL[0], GROUND_RISER[1], CAP_Y + 2.0)
+    draw.vias(4, GROUND_RISER[0], CAP_Y - 0.6, GROUND_RISER[1], CAP_Y + 2.0)
+
+    # Balance plate, bottom on pd, top joined to the vb3l plate on TopMetal1
+    draw.place(devices["bias_cbal"], CBAL_X, CAP_Y)
+    low, high = bus("pd")
+    draw.metal(4, PD_RISER[0], low, PD_RISER[1], CAP_Y)
+    draw.vias(3, PD_RISER[0], low, PD_RISER[1], high)
+    draw.metal(5, PD_RISER[0], RISER_PAD[0], PD_RISER[1], CAP_Y)
+    draw.vias(4, PD_RISER[0], RISER_PAD[0], PD_RISER[1], CAP_Y - 0.6)
+    draw.metal(6, CAPS["vb3l"] + 18.6, CAP_Y + 1.0, CBAL_X + 1.5, CAP_Y + 3.5)
+
+    # CASCODE BASE FEEDS
+    for name, port, origin_x, length in RCAS:
+        draw.place(devices[name], origin_x, RCAS_Y, rotation=90)
+        draw.metal(1, origin_x + 0.13, NTAP_ORIGIN[1] + 0.5, origin_x + 0.43, RCAS_Y + 0.48)
+        head = origin_x - length - 0.43
+        draw.metal(1, head - 1.2, RCAS_Y + 0.02, head + 0.3, RCAS_Y + 0.48)
+        draw.pin(1, port, head - 1.2, RCAS_Y + 0.02, head + 0.3, RCAS_Y + 0.48)
+
+    return cell
+
+
+LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1, "varsel_bias": draw_bias}
 
 
 def main(argv=None):

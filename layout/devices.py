@@ -16,6 +16,20 @@ DEVICES = [
     ("lna1_rb", "rppd", {"w": "1u", "l": "3.7u", "b": "0"}),
     ("lna1_ccas", "cmim", {"w": "20u", "l": "20u"}),
     ("lna1_rcas", "rppd", {"w": "4.97u", "l": "0.5u", "b": "0"}),
+    ("bias_q", "npn13G2", {"Nx": "1"}),
+    ("bias_rdeg", "rppd", {"w": "0.5u", "l": "15u", "b": "0"}),
+    ("bias_pmos", "pmosHV", {"w": "1020u", "l": "1u", "ng": "51"}),
+    ("bias_ntap", "ntap1", {"w": "71.6u", "l": "1u"}),
+    ("bias_rr1", "rppd", {"w": "0.5u", "l": "9.65u", "b": "0"}),
+    ("bias_rr3h", "rppd", {"w": "0.5u", "l": "5.67u", "b": "0"}),
+    ("bias_rr3l", "rppd", {"w": "0.5u", "l": "3.19u", "b": "0"}),
+    ("bias_rer1", "rppd", {"w": "45.98u", "l": "0.5u", "b": "0"}),
+    ("bias_rer3h", "rppd", {"w": "68.965u", "l": "0.5u", "b": "0"}),
+    ("bias_rer3l", "rppd", {"w": "0.675u", "l": "0.585u", "b": "0"}),
+    ("bias_rcas1", "rppd", {"w": "0.5u", "l": "18u", "b": "0"}),
+    ("bias_rcas2", "rppd", {"w": "0.5u", "l": "4.6u", "b": "0"}),
+    ("bias_cb", "cmim", {"w": "20u", "l": "20u"}),
+    ("bias_cbal", "cmim", {"w": "4.5u", "l": "4.5u"}),
 ]
 
 

@@ -56,7 +56,8 @@ runs on its extracted netlist in both configurations. With the estimates
 read from its drawing, its transmit isolation is 17.52 dB at ss_hot, the
 worst corner. The drawn-core note gives
 the drawn return path, the extracted couplings and the results at every
-corner. The first cascode stage and the bias mirror are not drawn.
+corner. The first cascode stage and the bias mirror are drawn too, and
+the arm simulates their extracted netlists.
 
 ## Commands
 
@@ -67,9 +68,9 @@ corner. The first cascode stage and the bias mirror are not drawn.
 | `make tables` | the sizing tables of sg13_lv_nmos and npn13G2 (doc/tables.rst, doc/plots/) |
 | `make estimates` | draws and extracts the switch, then regenerates cells/varsel_estimates.sp from its drawing, its extracted coupling and layout/geometry.toml |
 | `make cds-bounds` | runs the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md) |
-| `make layout` | draws the core's leaves into build/gds (varsel_trsw so far) from the kit's PCells |
+| `make layout` | draws the core's leaves into build/gds (varsel_trsw, varsel_lna1, varsel_bias) from the kit's PCells |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on every drawn leaf |
-| `make layout-plot` | doc/plots/varsel_trsw_layout.png |
+| `make layout-plot` | doc/plots/varsel_trsw_layout.png, varsel_lna1_layout.png and varsel_bias_layout.png |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
 
