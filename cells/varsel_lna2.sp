@@ -2,10 +2,12 @@
 .subckt varsel_lna2 in e2 c4 out vbh vbl vcas dec gnd
 
 * INTERSTAGE COUPLING
-* 33 fF lifts Q3h's input toward the tank's own resistance; Q3l's 10 fF
-* divides its drive, so the interstage load hardly moves between modes
+* 33 fF lifts Q3h's input toward the tank's own resistance; Q3l's 9.6 fF
+* divides its drive, so the interstage load hardly moves between modes.
+* Q3l's value centres the step's mismatch spread in 8 to 14 dB (ss_hot low,
+* ff_cold high).
 xcich in bh cap_cmim w=4.69u l=4.69u
-xcicl in bl cap_cmim w=2.54u l=2.54u
+xcicl in bl cap_cmim w=2.48u l=2.48u
 
 * Q3H, HIGH GAIN, EMITTER TO LE2
 * Nx 6 at about 2.9 mA, 0.5 mA a unit. npn13G2 table: fT 245 GHz (tt) and
