@@ -32,7 +32,9 @@ xdut ant rfout ctl mode iref vcc 0 varsel
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.5p 10n 0 0.5p
+* 14 ns, 28,000 points: at ss_cold the TX tone still moved by 0.6% across a
+* window that ended 4 ns after the CTL edge.
+tran 0.5p 14n 0 0.5p
 wrdata arm.txt v(rfout) v(src)
 .endc
 .end

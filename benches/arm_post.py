@@ -12,7 +12,7 @@ SOURCE_EMF = 6.3246e-3
 MODE_EDGE = 1.0e-9
 CTL_EDGE = 6.0e-9
 # DFT windows, 30 whole periods each, ending before the next edge
-WINDOWS = {"hg": 0.5e-9, "lg": 5.4e-9, "tx": 9.4e-9}
+WINDOWS = {"hg": 0.5e-9, "lg": 5.4e-9, "tx": 13.4e-9}
 PERIODS = 30
 
 data = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "arm.txt"))

@@ -306,3 +306,13 @@ Drawn bias mirror: the tries that failed
   device.
 - The vcc pin started 0.1 um from the end of the ntap1, whose Metal1 stops
   0.11 um short of its ends (Pin.e). The pin now lies inside the Metal1.
+
+TX window too early at ss_cold
+------------------------------
+
+Once the TX state was held to the same 0.5% steadiness as the receive states,
+the arm bench at ss_cold (signoff run, extracted core) gave no value: the TX
+tone still moved by 0.6% across its window at 9.4 to 9.9 ns, 3.4 ns after the
+CTL edge, while settling with a time constant of about 0.7 ns. The run now
+ends at 14 ns with the TX window at 13.4 ns, and the TX tone settles within
+0.5 dB 2.74 ns after the edge at ss_cold.

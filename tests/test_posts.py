@@ -158,10 +158,10 @@ RING_TAU = 0.15e-9
 
 
 def arm_time():
-    """0 to 10 ns in uneven steps of 0.8 to 1 times a 25th of the period."""
-    steps = np.random.default_rng(7).uniform(0.8, 1.0, 16700) * PERIOD / 25
+    """0 to 14 ns in uneven steps of 0.8 to 1 times a 25th of the period."""
+    steps = np.random.default_rng(7).uniform(0.8, 1.0, 23400) * PERIOD / 25
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < 10e-9], 10e-9)
+    return np.append(time[time < 14e-9], 14e-9)
 
 
 def toward(time, edge, start, final, tau):
