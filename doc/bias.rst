@@ -44,7 +44,9 @@ Each cascode base hangs from VCC through an rppd that carries base current
 only, so each base sits one small drop below VCC and the cascode's emitter
 one Vbe below that. Q4's feed is 2.5 kohm. Its drop is about 13 mV at
 ss_cold, where Vbe is high and Q3l needs the room, and about 28 mV at ss_hot,
-where beta is lower and Q4 needs it. Q2's feed is unchanged at 4 kohm.
+where beta is lower and Q4 needs it. Q2's feed is about 9.7 kohm. Q2 of
+Nx 14 sits about 35 mV higher on mid than the first cut's Nx 4, and the
+larger drop gives Q1 and Q2 about 0.9 V each at ss_hot and ss_cold.
 Rdeg is 54 ohm (59 ohm at wcs) and drops 0.15 V at ss_cold.
 
 Gain mode
@@ -76,62 +78,44 @@ gain from 39 to 40 ns, 35 ns after the edge.
 Results
 -------
 
-All figures are schematic, with the estimates of the planned geometry, from
-``signoff sim signoff/varsel.toml BENCH --corner CORNER``. The bias bench
-without mismatch samples gives:
+The block is drawn (see the drawn-core note), and these figures are from
+its extracted netlist together with the extracted switch and stage 1. The
+bias bench without mismatch samples, from ``make stages`` on 2026-12-23
+(``signoff sim signoff/varsel.toml bias --corner CORNER --samples 0``):
 
 =================  ======  ======  =======  =======
 Figure             tt      ss_hot  ss_cold  ff_cold
 =================  ======  ======  =======  =======
-hg_power_mw        21.30   19.81   19.97    22.75
-lg_power_mw        20.49   19.09   19.28    21.80
-hg_stage1_ma       5.02    4.88    4.96     5.13
+hg_power_mw        21.50   19.92   20.15    23.04
+lg_power_mw        20.68   19.20   19.46    22.09
+hg_stage1_ma       5.13    4.94    5.05     5.28
 hg_stage2_ma       3.04    2.96    2.97     3.12
 lg_stage2_ma       2.63    2.58    2.61     2.66
-hg_bias_ma         2.54    2.55    2.53     2.54
-hg_vce_q1_v        1.066   0.937   0.906    1.168
-hg_vce_q2_v        0.860   0.888   0.916    0.859
+hg_bias_ma         2.54    2.54    2.53     2.54
+hg_vce_q1_v        1.096   0.929   0.931    1.206
+hg_vce_q2_v        0.834   0.900   0.896    0.825
 hg_vce_q3h_v       1.117   1.032   0.966    1.199
 hg_vce_q4_v        0.834   0.819   0.883    0.853
 lg_vce_q3l_v       0.984   0.897   0.824    1.071
 lg_vce_q4_v        0.831   0.811   0.880    0.852
 =================  ======  ======  =======  =======
 
-Stage 1 and stage 2 in each mode stay within 3% of their tt values. The
+Stage 1 and stage 2 in each mode stay within 4% of their tt values. The
 bias block takes 2.54 mA from VCC, 2.64 mA with IREF. Q1 and Q2 read the
 same in both modes.
 
-Over 20 mismatch samples at tt the high-gain power runs from 19.63 to
-22.79 mW, stage 1 from 4.66 to 5.48 mA, and stage 2 from 2.61 to 3.53 mA in
-high gain and from 2.49 to 2.80 mA in low gain. Over the samples at every
-corner the lowest Vce is 0.802 V (Q4 in low gain at ss_hot), and Q3l's
-lowest is 0.806 V at ss_cold.
-
-The sp and nf benches over 20 samples at each corner give:
-
-=================  ===============  ===============  ===============  ===============
-Figure             tt               ss_hot           ss_cold          ff_cold
-=================  ===============  ===============  ===============  ===============
-hg_gain_db         21.87 (20.36)    19.31 (17.97)    22.15 (20.60)    22.11 (20.77)
-gain_step_db       11.60 (11.00     9.24 (8.43       10.05 (9.21      12.97 (12.61
-                   to 12.33)        to 10.50)        to 11.20)        to 13.37)
-hg_s11_db          -10.69           -11.36           -11.60           -9.74
-lg_s11_db          -10.72           -11.60           -11.27           -9.84
-hg_k_min           7.47             15.55            8.98             3.66
-lg_k_min           8.31             18.76            10.87            3.66
-hg_delta_max       0.941            0.941            0.941            0.940
-hg_nf_db           5.20 (5.46)      7.23 (7.59)      5.43 (5.75)      3.71 (3.89)
-=================  ===============  ===============  ===============  ===============
-
-Each cell gives the nominal figure, then the worst sample or the range over
-the samples in parentheses. lg_delta_max equals hg_delta_max at every
-corner. One sample of 20 at ss_hot (sample 16, 7.59 dB) misses the 7.5 dB
-noise row. Its stage-1 current is the highest of the 20 at ss_hot (5.25 mA
-against 4.88 mA nominal), so the bias spread does not explain it. The area
-draws of the stage devices themselves are the likely cause. We did not run
-them apart.
+In ``signoff run signoff/varsel.toml`` of the same day the high-gain power
+over 20 mismatch samples at tt runs from 20.38 to 22.68 mW. Over the
+samples at every corner the gain step runs from 8.38 dB (ss_hot, sample 16)
+to 13.53 dB (ff_cold), the high-gain S21 is 17.36 dB or more and the
+high-gain NF is 6.47 dB or less (ss_hot, sample 11). The step's margin at
+ss_hot is thin. With the device lines of the schematic reversed, which hands
+the mismatch draws to other instances, sample 16 read 7.89 dB at ss_hot
+(a run of the drawing work, before Q3l's interstage capacitor was retuned),
+so we centred the spread with that capacitor rather than trust the order.
 
 The mirror device's Vce is the PMOS diode node less its 0.1 V emitter
 drop, 0.67 V at ss_cold. It needs only to stay out of saturation, so the
-mirror is not held to the 0.8 V rule of the signal path. Every operating point of the bias deck
-passes through ngspice's dynamic gmin stepping and completes.
+mirror is not held to the 0.8 V rule of the signal path. Every operating
+point of the bias deck passes through ngspice's dynamic gmin stepping and
+completes.
