@@ -2,14 +2,19 @@ Design review
 =============
 
 The plan of the arm was reviewed before design by reading and hand
-calculation. A second reading of the plan added one case. The table keeps
-each failing case in our own terms, its severity, the fix or the reason for
-none, what covers it, and where it stands after the first transistor cut.
-Every figure in the last column is from ``make test`` on 2026-12-23, on the
-schematic netlists with the estimates of the planned geometry. Findings 6,
-10, 12 and 13 instead give ``signoff sim`` runs of the redesigned bias, on
-the same netlists, as listed in the note Bias and gain mode. Nothing has
-been drawn or extracted.
+calculation. A second reading of the plan added one case. The first table
+keeps each failing case in our own terms, its severity, the fix or the reason
+for none, what covers it, and where it stood after the first transistor cut,
+on the schematic netlists with the estimates of the planned geometry
+(``make test`` on 2026-12-23). Findings 6, 10, 12 and 13 give the redesigned
+bias instead, as listed in the note Bias and gain mode.
+
+The second table keeps the findings of a second reading, made after the
+first cut, and gives their state with the core drawn. Its figures are from
+``signoff run signoff/varsel.toml`` and ``signoff run
+signoff/varsel_core.toml`` on 2026-12-24, with varsel_trsw, varsel_lna1 and
+varsel_bias extracted and the rest schematic, unless the entry names
+another run.
 
 Plan figures against the PDK
 ----------------------------
@@ -53,8 +58,8 @@ Findings
        resonate the whole loop (60.06 GHz, 0.14 ohm left).
      - iso bench at every corner; tests of the estimate script against a
        plate of known size
-     - 17.63 dB worst (ss_hot), from the own isolation check, because
-       signoff cannot run the row (pending, tool)
+     - 17.63 dB worst (ss_hot), from an own isolation check, because
+       signoff could not run the row then (finding 17 has it now)
    * - 2
      - With 130 fF of Coff and 3 mA in stage 1 the antenna appears as 7 ohm
        and NF reaches about 7.8 dB at ss_hot.
@@ -115,7 +120,8 @@ Findings
      - Crossings are ff at 1.9 V and 85 C, ss transistors with bcs passives,
        and ff transistors with wcs passives.
      - ``make crossings``, recorded in runs/
-     - not built (pending)
+     - built and run once, every row met at the three crossings (the
+       crossings record)
    * - 9
      - Q3h loads the interstage to about 40 ohm, Q3l with Rdeg hardly at
        all, so the interstage voltage rises about tenfold in low gain and
@@ -180,8 +186,127 @@ Findings
        ends of that remainder's uncertainty. This replaces the plan's
        wording that the double count is a pessimism we keep. The rule is
        in the description of the estimate script.
-     - sp hg_s11 and lg_s11 after extraction
-     - not built, as nothing is extracted (pending)
+     - sp hg_s11 and lg_s11 after extraction; ``make cds-bounds``
+     - built. The drawn switch's Cds estimate (22.0 fF) is below the
+       38.1 fF that Magic reports from ANT to SRC, so the remainder is
+       zero at both ends of its uncertainty (the Cds bounds record)
+
+Second round, after the first cut
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - 15
+     - At 60 GHz the cascode Q2 adds 41% of the arm's noise at tt, Q1 23%,
+       and the 15 ohm in series with Q2's base decoupling 11%. At ss_hot Q2
+       and that resistor reach 57%, so the margin lies in stage 1, not in
+       the switch width.
+     - high
+     - Q2 is two Nx 7 halves, sized for base resistance. No resistor sits
+       in its base path at 60 GHz: one plate goes straight to the return
+       and the other sits behind 40 ohm as a parallel damping branch. The
+       nf bench prints the five largest contributions at every corner.
+     - nf bench, hg_noise1_pct to hg_noise5_pct at every corner
+     - at ss_hot Q2's halves are 18.0% each and Q1's quarters 7.6% each;
+       at tt Q2's halves 14.3% each, Lsh 11.2%, Lin 9.0%
+   * - 16
+     - Mismatch ran at tt only. At ss_hot 6 of 20 samples missed the NF
+       row (7.91 dB) and 2 the step (7.74 dB).
+     - high
+     - The mismatch rows run at every corner. The bias is averaged
+       (finding 18), and Q3l's interstage capacitor (9.6 fF) centres the
+       step's spread between ss_hot and ff_cold.
+     - hg_nf_mismatch, hg_gain_mismatch and gain_step_mismatch at every
+       corner
+     - NF 6.47 dB worst (ss_hot, sample 11), S21 17.36 dB or more, step
+       8.38 (ss_hot) to 13.53 dB (ff_cold). The step keeps only 0.38 dB
+       at ss_hot, see the note Bias and gain mode
+   * - 17
+     - The tx_isolation row had no reason for a deck with no supply, so
+       signoff could not judge it and an own check stood in.
+     - medium
+     - The locked row gives its reason, and the own check is removed.
+     - tx_isolation in both configurations
+     - 17.52 dB worst (ss_hot) on the extracted switch, in both
+   * - 18
+     - Averaging every replica over four instances at its stage's density
+       takes the bias to about 5 mA and the worst sample to about 28 mW,
+       while averaging the reference pair alone leaves the step's tail near
+       8 dB.
+     - high
+     - Reference and mirror as eight Nx 1 each in common centroid, with
+       8 kohm under each emitter, the stage-1 replica over four, Q3h's
+       over two, Q3l's single one ballasted by six times Rdeg.
+     - bias bench with 20 samples; hg_power_mismatch; gain_step_mismatch
+     - bias 2.64 mA with IREF, 21.50 mW at tt, 22.68 mW in the worst of
+       20 samples
+   * - 19
+     - The 5 um gain-mode NMOS cannot sink an averaged replica's current at
+       ss_hot, so Q3h and Q3l are both partly on and the step falls to 2 to
+       5 dB.
+     - high
+     - Each shunt sinks 1.3 times its source at ss_hot at its own gate
+       drive, with 0.15 V across it (3.9 um and 14.35 um).
+     - sp gain_step and gain_step_mismatch at ss_hot
+     - the shunted node sits at 0.06 to 0.11 V at every corner (operating
+       points of the bias deck); step met in every sample at every corner
+   * - 20
+     - The NF budget does not close once the mismatch tail and extraction
+       are stacked on the first cut.
+     - high
+     - Schematic goal at ss_hot of 6.6 dB nominal and 7.2 dB in the worst
+       sample, extraction at most 0.3 dB, and the 0.3 dB kept for the SPDT
+       junction only if it is reached.
+     - nf bench at ss_hot with 20 samples, schematic and extracted
+     - schematic core 5.79 dB nominal and 5.96 dB worst (the schematic-core
+       record), extracted 6.23 and 6.47 dB. Extraction costs 0.44 dB
+       nominal, more than the 0.3 dB budgeted, because the drawn switch
+       puts 24 fF on ANT and 38 fF from ANT to SRC and the match had to be
+       retuned (Lsh 58 pH, Lin 114 pH). The junction's 0.3 dB is kept: the
+       worst sample is 1.03 dB under the row
+   * - 21
+     - Q3l's Vce in low gain is 0.73 V at ss_cold, and Q2 and Q4 are lowest
+       at ss_hot, where the rule was not applied.
+     - medium
+     - The 0.8 V rule at ss_cold and ss_hot with every drop counted. Q4's
+       base feed is 2.5 kohm, Rdeg drops 0.15 V, and Q2's feed is 9.7 kohm
+       once Q2 grew to Nx 14.
+     - bias bench, the Vce of each device at every corner
+     - 0.811 V least (Q4 in low gain, ss_hot), Q3l 0.824 V at ss_cold. At
+       the ff, 1.9 V, 85 C crossing Q2 has 0.757 V and Q4 0.770 V, below
+       the rule with no row missed (the crossings record)
+   * - 22
+     - The plate returns ret1 to ret4 and stage 1's dec are ports apart
+       from gnd, while drawn ground bars would join them, so LVS fails.
+     - high
+     - They stay labelled pins of their own in the drawn leaves, and the
+       estimates join them to gnd at the level above.
+     - LVS of the three leaves; the layout fault that joins the bars
+     - LVS matches on every leaf, and the planted fault is caught by LVS
+   * - 23
+     - After the CTL edge the switch source settles through 50 kohm against
+       2.5 pF (about 135 ns), so Ron and the isolation creep.
+     - medium
+     - SRC returns through about 200 ohm of rppd, across the resonated Cres
+       at 60 GHz.
+     - arm bench, tx_settle_ns
+     - the TX tone is within 0.5 dB 1.80 (ff_cold) to 2.74 ns (ss_cold)
+       after the edge. NF unchanged to 0.1 mdB (schematic, tt and ss_hot)
+   * - 24
+     - No row bounds the output match or the low-gain flatness (S22
+       -3.2 dB, low gain 2.6 dB higher at 64 GHz than at 60 GHz).
+     - low
+     - None in the rows. Both go in the datasheet.
+     - sp bench; the datasheet
+     - the datasheet is not written yet (pending)
 
 Start-up and stability of the bias
 ----------------------------------

@@ -23,54 +23,70 @@ ANT ---+-----[ trsw ]----- Cdc --- Lin ---[ lna1 ]--- Cic ---[ lna2: Q3h | Q3l+R
 
 ## Results
 
-The figures below come from `make test` (`signoff run signoff/varsel.toml`)
-on 2026-12-23. They are schematic figures: every block is transistors with
-estimated wire loads and the parasitic estimates of the planned geometry
-(`layout/estimates.py`). Nothing is drawn or extracted yet, and the
-Verilog-A model is not built. Worst is the worst value over the corners tt,
-ss_hot, ss_cold and ff_cold, or over 20 fixed-seed mismatch samples at tt.
+The figures below are from `signoff run signoff/varsel.toml` and
+`signoff run signoff/varsel_core.toml` (both in `make test`) on 2026-12-24.
+The extracted column has the drawn core (varsel_trsw, varsel_lna1,
+varsel_bias) as Magic's capacitance extraction, the rest of the arm as
+schematics, and the parasitic estimates read from the drawn GDS. The
+schematic column is the record of the arm with the core as schematics
+before drawing, tuned for them, with the estimates of the planned geometry
+(runs/schematic_core.md). Worst is the worst value over the corners tt,
+ss_hot, ss_cold and ff_cold, or over 20 fixed-seed bias-mismatch samples at
+each corner. The Verilog-A model is not built yet.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| High-gain S21 at 60 GHz | at least 12 dB | 18.76 dB | ss_hot |
-| High-gain NF at 60 GHz, switch included | at most 7.5 dB | 7.35 dB | ss_hot |
-| High-gain S11, 57 to 64 GHz | at most -8 dB | -9.86 dB | ff_cold |
-| Low-gain S11, 57 to 64 GHz | at most -8 dB | -10.00 dB | ff_cold |
-| Transmit isolation at 60 GHz | at least 15 dB | 17.63 dB | ss_hot (own check, see below) |
-| Gain step at 60 GHz | 8 to 14 dB | 8.95 to 12.72 dB | ss_hot, ff_cold |
-| Rollett K, 1 to 110 GHz, high gain and low gain | above 1 | 3.67, 3.07 | ff_cold |
-| abs(Delta), 1 to 110 GHz, both modes | below 1 | 0.941 | every corner |
-| Whole arm, tone gain in the time domain, high gain | at least 12 dB | 18.80 dB (21.49 at tt) | ss_hot |
-| Supply power, high gain, tt | at most 26 mW | 17.52 mW | tt |
-| Power, gain and NF over bias mismatch | 26 mW, 12 dB, 7.5 dB | 22.21 mW, 19.01 dB, 5.69 dB | tt samples |
-| NF at tt (stretch) | at most 6 dB | 5.28 dB | tt |
+| Row | Limit | Schematic core | Extracted core | Where (extracted) |
+|---|---|---|---|---|
+| High-gain S21 at 60 GHz | at least 12 dB | 18.17 dB | 19.08 dB | ss_hot |
+| High-gain NF at 60 GHz, switch included | at most 7.5 dB | 5.79 dB | 6.23 dB | ss_hot |
+| High-gain S11, 57 to 64 GHz | at most -8 dB | -9.53 dB | -9.89 dB | ff_cold |
+| Low-gain S11, 57 to 64 GHz | at most -8 dB | -9.46 dB | -9.93 dB | ff_cold |
+| Transmit isolation at 60 GHz | at least 15 dB | 17.63 dB | 17.52 dB | ss_hot |
+| Gain step at 60 GHz | 8 to 14 dB | 10.21 to 12.97 dB | 10.09 to 13.26 dB | ss_hot, ff_cold |
+| Rollett K, 1 to 110 GHz, high gain and low gain | above 1 | 10.96, 15.79 | 7.11, 8.32 | ff_cold |
+| abs(Delta), 1 to 110 GHz, both modes | below 1 | 0.942 | 0.9535 | tt |
+| Whole arm, tone gain in the time domain, high gain | at least 12 dB | not run | 19.17 dB (20.88 at tt) | ss_hot |
+| Supply power, high gain, tt | at most 26 mW | not run | 21.50 mW | tt |
+| Power over bias mismatch, tt | at most 26 mW | not run | 22.68 mW | sample 17 |
+| S21 over bias mismatch | at least 12 dB | 16.86 dB | 17.36 dB | ss_hot, sample 11 |
+| NF over bias mismatch | at most 7.5 dB | 5.96 dB | 6.47 dB | ss_hot, sample 11 |
+| Gain step over bias mismatch | 8 to 14 dB | 9.46 to 13.37 dB | 8.38 to 13.53 dB | ss_hot, ff_cold |
+| NF at tt (stretch) | at most 6 dB | 4.12 dB | 4.49 dB | tt |
 
-The model rows (agreement within 1 dB, low-gain P1dB) are not measured,
-because the model is not built. signoff/pending lists every row and part
-that is still open, with its reason.
+The schematic core was run before Q3l's interstage capacitor was set for
+the final step spread, so its step figures are of 10 fF there. The core's
+own configuration judges the isolation row on the extracted switch alone and
+passes DRC, LVS and extraction of the three leaves (SIGNOFF PASS). The model
+rows (agreement within 1 dB, low-gain P1dB) are not measured, because the
+model is not built. signoff/pending lists every row and part that is still
+open, with its reason.
+
+Each stage's current and Vce at every corner are in the note Bias and gain
+mode. Stage 1 runs 4.94 to 5.28 mA and stage 2 2.96 to 3.12 mA in high
+gain. The TX tone settles within 0.5 dB 1.8 to 2.7 ns after the CTL edge.
 
 ## Drawn core
 
-The T/R switch is drawn and clean in DRC and LVS, and the isolation bench
-runs on its extracted netlist in both configurations. With the estimates
-read from its drawing, its transmit isolation is 17.52 dB at ss_hot, the
-worst corner. The drawn-core note gives
-the drawn return path, the extracted couplings and the results at every
-corner. The first cascode stage and the bias mirror are drawn too, and
-the arm simulates their extracted netlists.
+The T/R switch, the first cascode stage and the bias mirror are drawn by
+layout/core.py with gdstk on the kit's PCells, and each is clean in DRC and
+LVS. The switch is 104.7 um by 59.6 um, stage 1 56.6 um by 46.2 um and the
+bias block 153.5 um by 64.3 um. The drawn-core note gives the drawn return
+path, the extracted couplings and the estimates read from the drawing.
+layout/kit_rules.py measures LU.b and the wide-line spacing rules on every
+drawn leaf.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | pytest, the isolation check, stage currents at every corner, then `signoff run signoff/varsel.toml` |
+| `make test` | pytest, the kit-rule measure, stage currents at every corner, then `signoff run` on signoff/varsel_core.toml and signoff/varsel.toml |
 | `make sim` | the main benches at tt, with their figures |
 | `make tables` | the sizing tables of sg13_lv_nmos and npn13G2 (doc/tables.rst, doc/plots/) |
-| `make estimates` | draws and extracts the switch, then regenerates cells/varsel_estimates.sp from its drawing, its extracted coupling and layout/geometry.toml |
-| `make cds-bounds` | runs the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md) |
-| `make layout` | draws the core's leaves into build/gds (varsel_trsw, varsel_lna1, varsel_bias) from the kit's PCells |
+| `make layout` | draws the core's leaves into build/gds from the kit's PCells |
+| `make estimates` | draws and extracts the switch, then regenerates cells/varsel_estimates.sp from the drawn switch and stage 1, the extracted coupling and layout/geometry.toml |
 | `make kit-rules` | measures LU.b and the wide-line spacing rules on every drawn leaf |
-| `make layout-plot` | doc/plots/varsel_trsw_layout.png, varsel_lna1_layout.png and varsel_bias_layout.png |
+| `make layout-plot` | the layout pictures in doc/plots/ |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (runs/crossings.md), outside CI |
+| `make cds-bounds` | the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md), outside CI |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
 
@@ -81,13 +97,7 @@ the arm simulates their extracted netlists.
   by `make venv`.
 - KLayout 0.30 for the kit's PCells, and the EDA python (`$PYTHON_EXE`,
   default /opt/eda/bin/python3) with its klayout module for `make kit-rules`.
-- `signoff`, the project's sign-off command. Its last line is the verdict,
-  and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-  that failed is on signoff/pending.
-
-The tx_isolation row cannot be judged by signoff as it stands. Its corners
-set a supply, and the isolation bench holds the switch and its return alone,
-so signoff stops before it simulates. `python -m varsel.isolation` runs the
-same bench at every corner of the locked limits and holds it to the same
-limit. The row stays on signoff/pending with a reason that starts with
-'tool:'.
+- `signoff`, the project's sign-off command, which runs DRC, LVS and
+  extraction of the drawn leaves as well as the benches. Its last line is
+  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+  everything that failed is on signoff/pending.
