@@ -1,6 +1,6 @@
 # S11 at both ends of the Cds remainder
 
-Made by `make cds-bounds` (varsel/cds_bounds.py) on 2026-12-23: extracted switch, schematic rest, no mismatch samples.
+Made by `make cds-bounds` (varsel/cds_bounds.py) on 2026-12-24: extracted switch, schematic rest, no mismatch samples.
 Each end's estimates are written by `layout/estimates.py --cds low` or `--cds high` into build/cds_bounds/, and the sp bench runs with them through a copy of signoff/varsel.toml whose sp deck includes them. The low and high ends move the Cds estimate down and up by its own top-face fringe term, since the method leaves out a bottom-face fringe of about the same size and may overstate the top one.
 
 - Cds estimate 21.99 fF (127 strip pairs 16.85 fF, buses 5.14 fF; top-face fringe 7.21 fF)
@@ -10,14 +10,14 @@ Both ends carry the same Cds, so the two estimates differ only in their comments
 
 | Corner | Cds end | hg_s11_db | lg_s11_db |
 |---|---|---|---|
-| tt | low | -8.170 | -8.723 |
-| tt | high | -8.170 | -8.723 |
-| ss_hot | low | -6.496 | -6.854 |
-| ss_hot | high | -6.496 | -6.854 |
-| ss_cold | low | -7.321 | -8.008 |
-| ss_cold | high | -7.321 | -8.008 |
-| ff_cold | low | -7.900 | -7.775 |
-| ff_cold | high | -7.900 | -7.775 |
+| tt | low | -10.590 | -10.621 |
+| tt | high | -10.590 | -10.621 |
+| ss_hot | low | -11.700 | -12.012 |
+| ss_hot | high | -11.700 | -12.012 |
+| ss_cold | low | -11.014 | -10.898 |
+| ss_cold | high | -11.014 | -10.898 |
+| ff_cold | low | -9.888 | -9.925 |
+| ff_cold | high | -9.888 | -9.925 |
 
 Commands:
 
