@@ -6,21 +6,23 @@ from pathlib import Path
 
 import gdstk
 
+from layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
+
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices" / "devices.gds"
 OUTPUT = ROOT / "build" / "gds"
 GRID = 0.005
 
-# LAYERS (GDS number, datatype)
-ACTIV = (1, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-GATPOLY = (5, 0)
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
+# LAYERS
+ACTIV = LAYERS["Activ"]
+CONT = LAYERS["Cont"]
+PSD = LAYERS["pSD"]
+NWELL = LAYERS["NWell"]
+GATPOLY = LAYERS["GatPoly"]
+METAL = {level: LAYERS[name] for level, name in enumerate(
+    ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"], 1)}
+VIA = {level: LAYERS[name] for level, name in enumerate(
+    ["Via1", "Via2", "Via3", "Via4", "TopVia1"], 1)}
 
 # VIA RULES: size, space in arrays, enclosure by the metal below and above
 VIA_RULES = {

@@ -101,6 +101,8 @@ import gdstk
 from scipy.optimize import brentq
 from scipy.special import ellipk
 
+from layers import LAYERS
+
 ROOT = Path(__file__).resolve().parent.parent
 GEOMETRY = ROOT / "layout" / "geometry.toml"
 DRAWN = ROOT / "build" / "gds"
@@ -159,25 +161,6 @@ CAP_PERIMETER = 40e-18           # F/um, CJSW of cmim_core in capacitors_mod.lib
 CMIM_SERIES_R = 0.055            # R1 inside cap_cmim, capacitors_mod.lib
 KIT_FEED = 5.6                   # TopMetal1 feed of the kit's rfcmim PCell, um
 
-# GDS layers (number, datatype) from the kit's sg13g2.lyp
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "MIM": (36, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
 EPS = 1e-4                       # um, well under the 5 nm grid
 CDS_CASES = ("nominal", "low", "high")
 

@@ -8,20 +8,15 @@ from pathlib import Path
 
 import klayout.db as db  # run with $PYTHON_EXE, since .venv has no klayout module
 
-# LAYERS (GDS number, datatype), from the kit's layer map and DRC deck
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+from layers import LAYERS
+
+# LAYERS
+ACTIV = LAYERS["Activ"]
+NSD_BLOCK = LAYERS["nSD.block"]
+PSD = LAYERS["pSD"]
+NWELL = LAYERS["NWell"]
+PWELL_BLOCK = LAYERS["PWell.block"]
+METALS = {name: LAYERS[name] for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")}
 
 TIE_REACH = 20.0           # LU.b, um
 CIRCLE_POINTS = 128        # inscribed, so the reach drawn is short of 20 um by 1.2 nm at most

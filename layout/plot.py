@@ -11,18 +11,20 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 from matplotlib.patches import Patch
 
+from layers import LAYERS
+
 # LAYERS DRAWN, BOTTOM FIRST
-LAYERS = [
-    ("Activ", (1, 0), "#2e8b57", 0.6),
-    ("GatPoly", (5, 0), "#d62728", 0.7),
-    ("rhigh and rppd", (128, 0), "#ff7f0e", 0.8),
-    ("Metal1", (8, 0), "#1f77b4", 0.35),
-    ("Metal2", (10, 0), "#9467bd", 0.35),
-    ("Metal3", (30, 0), "#17becf", 0.3),
-    ("Metal4", (50, 0), "#bcbd22", 0.25),
-    ("Metal5", (67, 0), "#8c564b", 0.25),
-    ("MIM", (36, 0), "#e377c2", 0.35),
-    ("TopMetal1", (126, 0), "#7f7f7f", 0.25),
+DRAWN = [
+    ("Activ", LAYERS["Activ"], "#2e8b57", 0.6),
+    ("GatPoly", LAYERS["GatPoly"], "#d62728", 0.7),
+    ("rhigh and rppd", LAYERS["PolyRes"], "#ff7f0e", 0.8),
+    ("Metal1", LAYERS["Metal1"], "#1f77b4", 0.35),
+    ("Metal2", LAYERS["Metal2"], "#9467bd", 0.35),
+    ("Metal3", LAYERS["Metal3"], "#17becf", 0.3),
+    ("Metal4", LAYERS["Metal4"], "#bcbd22", 0.25),
+    ("Metal5", LAYERS["Metal5"], "#8c564b", 0.25),
+    ("MIM", LAYERS["MIM"], "#e377c2", 0.35),
+    ("TopMetal1", LAYERS["TopMetal1"], "#7f7f7f", 0.25),
 ]
 
 
@@ -42,7 +44,7 @@ def main(argv=None):
 
     figure, axes = plt.subplots(figsize=(9, 6))
     handles = []
-    for name, (layer, datatype), colour, alpha in LAYERS:
+    for name, (layer, datatype), colour, alpha in DRAWN:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
         if not polygons:
             continue

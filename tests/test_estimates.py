@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -13,6 +14,8 @@ GEOMETRY = ROOT / "layout" / "geometry.toml"
 GENERATED = ROOT / "cells" / "varsel_estimates.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
 
+# layout/ holds the layer map that the script imports, as it does when run
+sys.path.insert(0, str(ROOT / "layout"))
 spec = importlib.util.spec_from_file_location("estimates", ROOT / "layout" / "estimates.py")
 estimates = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(estimates)
