@@ -159,12 +159,16 @@ Estimates from the drawing
 ``make estimates`` draws the switch, extracts it and runs
 layout/estimates.py, which reads the switch's geometry from
 build/gds/varsel_trsw.gds and the ANT to SRC coupling from
-build/extracted/varsel_trsw.spice. The decoupling returns of cas1, cas2 and
-vcc keep their planned geometry from layout/geometry.toml. Once
-build/gds/varsel_lna1.gds exists, the script stops until a reader of its
-cas1 decoupling is added to its DECOUPLING table, so the plan never stands
-in for a drawn part. The generated file's header names the source of every
-part.
+build/extracted/varsel_trsw.spice. It reads stage 1's cascode decoupling
+(cas1) from build/gds/varsel_lna1.gds: the plates on the Metal5 bar that
+ends in the dec pin, the bar beyond the bottom plate and the via stack down
+to dec. Only xccas1 sits on that bar, because xccas2 reaches dec through its
+damping resistor, so cas1 carries one plate (10.28 pH and 0.553 ohm at
+60 GHz, against 5.15 pH for the two plates of the plan). The returns of
+cas2 and vcc are not drawn and keep their planned geometry from
+layout/geometry.toml. A drawn leaf without a reader stops the script, so
+the plan never stands in for a drawn part. The generated file's header
+names the source of every part.
 
 The figures below are estimates of the drawn switch, as written into
 cells/varsel_estimates.sp.
@@ -218,10 +222,37 @@ nf hg_nf, ss_hot (dB)          7.76          6.57          <= 7.5
 nf lg_nf, ss_hot (dB)          9.17          8.04
 =============================  ============  ============  =======
 
-S11 still misses at ss_hot, ss_cold (high gain, -7.32 dB) and ff_cold.
-The input match was tuned on the schematic switch, and the extraction adds
-24.4 fF from ANT and 38.9 fF from SRC to ground in place of the 6 fF and
-4 fF wire loads. The match is not retuned here.
+S11 then missed at ss_hot, ss_cold (high gain, -7.32 dB) and ff_cold,
+because the input match was tuned on the schematic switch and the
+extraction adds 24.4 fF from ANT and 38.9 fF from SRC to ground in place of
+the 6 fF and 4 fF wire loads. Lsh and Lin were retuned to 58 pH and 114 pH
+with stage 1 extracted too, and the signoff run's figures are in the
+README.
+
+Stage 1
+-------
+
+varsel_lna1 is 56.6 um by 46.2 um. Q1's four Nx 5 instances sit in a row at
+the bottom and Q2's two Nx 7 halves directly above, sharing Q1's substrate
+ring, whose lower side is contacted as the tie (147 contacts, about 10 um
+from the farthest N+). mid is four 0.8 um Metal2 straps, one a Q1, with the
+collector joins on Metal1. e1 is a Metal4 sheet of 48.9 um by 5.7 um under
+the row, landed on each emitter through Metal3. in and vb enter at the left
+edge, c2 leaves at the right, e1 at the bottom and dec at the top.
+
+The two decoupling plates sit over Q2's halves, xccas1 over Q2a and xccas2
+over Q2b. A TopMetal1 feed 18.8 um wide joins each to a vcas sheet of
+Metal5 and TopMetal1, which risers at both ends of the Q2 row feed. Each
+plate's Metal5 bottom plate continues 3.9 um into a bar with a Metal1 to
+Metal5 stack (234 vias a level over 18.8 um by 3.0 um) at its far end.
+xccas1's stack is the dec pin, not joined to gnd, and xrcas bridges the
+3.0 um gap to xccas2's stack. The kit's rppd takes no length under 0.5 um,
+so xrcas is w = 4.97 um, l = 0.5 um, the same 40 ohm.
+
+The extraction (``signoff extract signoff/varsel_core.toml varsel_lna1``)
+puts 15.8 fF on mid, 7.3 fF on in and on c2, and 25.1 fF on vcas. Most of
+mid's share is the PCells' own metal. With this leaf extracted and the
+switch still schematic, hg_nf at ss_hot moved from 5.875 to 6.000 dB.
 
 Layout fault
 ------------
