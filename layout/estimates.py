@@ -656,13 +656,18 @@ class Bus:
                 for name, boxes in {**self.layers, **self.vias}.items()}
 
 
-def read_bus(layout, net):
+def labelled_box(layout, net):
+    """The metal of a port label and its largest rectangle under the label."""
     metal, (x, y) = layout.label(net)
     found = [box for box in layout.boxes(metal)
              if box[0] - EPS <= x <= box[2] + EPS and box[1] - EPS <= y <= box[3] + EPS]
     if not found:
         raise GeometryError(f"{layout.where}: no {metal} under the label '{net}'")
-    footprint = max(found, key=area)
+    return metal, max(found, key=area)
+
+
+def read_bus(layout, net):
+    metal, footprint = labelled_box(layout, net)
     if footprint[2] - footprint[0] < footprint[3] - footprint[1]:
         raise GeometryError(f"{layout.where}: the {net} bus must run along x")
     layers, vias = stacked_layers(layout, metal, footprint, same_across=True)
@@ -1180,12 +1185,7 @@ def feed_width(layout, mim):
 def read_decoupling(layout, pin, name):
     """A decoupling return drawn as a Metal5 bar from the bottom plates down a via stack to pin."""
     where = layout.where
-    metal, (x, y) = layout.label(pin)
-    found = [box for box in layout.boxes(metal)
-             if box[0] - EPS <= x <= box[2] + EPS and box[1] - EPS <= y <= box[3] + EPS]
-    if not found:
-        raise GeometryError(f"{where}: no {metal} under the label '{pin}'")
-    footprint = max(found, key=area)
+    metal, footprint = labelled_box(layout, pin)
     layers, vias = stacked_layers(layout, metal, footprint, same_across=False)
     if "Metal5" not in layers:
         raise GeometryError(f"{where}: the '{pin}' stack does not reach Metal5")
