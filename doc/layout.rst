@@ -94,8 +94,9 @@ Results
 Every figure below is from the runs named, on the GDS of ``make layout``.
 ``signoff run signoff/varsel_core.toml`` ends in SIGNOFF PASS, with DRC,
 LVS, extraction, the isolation row at the four corners and the layout fault
-passed (lock, LEF, rebuilt views and goals have nothing to judge).
-``signoff run signoff/varsel.toml`` and ``make test`` were not run.
+passed (lock, LEF, rebuilt views and goals have nothing to judge). The
+figures below are those of the switch's own runs while it was drawn, and
+the whole arm's are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +364,8 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/varsel_core.toml --only drc,lvs,pex`` passes DRC,
-LVS and extraction on all three leaves. ``make test`` and a whole
-``signoff run`` were not run.
+LVS and extraction on all three leaves, as does the whole run in
+``make test``.
 
 =============================  ==================================================
 Check                          Result
@@ -380,7 +381,9 @@ The largest couplings in build/extracted/varsel_bias.spice are pd to vcc
 vb1 (25.2 fF), e1r to gnd (21.1 fF) and iref to gnd (19.2 fF). pd meets
 vb3h with 14.5 fF and vb3l with 8.5 fF. That adds about 6 fF of net drain
 to gate coupling toward vb3h at a MODE edge, against the 31 fF of xcbal.
-The 4 ns settling after a MODE edge was not rerun on the extracted block.
+The 40 ns bias deck that showed 4 ns settling after a MODE edge was not
+rerun on the extracted block. The arm bench on it reads the tone within 5%
+of its low-gain value 1.8 to 2.3 ns after the edge over the four corners.
 
 Bias bench, ``signoff sim signoff/varsel.toml bias --corner CORNER
 --samples 0``, with the other leaves as drawn. The first figure is the
