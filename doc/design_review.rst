@@ -228,7 +228,10 @@ Second round, after the first cut
        corner
      - NF 6.47 dB worst (ss_hot, sample 11), S21 17.36 dB or more, step
        8.38 (ss_hot) to 13.53 dB (ff_cold). The step keeps only 0.38 dB
-       at ss_hot, see the note Bias and gain mode
+       at ss_hot, see the note Bias and gain mode. In the worst NF sample
+       one half of Q2 adds 20.1% of the noise and the other 16.4% (18.0%
+       each nominal), so that tail comes from the stage devices' own area
+       draws more than from the bias
    * - 17
      - The tx_isolation row had no reason for a deck with no supply, so
        signoff could not judge it and an own check stood in.
