@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first cut, with its cause and
-the fix now in the cells or benches. Figures are from schematic runs at the
-corner named, with the parasitic estimates, in the design sweeps that sized
-the coils.
+Each entry is a failure met while designing, with its cause and the fix now
+in the cells, benches or layout. Figures are from schematic runs at the
+corner named, with the parasitic estimates, unless the entry names an
+extraction or a drawn leaf.
 
 Stage-to-stage loop through the supply
 --------------------------------------
