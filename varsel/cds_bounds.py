@@ -1,5 +1,3 @@
-"""S11 with the Cds remainder at the low and high ends of its uncertainty."""
-
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,5 +1,3 @@
-"""Each block's shortest bench at the crossings of the specification's ranges."""
-
 import re
 import subprocess
 import sys

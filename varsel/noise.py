@@ -1,24 +1,3 @@
-"""Noise contributions of an ngspice .noise run, grouped per device.
-
-The deck runs `noise v(out) vin lin 1 F F 1` (a summary at every point), so
-the spectrum plot holds every noise source's output density, and writes
-them with `print all > FILE`, one `name = value` line each:
-
-    onoise_spectrum = 6.4756165342e-17
-    onoise_q.xdut.xlna1.xq2a.qnpn13g2 = 1.3140823062e-17
-    onoise_q.xdut.xlna1.xq2a.qnpn13g2_rbi = 3.2403868801e-18
-    ...
-
-onoise_DEVICE is a device's total and onoise_DEVICE_PART its parts (_ic,
-_rb, _rbi, _thermal, _flicker ...), so a device counts once, by its total.
-The device totals must add up to onoise_spectrum: a missing or doubled
-source shows as a sum that does not.
-
-With a noiseless source and load resistor, onoise_spectrum is all the noise
-that the circuit adds at the output, and a device's share is its total over
-onoise_spectrum.
-"""
-
 import math
 import re
 from pathlib import Path
@@ -75,6 +54,9 @@ def _owner(name, names):
     return None
 
 
+# onoise_DEVICE is a device's total and onoise_DEVICE_PART one of its parts,
+# so a device counts once, by its total. The totals must add up to
+# onoise_spectrum, which catches a source missed or counted twice.
 def device_totals(entries, source="noise print"):
     """Each device's output noise density and onoise_spectrum, as (dict, total).
 
