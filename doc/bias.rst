@@ -13,7 +13,8 @@ eight instances costs no current. The layout places them in common
 centroid. Each of the sixteen has 8 kohm of rppd under its emitter, which
 drops 0.1 V. That cuts the area term of the mirror ratio to about a fifth
 and averages the resistors' own spread over eight, again at no cost in
-current. IREF then sits at 0.78 to 0.90 V over the corners.
+current. IREF then sits at 0.78 to 0.90 V over the corners (operating
+points of the bias deck with the schematic bias block, before drawing).
 
 =================  =========  =======  ==============  ============  ======================
 Replica            Instances  Source   Stage device    Base          Emitter
@@ -32,7 +33,7 @@ the stage-1 replica over four and Q3h's over two instead.
 The emitter resistors of the stage-1 and Q3h replicas stand for the series
 loss of Le1 and Le2 (0.86 and 1.0 ohm), which the lumped coil model carries
 at DC too. With those two resistors made ten times wider, the bias bench at
-tt reads 4.61 mA in stage 1 and 2.88 mA in stage 2 instead of 5.02 and
+tt (schematic bias block, before drawing) reads 4.61 mA in stage 1 and 2.88 mA in stage 2 instead of 5.02 and
 3.04 mA. The drawn coils will have a lower DC resistance than their 60 GHz
 loss, so these two resistors must follow the coils' DC resistance once the
 coils exist.
@@ -63,7 +64,7 @@ xmnh    vb3h (low gain)         vb3l         0.99 mA    0.95 V        14.35 um, 
 ======  ======================  ===========  =========  ============  ===========
 
 The sources and gate drives are those of the bias deck's operating point
-at ss_hot. There the shunted node sits at 0.10 to 0.11 V, and at 0.06 to
+at ss_hot, with the schematic bias block before drawing. There the shunted node sits at 0.10 to 0.11 V, and at 0.06 to
 0.11 V over the four corners, so the idle device is off. vb3l reaches
 1.04 V in low gain at ss_cold, below that corner's vlogic of 1.14 V, and no
 other lv terminal pair sees more.
@@ -71,7 +72,7 @@ other lv terminal pair sees more.
 At a MODE edge 20 source drains swing one way and 9 the other. Their net
 gate-drain charge kicked the PMOS gate node by about 7 mV, which recovers in
 about 10 ns. A 31 fF cap_cmim from vb3l to that node returns the difference.
-In 40 ns runs of the bias deck the stage currents are within 0.5% of their
+In 40 ns runs of the bias deck (schematic, before drawing) the stage currents are within 0.5% of their
 final values 4 ns after the edge at every corner. The bias bench reads low
 gain from 39 to 40 ns, 35 ns after the edge.
 

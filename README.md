@@ -61,8 +61,9 @@ model is not built. signoff/pending lists every row and part that is still
 open, with its reason.
 
 Each stage's current and Vce at every corner are in the note Bias and gain
-mode. Stage 1 runs 4.94 to 5.28 mA and stage 2 2.96 to 3.12 mA in high
-gain. The TX tone settles within 0.5 dB 1.8 to 2.7 ns after the CTL edge.
+mode. In the same runs, with the core extracted, stage 1 runs 4.94 to
+5.28 mA and stage 2 2.96 to 3.12 mA in high gain, and the TX tone settles
+within 0.5 dB 1.8 to 2.7 ns after the CTL edge.
 
 ## Drawn core
 
