@@ -3,10 +3,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 LEAVES := varsel_trsw varsel_lna1 varsel_bias
 CONFIG := signoff/varsel.toml
-BENCHES := sp nf iso arm bias
+BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings test clean
+.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings test clean
 
 all: test
 
@@ -48,7 +48,7 @@ layout-plot: layout
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_bias.gds doc/plots/varsel_bias_layout.png
 
 # main benches at typical, schematic, no mismatch samples
-sim: venv
+sim: venv model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
@@ -68,12 +68,19 @@ stages: venv
 crossings: venv
 	$(PYTHON) -m varsel.crossings
 
-test: venv estimates
+test: venv estimates model
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory kit-rules
 	$(MAKE) --no-print-directory stages
 	signoff run signoff/varsel_core.toml
 	signoff run $(CONFIG)
+
+# Verilog-A model, read by the model bench
+model: build/model/varsel.osdi
+
+build/model/varsel.osdi: model/varsel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build
