@@ -331,3 +331,45 @@ the TX state is held to the same 0.5% steadiness across its window as the
 receive states. The return sits across the resonated Cres branch at 60 GHz,
 and the nf bench reads the same high-gain NF with it and with the first
 cut's rhigh return (5.2847 dB at tt, 7.3508 dB at ss_hot, schematic).
+
+Circuit fault in the stage-2 cascode damping
+--------------------------------------------
+
+The second planted circuit fault, tests/faults/narrow_cascode_damping.patch,
+narrows the rppd in series with Q4's base decoupling from 13.5 um to
+1.35 um, a decimal point slipped in the width. The damping then reads about
+150 ohm in place of 15 ohm. This is the hazard that set the 15 ohm (the note
+Design failures, section Cascode base damping too high in stage 2): the base
+return no longer damps Q4, and its collector shows negative resistance.
+Under the patch the high-gain K falls to -0.16 at 63 GHz at ff_cold, where
+abs(S22) reaches 1.064, so the hg_k row fails there. Every sp row is still met at tt, ss_hot and ss_cold, and the
+high-gain S21 meets its row at every corner. The gain step also leaves its
+row at ff_cold, by 0.06 dB. The [[fault]] entry names hg_k.
+
+Both sets below are from ``signoff sim signoff/varsel.toml sp --corner
+CORNER --samples 0``, the faulted set in a copy of the tree after ``git apply
+tests/faults/narrow_cascode_damping.patch``. varsel_trsw, varsel_lna1 and
+varsel_bias are extracted, and stage 2, the gain-mode cell and the coils are
+schematic.
+
+============  =========  =========  ==============  ==============
+Figure        tt, clean  tt, fault  ff_cold, clean  ff_cold, fault
+============  =========  =========  ==============  ==============
+hg_gain_db    20.69      23.26      20.42           24.79
+hg_s11_db     -10.59     -9.88      -9.89           -9.53
+hg_k_min      12.76      5.93       7.11            -0.16
+hg_delta_max  0.9535     0.9535     0.9531          0.9531
+lg_gain_db    8.59       10.20      7.16            10.72
+lg_s11_db     -10.62     -10.45     -9.93           -9.85
+lg_k_min      15.88      11.59      8.32            2.49
+lg_delta_max  0.9535     0.9535     0.9531          0.9531
+gain_step_db  12.10      13.06      13.26           14.06
+============  =========  =========  ==============  ==============
+
+Q4 is the cascode of both modes, so the low-gain S21 at 60 GHz moves with
+the high-gain one. It rises by 1.62 dB at tt and 3.56 dB at ff_cold, and
+falls by 2.80 dB at ss_hot (8.99 to 6.19 dB) and 1.00 dB at ss_cold (11.26
+to 10.26 dB). The model, fitted in each mode from block runs, will see the
+low-gain gain at 60 GHz move, and the high-gain gain with it. No transistor
+bench measures the low-gain compression. The model figures under this fault
+are still to be recorded, because the model and its bench are not built.
