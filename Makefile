@@ -6,7 +6,7 @@ CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings test clean
+.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings touchstone datasheet-plots test clean
 
 all: test
 
@@ -67,6 +67,18 @@ stages: venv
 # each block's shortest bench at the crossings, outside CI, recorded in runs/
 crossings: venv
 	$(PYTHON) -m varsel.crossings
+
+# S2P files of both modes at every corner in build/touchstone, outside CI
+touchstone: $(if $(wildcard .venv/bin/python),,venv)
+	$(PYTHON) -m varsel.touchstone
+
+# The layout is drawn before any bench, because the benches extract it. The
+# model's sweep comes last, so that a missing model bench fails after the
+# other plots are made.
+datasheet-plots: layout-plot
+	$(MAKE) --no-print-directory touchstone
+	MPLBACKEND=Agg $(PYTHON) -m varsel.plots
+	MPLBACKEND=Agg $(PYTHON) -m varsel.plots model
 
 test: venv estimates
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,64 @@
+import pytest
+
+from varsel import runs
+
+CASES = runs.ROOT / "tests" / "cases"
+DRAWN = ["varsel_trsw", "varsel_lna1", "varsel_bias"]
+
+
+def logged_run(tmp_path, corner="tt"):
+    run = runs.Run("signoff/varsel.toml", "sp", corner, str(tmp_path))
+    text = (CASES / "sim_sp.log").read_text().replace("OUT", str(tmp_path))
+    (tmp_path / runs.LOG).write_text(text)
+    return run
+
+
+def test_drawn_leaves_follow_includes():
+    assert runs.drawn_leaves("signoff/varsel.toml") == DRAWN
+    assert runs.drawn_leaves("sweeps/varsel_sweeps.toml") == DRAWN
+    assert runs.drawn_leaves("signoff/varsel_core.toml") == DRAWN
+
+
+def test_benches_follow_includes():
+    assert runs.benches("sweeps/varsel_sweeps.toml")[-1] == "nf_sweep"
+    assert "nf_sweep" not in runs.benches("signoff/varsel.toml")
+    assert {"sp", "nf", "iso"} <= set(runs.benches("sweeps/varsel_sweeps.toml"))
+
+
+def test_netlist_names_the_schematic_rest():
+    text = "Not a sign-off. Schematic of varsel_coil, varsel_lna2; runs in x/spec\n"
+    assert runs.netlist(text, DRAWN) == (
+        "varsel_trsw, varsel_lna1, varsel_bias extracted (capacitance), the rest schematic "
+        "(varsel_coil, varsel_lna2)")
+    assert runs.netlist("Not a sign-off. Extracted netlists; runs in x\n", DRAWN).endswith("extracted (capacitance)")
+
+
+def test_netlist_refuses_a_drawn_leaf_run_as_schematic():
+    text = "Not a sign-off. Schematic of varsel_coil, varsel_lna1, varsel_lna2; runs in x/spec\n"
+    with pytest.raises(runs.RunError, match="varsel_lna1"):
+        runs.netlist(text, DRAWN)
+
+
+def test_netlist_refuses_output_that_does_not_say():
+    with pytest.raises(runs.RunError, match="does not say"):
+        runs.netlist("sp tt: hg_gain_db=20.686\n", DRAWN)
+
+
+def test_provenance_reads_the_log(tmp_path):
+    run = logged_run(tmp_path)
+    source = runs.provenance(run)
+    assert source.command == f"signoff sim signoff/varsel.toml sp --corner tt --samples 0 --out {tmp_path}"
+    assert "the rest schematic (varsel_coil, varsel_lna2, varsel_gainmode)" in source.netlist
+    assert len(source.day) == 10
+
+
+def test_provenance_refuses_another_run_log(tmp_path):
+    run = logged_run(tmp_path)
+    other = runs.Run(run.config, run.bench, "ff_cold", run.out)
+    with pytest.raises(runs.RunError, match="not 'signoff sim"):
+        runs.provenance(other)
+
+
+def test_provenance_without_a_log_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="cannot be read"):
+        runs.provenance(runs.Run("signoff/varsel.toml", "sp", "tt", str(tmp_path)))

@@ -88,6 +88,8 @@ drawn leaf.
 | `make layout-plot` | the layout pictures in doc/plots/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (runs/crossings.md), outside CI |
 | `make cds-bounds` | the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md), outside CI |
+| `make touchstone` | the sp bench at every corner, written as S2P files of both modes in build/touchstone, outside CI |
+| `make datasheet-plots` | fresh runs of the sp, nf_sweep (sweeps/varsel_sweeps.toml), iso and model benches, then the datasheet's plots in doc/plots/, outside CI |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
 
