@@ -5,8 +5,9 @@ LEAVES := varsel_trsw varsel_lna1 varsel_bias
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias
 CORNERS := tt ss_hot ss_cold ff_cold
+DATASHEET_BUILD ?= build
 
-.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings test clean
+.PHONY: all venv tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings datasheet-tables test clean
 
 all: test
 
@@ -67,6 +68,10 @@ stages: venv
 # each block's shortest bench at the crossings, outside CI, recorded in runs/
 crossings: venv
 	$(PYTHON) -m varsel.crossings
+
+# the datasheet's result tables and the README's table from the last make test, outside CI
+datasheet-tables: $(if $(wildcard .venv/bin/python),,venv)
+	$(PYTHON) -m varsel.datasheet $(DATASHEET_BUILD) doc/results --readme README.md
 
 test: venv estimates
 	$(PYTHON) -m pytest -q
