@@ -5,8 +5,9 @@ LEAVES := varsel_trsw varsel_lna1 varsel_bias
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
+DATASHEET_BUILD ?= build
 
-.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings touchstone datasheet-plots test clean
+.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings touchstone datasheet-plots datasheet-tables test clean
 
 all: test
 
@@ -79,6 +80,10 @@ datasheet-plots: layout-plot model
 	$(MAKE) --no-print-directory touchstone
 	MPLBACKEND=Agg $(PYTHON) -m varsel.plots
 	MPLBACKEND=Agg $(PYTHON) -m varsel.plots model
+
+# the datasheet's result tables and the README's table from the last make test, outside CI
+datasheet-tables: $(if $(wildcard .venv/bin/python),,venv)
+	$(PYTHON) -m varsel.datasheet $(DATASHEET_BUILD) doc/results --readme README.md
 
 test: venv estimates model
 	$(PYTHON) -m pytest -q
