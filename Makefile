@@ -7,7 +7,7 @@ BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
 DATASHEET_BUILD ?= build
 
-.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings touchstone datasheet-plots datasheet-tables test clean
+.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings linearity touchstone datasheet-plots datasheet-tables test clean
 
 all: test
 
@@ -68,6 +68,10 @@ stages: venv
 # each block's shortest bench at the crossings, outside CI, recorded in runs/
 crossings: venv
 	$(PYTHON) -m varsel.crossings
+
+# transistor power sweep at tt against the model, outside CI, recorded in runs/
+linearity: $(if $(wildcard .venv/bin/python),,venv) model
+	$(PYTHON) -m varsel.linearity
 
 # S2P files of both modes at every corner in build/touchstone, outside CI
 touchstone: $(if $(wildcard .venv/bin/python),,venv)

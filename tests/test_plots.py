@@ -6,7 +6,7 @@ from varsel import plots, runs
 def test_model_step_fails_loudly_without_its_bench(monkeypatch):
     monkeypatch.setattr(plots, "MODEL_RUN", runs.Run("signoff/varsel_core.toml", "model", "tt", "build/none"))
     with pytest.raises(SystemExit, match="has no bench 'model'"):
-        plots.model()
+        plots.model_sweep()
 
 
 def test_subtitle_needs_every_run_log(tmp_path):

@@ -86,17 +86,6 @@ def test_read_power_sorts_each_mode():
     assert list(sweep["lg"][1]) == [-22, -12, -2, 0, 3]
 
 
-def test_compression_point_of_each_mode():
-    sweep = sweeps.read_power(CASES / "power_model.csv")
-    assert sweeps.compression_point(*sweep["hg"]) == pytest.approx((-18.0, 1.0), abs=1e-9)
-    assert sweeps.compression_point(*sweep["lg"]) == pytest.approx((-8.0, -1.0), abs=1e-9)
-
-
-def test_compression_point_not_reached_fails():
-    with pytest.raises(MeasureError, match="never reaches"):
-        sweeps.compression_point([-30, -20, -10], [-10, 0, 9.5])
-
-
 def test_levels_read_alike():
     levels = sweeps.read_power(CASES / "power_levels.csv")
     assert list(levels["hg"][0]) == [-30, -20, -10]

@@ -165,14 +165,15 @@ def fit_series_rlc(frequency, impedance, center):
     if resistance <= 0:
         raise ModelError(f"resistance at {center:.6g} Hz is {resistance:.3g} ohm, not a passive port")
 
-    omega = 2 * np.pi * frequency
-    design = np.column_stack([omega, -1 / omega])
-    (inductance, elastance), *_ = np.linalg.lstsq(design, impedance.imag, rcond=None)
-    if inductance > 0 and elastance > 0:
-        return SeriesRLC(resistance, float(inductance), float(1 / elastance))
+    # reactance = (w0 L) x - 1/(w0 C x), with x = f/center to keep the columns alike
+    ratio = frequency / center
+    design = np.column_stack([ratio, -1 / ratio])
+    (inductive, capacitive), *_ = np.linalg.lstsq(design, impedance.imag, rcond=None)
+    omega0 = 2 * np.pi * center
+    if inductive > 0 and capacitive > 0:
+        return SeriesRLC(resistance, float(inductive / omega0), float(1 / (omega0 * capacitive)))
 
     reactance = float(impedance[at].imag)
-    omega0 = 2 * np.pi * frequency[at]
     if reactance >= 0:
         return SeriesRLC(resistance, max(reactance / omega0, NO_INDUCTOR_H), NO_CAPACITOR_F)
     return SeriesRLC(resistance, NO_INDUCTOR_H, -1 / (omega0 * reactance))

@@ -10,7 +10,6 @@ from varsel.measure import MeasureError
 SOURCE_OHMS = 50
 MODES = ("hg", "lg")
 POWER_HEADER = ["mode", "pin_dbm", "pout_dbm"]
-COMPRESSION_DB = 1.0
 
 
 # NOISE FIGURE SWEEP
@@ -89,25 +88,3 @@ def read_power(path):
             raise MeasureError(f"{path}: {mode} repeats an input power")
         sweeps[mode] = (pin, pout)
     return sweeps
-
-
-def compression_point(pin, pout):
-    """Input and output power in dBm where the gain is 1 dB below its value at the lowest input.
-
-    The gain is interpolated linearly between the two sweep points around the
-    crossing.
-    """
-    pin = np.asarray(pin, dtype=float)
-    if pin.size < 2 or np.any(np.diff(pin) <= 0):
-        raise MeasureError("input power must rise through two or more points")
-    gain = np.asarray(pout, dtype=float) - pin
-    target = gain[0] - COMPRESSION_DB
-    below = np.nonzero(gain <= target)[0]
-    if below.size == 0:
-        raise MeasureError(
-            f"gain drops {gain[0] - gain.min():.2f} dB by {pin[-1]:g} dBm, "
-            f"the sweep never reaches {COMPRESSION_DB:g} dB compression")
-    index = below[0]
-    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
-    pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
-    return float(pin_compressed), float(pin_compressed + target)

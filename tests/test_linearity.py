@@ -1,0 +1,37 @@
+import numpy as np
+import pytest
+
+from varsel import linearity, runs
+
+FULL = {"hg_p1db_dbm": -20.8, "lg_p1db_dbm": -12.4}
+SWEEP = {"hg": (np.array([-40.0, -20.0]), np.array([-19.0, -0.5])),
+         "lg": (np.array([-40.0, -10.0]), np.array([-31.0, -3.0]))}
+
+
+def fitted(hg, lg):
+    return {"hg_p1db_dbm": hg, "hg_p1db_transistor_dbm": -20.7,
+            "lg_p1db_dbm": lg, "lg_p1db_transistor_dbm": -12.3}
+
+
+def test_figures_of_the_named_run_only():
+    output = ("linearity ss_hot: hg_p1db_dbm=-30\n"
+              "linearity tt: hg_p1db_dbm=-20.768, lg_p1db_dbm=-12.377\n")
+    assert linearity.figures(linearity.SWEEP, output) == {"hg_p1db_dbm": -20.768, "lg_p1db_dbm": -12.377}
+
+
+def test_garbled_or_missing_figures_fail():
+    with pytest.raises(runs.RunError, match="cannot read figure"):
+        linearity.figures(linearity.SWEEP, "linearity tt: hg_p1db_dbm=low\n")
+    with pytest.raises(runs.RunError, match="no figure line"):
+        linearity.figures(linearity.SWEEP, "model tt: hg_p1db_dbm=-20\n")
+
+
+def test_record_gives_the_difference_and_flags_more_than_one_db():
+    close = linearity.record(FULL, fitted(-20.7, -12.1), SWEEP, "netlists")
+    assert "| high gain | -20.80 dBm | -20.70 dBm | -20.70 dBm | +0.10 dB |" in close
+    assert "within 1 dB of the full sweep's in both modes" in close
+    assert "| low gain | -10 | -3.00 | 7.00 | 2.00 |" in close
+
+    apart = linearity.record(FULL, fitted(-20.7, -13.6), SWEEP, "netlists")
+    assert "| low gain | -12.40 dBm | -12.30 dBm | -13.60 dBm | -1.20 dB |" in apart
+    assert "more than 1 dB in low gain" in apart

@@ -1,0 +1,83 @@
+import re
+import sys
+from datetime import date
+
+from varsel import runs, sweeps
+
+RECORD = runs.ROOT / "runs" / "linearity.md"
+SWEEP = runs.Run("sweeps/varsel_sweeps.toml", "linearity", "tt", "build/signoff/linearity_tt")
+MODEL = runs.Run("signoff/varsel.toml", "model", "tt", "build/signoff/linearity_model_tt")
+MODES = {"hg": "high gain", "lg": "low gain"}
+AGREEMENT_DB = 1.0
+
+_FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.+)$", re.MULTILINE)
+
+
+def figures(run, output):
+    """The name = value figures of one signoff sim run, from its output."""
+    for match in _FIGURES.finditer(output):
+        if match["bench"] == run.bench and match["corner"] == run.corner:
+            values = {}
+            for pair in match["figures"].split(", "):
+                name, equals, value = pair.partition("=")
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise runs.RunError(f"{run.text}: cannot read figure {pair!r}") from None
+                if not equals or not name.isidentifier():
+                    raise runs.RunError(f"{run.text}: cannot read figure {pair!r}")
+            return values
+    raise runs.RunError(f"{run.text}: no figure line in the output")
+
+
+def record(full, fitted, sweep, netlist):
+    lines = [
+        "# Linearity at 60 GHz",
+        "",
+        f"Made by `make linearity` (varsel/linearity.py) on {date.today().isoformat()}, at tt, with {netlist}.",
+        f"The transistor arm ran through a full power sweep (`{SWEEP.text}`), and the model bench ran",
+        f"once (`{MODEL.text}`), as CI runs it. The model's P1dB is read from its own power sweep, and",
+        "its tanh knee was set from the few transistor levels that the model bench simulates.",
+        "",
+        "| Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep |",
+        "|---|---|---|---|---|",
+    ]
+    apart = []
+    for mode, name in MODES.items():
+        transistor = full[f"{mode}_p1db_dbm"]
+        model = fitted[f"{mode}_p1db_dbm"]
+        lines.append(f"| {name} | {transistor:.2f} dBm | {fitted[f'{mode}_p1db_transistor_dbm']:.2f} dBm "
+                     f"| {model:.2f} dBm | {model - transistor:+.2f} dB |")
+        if abs(model - transistor) > AGREEMENT_DB:
+            apart.append(name)
+    lines += [""]
+    if apart:
+        lines += [f"The model's input P1dB differs from the full sweep's by more than {AGREEMENT_DB:g} dB in "
+                  f"{' and '.join(apart)}.", ""]
+    else:
+        lines += [f"The model's input P1dB is within {AGREEMENT_DB:g} dB of the full sweep's in both modes.", ""]
+
+    lines += ["## Full sweep", "",
+              "Gain is output less input power. Compression is taken from the lowest level's gain.", "",
+              "| Mode | Input (dBm) | Output (dBm) | Gain (dB) | Compression (dB) |", "|---|---|---|---|---|"]
+    for mode, name in MODES.items():
+        pin, pout = sweep[mode]
+        gain = pout - pin
+        lines += [f"| {name} | {a:g} | {b:.2f} | {g:.2f} | {gain[0] - g:.2f} |" for a, b, g in zip(pin, pout, gain)]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    runs.simulate_all([SWEEP, MODEL])
+    outputs = {run: (runs.ROOT / run.out / runs.LOG).read_text() for run in (SWEEP, MODEL)}
+    full = figures(SWEEP, outputs[SWEEP])
+    fitted = figures(MODEL, outputs[MODEL])
+    sweep = sweeps.read_power(SWEEP.folder / "linearity_levels.csv")
+    netlist = runs.provenance(SWEEP).netlist
+    RECORD.write_text(record(full, fitted, sweep, netlist))
+    print(RECORD.read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
