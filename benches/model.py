@@ -13,10 +13,8 @@ from varsel.arm import FREQUENCY, SOURCE_OHMS, BenchError, at, band, network  # 
 OSDI = ROOT / "build" / "model" / "varsel.osdi"
 SHAPE_SPAN = (52e9, 68e9)  # gain shape fitted wider than the band, to hold its edges
 
-# Input levels in dBm bracket each mode's compression at every corner. The
-# model's own sweep is fine enough to read its P1dB to a few hundredths of a dB.
-LEVELS = {"hg": (-40, -26, -23, -20, -17, -14), "lg": (-40, -20, -16, -13, -10, -7, -4)}
-SWEEP = tuple(range(-40, 6))
+# the model's own sweep, fine enough to read its P1dB to a few hundredths of a dB
+SWEEP = tuple(range(-50, 6))
 
 
 # FIT
@@ -74,10 +72,10 @@ def main():
     # transistors
     circuit = arm.transistor_circuit(header, netlist)
     decks = arm.small_signal_decks(circuit, vlogic, "")
-    for state, levels in LEVELS.items():
+    for state, levels in arm.LEVELS.items():
         decks[f"tone_{state}"] = arm.tone_deck(circuit, vlogic, state, levels, "")
     arm.run_all(folder, decks)
-    parameters, transistor_power = fit(folder, LEVELS)
+    parameters, transistor_power = fit(folder, arm.LEVELS)
     card = folder / "model_card.sp"
     card.write_text(".model arm varsel\n" + "".join(f"+ {k}={v:.9g}\n" for k, v in parameters.items()))
 
@@ -119,9 +117,9 @@ def main():
         figures[f"{state}_p1db_dbm"] = compression.p1db_dbm
         figures[f"{state}_p1db_transistor_dbm"] = parameters[f"{state}_p1db_dbm"]
         figures[f"{state}_tanh_misfit_db"] = model.tanh_misfit_db(
-            LEVELS[state], transistor_power[state], parameters[f"{state}_p1db_dbm"])
+            arm.LEVELS[state], transistor_power[state], parameters[f"{state}_p1db_dbm"])
         rows += [f"{state},{level},{value:.4f}" for level, value in zip(SWEEP, power)]
-        levels_rows += [f"{state},{level},{value:.4f}" for level, value in zip(LEVELS[state], transistor_power[state])]
+        levels_rows += [f"{state},{level},{value:.4f}" for level, value in zip(arm.LEVELS[state], transistor_power[state])]
     (folder / "model_sweep.csv").write_text("\n".join(rows) + "\n")
     (folder / "transistor_levels.csv").write_text("\n".join(levels_rows) + "\n")
 

@@ -316,3 +316,33 @@ tone still moved by 0.6% across its window at 9.4 to 9.9 ns, 3.4 ns after the
 CTL edge, while settling with a time constant of about 0.7 ns. The run now
 ends at 14 ns with the TX window at 13.4 ns, and the TX tone settles within
 0.5 dB 2.74 ns after the edge at ss_cold.
+
+Behavioural model with a flat gain
+----------------------------------
+
+The first model held each state's S21 at 60 GHz and nothing of its slope. The
+model bench at tt met both 60 GHz rows to 0.0003 dB, but from 57 to 64 GHz
+its S21 was up to 3.6 dB from the transistors' in high gain and 5.9 dB in low
+gain, because the arm's gain rises toward its peak at 64 to 66 GHz. Two tanks
+fitted to the magnitude of the open-circuit gain from 52 to 68 GHz now shape
+each state, and the band error at tt is 0.001 dB in high gain and 0.011 dB in
+low gain.
+
+Conditional expressions in the model's functions
+-------------------------------------------------
+
+With the sign and the all-pass time constant each taken from an analog
+function that held a conditional expression (``lead > 0 ? ... : ...``), the
+OpenVAF build gave tank nodes of zero in an AC analysis, so S21 was zero. Either
+function alone worked. With the all-pass constant worked out from the
+voltage-dependent state weights, a transient ran away within 5 fs (timestep
+too small at the all-pass node). Each state's sign and constant are now set by
+if statements on parameters alone, and only the results are weighted.
+
+Impedance fit with unscaled columns
+-----------------------------------
+
+The first series R-L-C fit solved for L and 1/C with columns of omega and
+1/omega, about 1e11 and 1e-12 apart. Least squares dropped the small column,
+and a known 120 pH, 80 fF test impedance came back as 32 pH. The columns are
+now the frequency over 60 GHz and its inverse, which gives L and C to 1 ppm.

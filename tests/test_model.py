@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from varsel import measure, model
+from varsel import arm, measure, model
 from varsel.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-BENCH_LEVELS = (-40, -20, -16, -13, -10, -7, -4)
+BENCH_LEVELS = arm.LEVELS["lg"]
 
 
 # TANH COMPRESSION
@@ -78,7 +78,7 @@ def test_tanh_misfit_is_zero_for_a_tanh_and_not_for_a_sharper_knee():
     record = model.tanh_record(levels, -12.3, 8.6)
     assert model.tanh_misfit_db(levels, record, -12.3) == pytest.approx(0, abs=1e-9)
     sharper = record.copy()
-    sharper[levels == -16] += 0.2
+    sharper[levels == -17] += 0.2
     assert model.tanh_misfit_db(levels, sharper, -12.3) == pytest.approx(0.2, abs=1e-6)
 
 

@@ -24,6 +24,11 @@ WINDOW = 0.45e-9
 PERIODS = 30
 WORKERS = 2
 
+# Transistor levels in dBm, 3 to 4 dB apart through each mode's knee at every
+# corner. The lowest stays 10 dB or more below a knee pulled 10 dB lower, as a
+# slip in stage 2's cascode can pull it.
+LEVELS = {"hg": (-50, -32, -28, -25, -22, -19, -16, -13), "lg": (-50, -24, -20, -17, -14, -11, -8, -5)}
+
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)

@@ -9,6 +9,9 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
+
+from varsel import measure
 from varsel.crossings import CrossingError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,6 +68,15 @@ ARM_FIGURES = (
     ("ctl_ringdown_ns", "CTL edge to the output's one-period mean within 1% of the tone amplitude"),
     ("ctl_ring_peak_mv", "Largest excursion of the output's one-period mean after the CTL edge"),
     ("tx_settle_ns", "CTL edge to the transmit tone within 0.5 dB of its final amplitude"),
+)
+BAND = (57e9, 64e9)
+BAND_FIGURES = (
+    ("hg_s22_worst_db", "High-gain S22, worst from 57 to 64 GHz"),
+    ("lg_s22_worst_db", "Low-gain S22, worst from 57 to 64 GHz"),
+    ("hg_s21_ripple_db", "High-gain S21, greatest less least from 57 to 64 GHz"),
+    ("lg_s21_ripple_db", "Low-gain S21, greatest less least from 57 to 64 GHz"),
+    ("lg_s21_57_db", "Low-gain S21 at 57 GHz"),
+    ("lg_s21_64_db", "Low-gain S21 at 64 GHz"),
 )
 LOW_GAIN_FIGURES = (
     ("sp", "lg_gain_db", "Low-gain S21 at 60 GHz"),
@@ -599,6 +611,39 @@ def low_gain_rst(run):
     return [run_line(run, rst_literal) + " No mismatch samples.", "", *rst_table(header, rows)]
 
 
+def band_figures(networks):
+    """S22 and S21 flatness across 57 to 64 GHz of the high-gain and low-gain two-ports."""
+    figures = {}
+    for mode, network in networks.items():
+        inside = (network.f >= BAND[0] * (1 - 1e-6)) & (network.f <= BAND[1] * (1 + 1e-6))
+        if inside.sum() < 2:
+            raise DatasheetError(f"{mode}: fewer than two points from 57 to 64 GHz")
+        s21 = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
+        figures[f"{mode}_s22_worst_db"] = float(20 * np.log10(np.abs(network.s[inside, 1, 1])).max())
+        figures[f"{mode}_s21_ripple_db"] = float(s21.max() - s21.min())
+    for frequency in (57e9, 64e9):
+        figures[f"lg_s21_{frequency / 1e9:.0f}_db"] = measure.s21_db_at(networks["lg"], frequency)
+    return figures
+
+
+def band_rst(run):
+    figures = {}
+    for corner in run.corners:
+        networks = {}
+        for mode in ("hg", "lg"):
+            path = run.folder / "spec" / "sp" / corner / f"sp_{mode}.txt"
+            try:
+                data = measure.read_wrdata(path)
+                networks[mode] = measure.two_port(data["frequency"], data["S_1_1"], data["S_2_1"],
+                                                  data["S_1_2"], data["S_2_2"])
+            except (measure.MeasureError, KeyError) as error:
+                raise DatasheetError(f"{path}: {error}") from None
+        figures[corner] = band_figures(networks)
+    header = ["Figure", "Description", "Unit", *run.corners]
+    return [run_line(run, rst_literal) + " The sp bench's sweep, no mismatch samples.", "",
+            *rst_table(header, figure_rows(BAND_FIGURES, run.corners, figures, rst_literal, rst_escape))]
+
+
 def readme_table(runs):
     header = ["Row", "Limit", "Typical", "Worst", "Where", "Status", "Netlist"]
     lines = [" ".join(run_line(run, md_literal, rows=True) for run in runs), ""]
@@ -640,6 +685,7 @@ def write_tables(build, out, configurations=None):
         "bias.rst": ([f"make stages of {stamp_span(moments)}", run_source(arm)], bias_lines + [""]),
         "arm.rst": ([run_source(arm)], arm_rst(arm) + [""]),
         "low_gain.rst": ([run_source(arm)], low_gain_rst(arm) + [""]),
+        "band.rst": ([run_source(arm)], band_rst(arm) + [""]),
     }
     out.mkdir(parents=True, exist_ok=True)
     for name, (used, lines) in files.items():
