@@ -369,7 +369,27 @@ gain_step_db  12.10      13.06      13.26           14.06
 Q4 is the cascode of both modes, so the low-gain S21 at 60 GHz moves with
 the high-gain one. It rises by 1.62 dB at tt and 3.56 dB at ff_cold, and
 falls by 2.80 dB at ss_hot (8.99 to 6.19 dB) and 1.00 dB at ss_cold (11.26
-to 10.26 dB). The model, fitted in each mode from block runs, will see the
-low-gain gain at 60 GHz move, and the high-gain gain with it. No transistor
-bench measures the low-gain compression. The model figures under this fault
-are still to be recorded, because the model and its bench are not built.
+to 10.26 dB).
+
+The model moves with it. Both sets below are from ``signoff sim
+signoff/varsel.toml model --corner tt --samples 0``, the faulted one in the
+same patched copy, and are model figures fitted to the transistor arm at tt
+(the core extracted, the rest schematic). The fault pulls both compression
+knees down, by 8.9 dB in high gain and 5.6 dB in low gain, because Q4's base
+now moves with the signal. The model still follows the faulted transistors
+within 0.001 dB at 60 GHz, so the agreement rows cannot catch it. The
+low-gain P1dB is a stretch row, so hg_k is the row that fails.
+
+=========================  =========  =========
+Model figure               tt, clean  tt, fault
+=========================  =========  =========
+hg_gain_db                 20.69      23.26
+lg_gain_db                 8.59       10.20
+hg_p1db_dbm                -20.91     -29.75
+lg_p1db_dbm                -12.41     -18.00
+hg_gain_error_db           0.0003     0.0003
+lg_gain_error_db           0.0003     0.0003
+hg_band_error_db           0.001      0.351
+lg_band_error_db           0.011      0.090
+tx_isolation_db            17.17      17.54
+=========================  =========  =========

@@ -31,6 +31,8 @@ def build_tree(build, values=None, report=None):
             (run / "spec" / bench / corner).mkdir(parents=True)
             shutil.copy(CASES / f"datasheet_{bench}.log", run / "spec" / bench / corner / "post.log")
     for corner in CORNERS:
+        (run / "spec" / "model" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "datasheet_model.log", run / "spec" / "model" / corner / "command.log")
         for mode in ("hg", "lg"):
             shutil.copy(CASES / "touchstone_sp.txt", run / "spec" / "sp" / corner / f"sp_{mode}.txt")
     bias = (CASES / "datasheet_bias.log").read_text()
@@ -270,7 +272,9 @@ def test_write_tables_of_the_case_run(tmp_path):
     build_tree(build)
     block = datasheet.write_tables(build, tmp_path / "out", CONFIGURATIONS)
     files = {path.name: path.read_text() for path in (tmp_path / "out").iterdir()}
-    assert set(files) == {"spec_rows.rst", "spec_corners.rst", "bias.rst", "arm.rst", "low_gain.rst", "band.rst"}
+    assert set(files) == {"spec_rows.rst", "spec_corners.rst", "bias.rst", "arm.rst", "low_gain.rst", "band.rst",
+                          "model.rst"}
+    assert "-12.37" in files["model.rst"] and "17.17" in files["model.rst"]
     # |6 - 7.5j| at 57 GHz and |7.2 + 3.1j| at 64 GHz
     assert "``lg_s21_57_db``      Low-gain S21 at 57 GHz" in files["band.rst"]
     assert "19.65" in files["band.rst"] and "17.89" in files["band.rst"]

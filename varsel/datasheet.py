@@ -78,6 +78,25 @@ BAND_FIGURES = (
     ("lg_s21_57_db", "Low-gain S21 at 57 GHz"),
     ("lg_s21_64_db", "Low-gain S21 at 64 GHz"),
 )
+MODEL_FIGURES = (
+    ("hg_gain_db", "Model S21 at 60 GHz, high gain"),
+    ("lg_gain_db", "Model S21 at 60 GHz, low gain"),
+    ("tx_isolation_db", "Model S21 at 60 GHz, high gain less transmit"),
+    ("hg_gain_error_db", "Model less transistors, high-gain S21 at 60 GHz, magnitude"),
+    ("lg_gain_error_db", "Model less transistors, low-gain S21 at 60 GHz, magnitude"),
+    ("tx_gain_error_db", "Model less transistors, transmit S21 at 60 GHz, magnitude"),
+    ("hg_band_error_db", "Model less transistors, high-gain S21, largest from 57 to 64 GHz"),
+    ("lg_band_error_db", "Model less transistors, low-gain S21, largest from 57 to 64 GHz"),
+    ("tx_band_error_db", "Model less transistors, transmit S21, largest from 57 to 64 GHz"),
+    ("hg_nf_error_db", "Model less transistors, high-gain NF at 60 GHz, magnitude"),
+    ("lg_nf_error_db", "Model less transistors, low-gain NF at 60 GHz, magnitude"),
+    ("hg_p1db_dbm", "Model input P1dB, high gain"),
+    ("lg_p1db_dbm", "Model input P1dB, low gain"),
+    ("hg_p1db_transistor_dbm", "Transistor input P1dB from the bench's levels, high gain"),
+    ("lg_p1db_transistor_dbm", "Transistor input P1dB from the bench's levels, low gain"),
+    ("hg_tanh_misfit_db", "Largest gap, transistor compression less tanh, high gain, up to 3 dB"),
+    ("lg_tanh_misfit_db", "Largest gap, transistor compression less tanh, low gain, up to 3 dB"),
+)
 LOW_GAIN_FIGURES = (
     ("sp", "lg_gain_db", "Low-gain S21 at 60 GHz"),
     ("nf", "lg_nf_db", "Low-gain noise figure at 60 GHz, switch included"),
@@ -611,6 +630,16 @@ def low_gain_rst(run):
     return [run_line(run, rst_literal) + " No mismatch samples.", "", *rst_table(header, rows)]
 
 
+def model_rst(run):
+    figures = {corner: read_post(run.folder / "spec" / MODEL_BENCH / corner / "command.log")
+               for corner in run.corners}
+    header = ["Figure", "Description", "Unit", *run.corners]
+    note = (" The model bench fits the Verilog-A model to the transistor arm at each corner and"
+            " simulates it in the same fixture, no mismatch samples.")
+    return [run_line(run, rst_literal) + note, "",
+            *rst_table(header, figure_rows(MODEL_FIGURES, run.corners, figures, rst_literal, rst_escape))]
+
+
 def band_figures(networks):
     """S22 and S21 flatness across 57 to 64 GHz of the high-gain and low-gain two-ports."""
     figures = {}
@@ -686,6 +715,7 @@ def write_tables(build, out, configurations=None):
         "arm.rst": ([run_source(arm)], arm_rst(arm) + [""]),
         "low_gain.rst": ([run_source(arm)], low_gain_rst(arm) + [""]),
         "band.rst": ([run_source(arm)], band_rst(arm) + [""]),
+        "model.rst": ([run_source(arm)], model_rst(arm) + [""]),
     }
     out.mkdir(parents=True, exist_ok=True)
     for name, (used, lines) in files.items():
