@@ -2,10 +2,14 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from varsel import arm, measure, model  # noqa: E402
 from varsel.arm import BenchError  # noqa: E402
+
+STAGE1 = "v(xdut.c2)"  # stage 1's collector, the interstage node
 
 # 1 dB steps through each mode's knee
 LEVELS = {
@@ -18,7 +22,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     circuit = arm.transistor_circuit(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    arm.run_all(folder, {f"tone_{state}": arm.tone_deck(circuit, vlogic, state, levels, "")
+    arm.run_all(folder, {f"tone_{state}": arm.tone_deck(circuit, vlogic, state, levels, "", probes=[STAGE1])
                          for state, levels in LEVELS.items()})
 
     rows = ["mode,pin_dbm,pout_dbm"]
@@ -29,6 +33,11 @@ def main():
             raise BenchError(f"{state}: {compression.note}")
         print(f"{state}_p1db_dbm = {compression.p1db_dbm:.4f}")
         print(f"{state}_small_signal_gain_db = {compression.small_signal_gain_db:.4f}")
+
+        # stage 1's share of the compression at the arm's P1dB
+        swing = arm.tone_amplitudes(folder, "", state, levels, STAGE1)
+        gain = 20 * np.log10(swing / swing[0]) - (np.array(levels) - levels[0])
+        print(f"{state}_stage1_compression_db = {-np.interp(compression.p1db_dbm, levels, gain):.4f}")
         rows += [f"{state},{level},{value:.4f}" for level, value in zip(levels, power)]
     (folder / "linearity_levels.csv").write_text("\n".join(rows) + "\n")
 

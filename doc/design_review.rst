@@ -309,7 +309,8 @@ Second round, after the first cut
      - low
      - None in the rows. Both go in the datasheet.
      - sp bench; the datasheet
-     - the datasheet is not written yet (pending)
+     - the datasheet's band table gives S22 and the low-gain S21 at 57 and
+       64 GHz at every corner, from the sp bench of the signoff run
 
 Start-up and stability of the bias
 ----------------------------------

@@ -3,7 +3,8 @@ import pytest
 
 from varsel import linearity, runs
 
-FULL = {"hg_p1db_dbm": -20.8, "lg_p1db_dbm": -12.4}
+FULL = {"hg_p1db_dbm": -20.8, "lg_p1db_dbm": -12.4, "hg_stage1_compression_db": 0.31,
+        "lg_stage1_compression_db": 0.06}
 SWEEP = {"hg": (np.array([-40.0, -20.0]), np.array([-19.0, -0.5])),
          "lg": (np.array([-40.0, -10.0]), np.array([-31.0, -3.0]))}
 
@@ -28,10 +29,10 @@ def test_garbled_or_missing_figures_fail():
 
 def test_record_gives_the_difference_and_flags_more_than_one_db():
     close = linearity.record(FULL, fitted(-20.7, -12.1), SWEEP, "netlists")
-    assert "| high gain | -20.80 dBm | -20.70 dBm | -20.70 dBm | +0.10 dB |" in close
+    assert "| high gain | -20.80 dBm | -20.70 dBm | -20.70 dBm | +0.10 dB | 0.31 dB |" in close
     assert "within 1 dB of the full sweep's in both modes" in close
     assert "| low gain | -10 | -3.00 | 7.00 | 2.00 |" in close
 
     apart = linearity.record(FULL, fitted(-20.7, -13.6), SWEEP, "netlists")
-    assert "| low gain | -12.40 dBm | -12.30 dBm | -13.60 dBm | -1.20 dB |" in apart
+    assert "| low gain | -12.40 dBm | -12.30 dBm | -13.60 dBm | -1.20 dB | 0.06 dB |" in apart
     assert "more than 1 dB in low gain" in apart

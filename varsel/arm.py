@@ -104,13 +104,13 @@ def small_signal_decks(circuit, vlogic, prefix, pre=()):
     return decks
 
 
-def tone_deck(circuit, vlogic, state, levels, prefix, pre=()):
+def tone_deck(circuit, vlogic, state, levels, prefix, pre=(), probes=()):
     loop = [f"foreach level {' '.join(str(level) for level in levels)}",
             "  let amplitude = sqrt(8*50*1e-3*10^($level/10))",
             "  alterparam amp = $&amplitude",
             "  reset",
             f"  tran {STEP:g} {STOP:g} 0 {STEP:g}",
-            f"  wrdata {prefix}tone_{state}_{{$level}}.txt v(rfout) i(vsup) v(iref)",
+            f"  wrdata {prefix}tone_{state}_{{$level}}.txt v(rfout) i(vsup) v(iref) {' '.join(probes)}",
             "  destroy all",
             "end"]
     # trapezoidal integration, as in the arm bench: gear reads the tone further from the S-parameter gain
@@ -167,6 +167,17 @@ def noise_figure(folder, name):
     if data["frequency"].size != 1 or abs(data["frequency"][0] - FREQUENCY) > 1:
         raise BenchError(f"{name}: expected one point at 60 GHz")
     return measure.noise_figure_db(data["inoise_spectrum"][0], SOURCE_OHMS)
+
+
+def tone_amplitudes(folder, prefix, state, levels, vector):
+    """Amplitude of the tone in one saved vector at each input level."""
+    amplitudes = []
+    for level in levels:
+        data = measure.read_wrdata(folder / f"{prefix}tone_{state}_{level}.txt")
+        if vector not in data:
+            raise BenchError(f"{prefix}tone_{state}_{level}.txt: no vector {vector}")
+        amplitudes.append(measure.tone_amplitude(data["time"], data[vector], FREQUENCY, WINDOW, PERIODS))
+    return np.array(amplitudes)
 
 
 def tone_levels(folder, prefix, state, levels):

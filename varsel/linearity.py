@@ -39,15 +39,16 @@ def record(full, fitted, sweep, netlist):
         f"once (`{MODEL.text}`), as CI runs it. The model's P1dB is read from its own power sweep, and",
         "its tanh knee was set from the few transistor levels that the model bench simulates.",
         "",
-        "| Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep |",
-        "|---|---|---|---|---|",
+        "| Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep "
+        "| Stage 1's compression at the full sweep's P1dB |",
+        "|---|---|---|---|---|---|",
     ]
     apart = []
     for mode, name in MODES.items():
         transistor = full[f"{mode}_p1db_dbm"]
         model = fitted[f"{mode}_p1db_dbm"]
         lines.append(f"| {name} | {transistor:.2f} dBm | {fitted[f'{mode}_p1db_transistor_dbm']:.2f} dBm "
-                     f"| {model:.2f} dBm | {model - transistor:+.2f} dB |")
+                     f"| {model:.2f} dBm | {model - transistor:+.2f} dB | {full[f'{mode}_stage1_compression_db']:.2f} dB |")
         if abs(model - transistor) > AGREEMENT_DB:
             apart.append(name)
     lines += [""]
