@@ -333,6 +333,37 @@ receive states. The return sits across the resonated Cres branch at 60 GHz,
 and the nf bench reads the same high-gain NF with it and with the first
 cut's rhigh return (5.2847 dB at tt, 7.3508 dB at ss_hot, schematic).
 
+Behavioural model
+-----------------
+
+The model bench fits model/varsel.va to the transistor arm at each corner
+and then runs the model in the same fixture (``signoff run
+signoff/varsel.toml``, 2026-12-24, core extracted, rest schematic). Its
+figures at every corner are in the datasheet's Linearity section. We read
+them as follows.
+
+- The 60 GHz gain errors (0.0003 dB in both modes) and NF errors (below
+  0.0001 dB) are small by construction. The model is fitted to the same
+  runs, so these rows guard the fit and the model's equations, not an
+  independent prediction.
+- The band error is the real test of the shape. From 57 to 64 GHz the model
+  stays within 0.02 dB of the transistors in both modes and within 0.09 dB
+  in transmit, at every corner. The first model, with a flat gain, was 3.6
+  and 5.9 dB off (Design failures).
+- The model's input P1dB is within 0.02 dB of the knee read from the
+  transistor levels at every corner. At tt, make linearity compares it with
+  a full transistor sweep in 1 dB steps (the linearity record in runs/).
+- Beyond the knee the model follows a tanh. Up to 3 dB of compression the
+  transistors stay within 0.3 dB of it at tt, ss_hot and ss_cold. At
+  ff_cold the low-gain compression flattens from -8 to -5 dBm (1.7 to 1.5 dB,
+  the gain rising again), where the tanh gives 3 dB and more. The largest gap
+  is 1.98 dB there, and 0.74 dB in high gain. A link simulation that drives
+  VARSEL past its knee at ff_cold sees more compression than the
+  transistors give.
+- The low-gain input P1dB, a stretch row, reads -12.40 dBm at tt, -13.54 at
+  ss_hot, -15.19 at ss_cold and -11.55 at ff_cold, so it is met at ff_cold
+  alone.
+
 Circuit fault in the stage-2 cascode damping
 --------------------------------------------
 

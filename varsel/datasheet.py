@@ -546,7 +546,9 @@ def figure_rows(entries, corners, figures, literal, escape):
         for corner in corners:
             if name not in figures[corner]:
                 raise DatasheetError(f"{name} is missing at {corner}")
-            cells.append(number(figures[corner][name], unit))
+            value = figures[corner][name]
+            # model errors are fractions of a hundredth of a dB
+            cells.append(format(value, ".4f") if name.endswith("_error_db") else number(value, unit))
         rows.append(cells)
     return rows
 
