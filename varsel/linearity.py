@@ -1,8 +1,8 @@
-import re
 import sys
 from datetime import date
 
 from varsel import runs, sweeps
+from varsel.crossings import CrossingError, parse
 
 RECORD = runs.ROOT / "runs" / "linearity.md"
 SWEEP = runs.Run("sweeps/varsel_sweeps.toml", "linearity", "tt", "build/signoff/linearity_tt")
@@ -10,24 +10,13 @@ MODEL = runs.Run("signoff/varsel.toml", "model", "tt", "build/signoff/linearity_
 MODES = {"hg": "high gain", "lg": "low gain"}
 AGREEMENT_DB = 1.0
 
-_FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.+)$", re.MULTILINE)
-
 
 def figures(run, output):
     """The name = value figures of one signoff sim run, from its output."""
-    for match in _FIGURES.finditer(output):
-        if match["bench"] == run.bench and match["corner"] == run.corner:
-            values = {}
-            for pair in match["figures"].split(", "):
-                name, equals, value = pair.partition("=")
-                try:
-                    values[name] = float(value)
-                except ValueError:
-                    raise runs.RunError(f"{run.text}: cannot read figure {pair!r}") from None
-                if not equals or not name.isidentifier():
-                    raise runs.RunError(f"{run.text}: cannot read figure {pair!r}")
-            return values
-    raise runs.RunError(f"{run.text}: no figure line in the output")
+    try:
+        return parse(run.bench, run.corner, output)[0]
+    except CrossingError as error:
+        raise runs.RunError(f"{run.text}: {error}") from None
 
 
 def record(full, fitted, sweep, netlist):
