@@ -346,3 +346,88 @@ The first series R-L-C fit solved for L and 1/C with columns of omega and
 1/omega, about 1e11 and 1e-12 apart. Least squares dropped the small column,
 and a known 120 pH, 80 fF test impedance came back as 32 pH. The columns are
 now the frequency over 60 GHz and its inverse, which gives L and C to 1 ppm.
+
+Low-gain knee: tries that were not kept
+---------------------------------------
+
+The low-gain input P1dB (model, stretch row) reads -12.41 dBm at tt, -13.54
+at ss_hot, -15.19 at ss_cold and -11.56 at ff_cold. Figures here have the
+drawn leaves extracted and the rest schematic. The transistor P1dB figures
+come from scratch copies of the model bench's tone deck with node and
+current probes, which were not recorded. The model figures come from
+``signoff sim signoff/varsel.toml model --corner CORNER --samples 0``, the
+sp figures from the sp bench at the four corners (``--samples 20`` at
+ss_hot and ff_cold), the NF from the nf bench at ss_hot with 20 samples, and
+the Vce figures from the bias bench at the four corners with
+``--samples 0``. The arm bench was run at tt only.
+
+The knee is set by Q4, not by stage 1 or by the idle Q3h. At tt and -13 dBm
+c2 has compressed by 0.06 dB and Q3l's collector current by 0.73 dB. The
+idle Q3h's base swings 0.30 V behind Cic_h, and its junction capacitances
+carry 1.55 mA into mid and 1.75 mA into e2. That current is 68 degrees from
+Q3l's, so the two add. The current that both collectors draw from Q4's
+emitter swings from 6.45 mA down to 0 mA against 2.63 mA of bias, so Q4 is
+cut off for part of each cycle. The rise of mid (+0.85 dB) is Q4's emitter
+impedance rising as it cuts off. At a fixed low-gain S21 the knee therefore
+follows Q4's low-gain current, whatever mix of Q3l and Q3h feedthrough
+carries the signal.
+
+- bh grounded at RF (10 pF, scratch only). The low-gain S21 rose from 8.59
+  to 14.01 dB at tt, because Cic_h then loads the stage-1 tank with its full
+  33 fF and pulls it toward 60 GHz. With Cic_l cut to 1.75 um and 1.5 um the
+  low-gain S21 was 9.71 and 7.25 dB, and the P1dB -17.03 and -16.03 dBm,
+  about 4 dB below the present design at the same gain. An RF shunt on bh
+  in low gain is therefore no fix. The idle Q3h's feedthrough supplies part
+  of the signal current and keeps the interstage detuned in low gain.
+- An ideal 0.6 mA sink from mid in low gain (scratch only) gave -10.18 dBm
+  at tt.
+- A bleed of kit devices: an Nx 3 copy of Q3l's replica (base rppd
+  1.5u by 3.19u from vb3l, emitter rppd 2.025u by 0.585u to ground) on mid,
+  about 1.3 mA in low gain and off in high gain. The sp rows held at the
+  four corners, the nf rows at ss_hot and the arm bench at tt, and the knee
+  moved well past -12 dBm at every corner (table below). The bias bench
+  at ss_cold then gave Q3l a low-gain Vce of 0.795 V against 0.824 V before,
+  below the 0.8 V rule. At the ss_cold operating point mid fell from 0.978
+  to 0.949 V. Q4's Vbe rose by 21 mV at 0.97 mA a unit, and its 2.5 kohm
+  base feed dropped 8 mV more. In the mismatch run of the bias work Q3l's
+  lowest Vce at ss_cold sat 18 mV under its nominal, so only about 6 mV of
+  room was free.
+- The same bleed as one Nx 1 copy with twice the replica's resistors
+  (about 0.29 mA at tt) gave -11.39 dBm at tt and -12.58 dBm at ss_hot
+  (transistor figures). Q3l's Vce at ss_cold fell by 6.6 mV to 0.817 V
+  (operating point), which leaves nothing for the sample tail.
+
+Figures of the Nx 3 bleed. The model rows are from runs with the bleed
+inside varsel_lna2, and the rest with it placed last in the top cell. The
+circuit is the same, and the nominal sp figures agree to the last digit.
+
+=====================  =============  ==============
+Figure                 Present        With the bleed
+=====================  =============  ==============
+lg_p1db, tt            -12.41 dBm     -7.59 dBm
+lg_p1db, ss_hot        -13.54 dBm     -10.08 dBm
+lg_p1db, ss_cold       -15.19 dBm     -11.59 dBm
+lg_p1db, ff_cold       -11.56 dBm     -3.66 dBm
+gain_step, ss_hot      10.09 dB       10.13 dB
+gain_step, ff_cold     13.26 dB       13.33 dB
+step, 20 samples       8.38 to 13.53  8.31 to 13.62
+hg_gain, ss_hot        19.08 dB       18.99 dB
+hg_nf, ss_hot          6.23 dB        6.27 dB
+hg_nf, worst sample    6.47 dB        6.52 dB
+lg_s11, ff_cold        -9.93 dB       -9.93 dB
+hg_k, ff_cold          7.11           6.89
+lg_vce_q3l, ss_cold    0.824 V        0.795 V
+lg_vce_q4, ss_hot      0.811 V        0.834 V
+hg_power, tt           21.50 mW       21.50 mW
+=====================  =============  ==============
+
+With the bleed's knee at ff_cold above -5 dBm, the model bench needs its
+low-gain levels extended to +1 dBm, or it finds no P1dB. Placed inside
+varsel_lna2, ahead of the bias block in the netlist, the bleed reshuffled
+the mismatch draws of the bias mirror, and the worst step read 8.15 dB
+(ss_hot, sample 16). Placed last, every other instance kept its draw and
+the worst step read 8.31 dB, which is the bleed's own effect.
+
+The design is unchanged. A bleed needs Q3l's headroom at ss_cold back first.
+A larger Q4 would lower its Vbe but takes the same room from Q4 in high gain
+at ss_hot (0.819 V), and Q4's base feed lies in the drawn bias block.
