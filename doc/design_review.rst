@@ -362,7 +362,11 @@ them as follows.
   transistors give.
 - The low-gain input P1dB, a stretch row, reads -12.40 dBm at tt, -13.54 at
   ss_hot, -15.19 at ss_cold and -11.55 at ff_cold, so it is met at ff_cold
-  alone.
+  alone. Q4 sets the knee, cut off by the sum of Q3l's current and the idle
+  Q3h's feedthrough. The one fix that met the row everywhere, a 1.3 mA bleed
+  into Q4 in low gain, cost Q3l's headroom at ss_cold (0.795 V against the
+  0.8 V rule) and was not kept. Design failures gives the tries and their
+  figures.
 
 Circuit fault in the stage-2 cascode damping
 --------------------------------------------
