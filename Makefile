@@ -48,8 +48,11 @@ layout-plot: layout
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_lna1.gds doc/plots/varsel_lna1_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_bias.gds doc/plots/varsel_bias_layout.png
 
-# main benches at typical, schematic, no mismatch samples
-sim: venv model
+# The benches extract the drawn leaves from build/gds, so every target that
+# simulates the arm draws the layout first.
+
+# main benches at typical, no mismatch samples
+sim: venv layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
@@ -58,7 +61,7 @@ sim: venv model
 	@for bench in $(BENCHES); do grep -E "^\| [A-Z]" build/signoff/varsel.sim.$$bench/spec/table.md | grep -v "^| Row" || true; done
 
 # stage currents and headroom at every corner (the bias bench's rows are typical only)
-stages: venv
+stages: venv layout
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) bias --corner $$corner --samples 0 > build/stages_$$corner.log 2>&1 || { cat build/stages_$$corner.log; exit 1; }; \
@@ -66,15 +69,15 @@ stages: venv
 	done
 
 # each block's shortest bench at the crossings, outside CI, recorded in runs/
-crossings: venv
+crossings: venv layout
 	$(PYTHON) -m varsel.crossings
 
 # transistor power sweep at tt against the model, outside CI, recorded in runs/
-linearity: $(if $(wildcard .venv/bin/python),,venv) model
+linearity: $(if $(wildcard .venv/bin/python),,venv) layout model
 	$(PYTHON) -m varsel.linearity
 
 # S2P files of both modes at every corner in build/touchstone, outside CI
-touchstone: $(if $(wildcard .venv/bin/python),,venv)
+touchstone: $(if $(wildcard .venv/bin/python),,venv) layout
 	$(PYTHON) -m varsel.touchstone
 
 # The layout is drawn before any bench, because the benches extract it. The

@@ -1,4 +1,4 @@
-VARSEL noise figure at 60 GHz, high gain then low gain
+VARSEL noise figure, high gain across the band, then at 60 GHz in high and low gain
 
 * SUPPLY AND CONTROLS
 vsup vsrc 0 {vdd}
@@ -27,13 +27,23 @@ set wr_singlescale
 set wr_vecnames
 set sqrnoise
 option numdgt=10
-noise v(rfout) vin lin 1 60e9 60e9 1
+
+* A sweep of more than one point adds a second plot (its integrated noise),
+* so the band sweep takes noise1 and noise2 and the 60 GHz points follow as
+* noise3 and noise4. Renumber these with care, because a setplot to a missing
+* plot leaves the last one current and the run goes on.
+noise v(rfout) vin lin 15 57e9 64e9
 setplot noise1
+wrdata nf_hg_band.txt inoise_spectrum onoise_spectrum
+
+noise v(rfout) vin lin 1 60e9 60e9 1
+setplot noise3
 wrdata nf_hg.txt inoise_spectrum onoise_spectrum
 print all > nf_hg_sources.txt
+
 alter vmode dc=0
 noise v(rfout) vin lin 1 60e9 60e9
-setplot noise2
+setplot noise4
 wrdata nf_lg.txt inoise_spectrum onoise_spectrum
 .endc
 .end

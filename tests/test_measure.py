@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from varsel.measure import (
-    MeasureError, delta_max, k_min, noise_figure_db, power_gain_db, read_wrdata,
-    s11_worst_db, s21_db_at, settle_time, settle_time_db, tone_amplitude, two_port, worst)
+    MeasureError, delta_max, gain_step_band_db, k_min, noise_figure_db, power_gain_db, read_wrdata,
+    s11_worst_db, s21_band_db, s21_db_at, s21_peak_frequency, s22_worst_db, settle_time,
+    settle_time_db, tone_amplitude, two_port, worst)
 
 CASES = Path(__file__).parent / "cases"
 SERIES_CAP = CASES / "measure_series_cap.txt"
@@ -191,6 +192,7 @@ def test_two_port_term_order():
 
     assert s21_db_at(network, 60 * GHZ) == pytest.approx(6.020600, abs=1e-6)
     assert s11_worst_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(-20.0, abs=1e-9)
+    assert s22_worst_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(-7.958800, abs=1e-6)
     assert network.s[2] == pytest.approx(np.array([[0.1, 0.05], [2.0, 0.4j]]))
 
 
@@ -206,6 +208,116 @@ def test_two_port_refuses_garbled():
         two_port(BAND_F, good, None, good, good)
     with pytest.raises(MeasureError):
         two_port([], [], [], [], [])
+
+
+# S21 AND S22 ACROSS THE BAND
+
+@pytest.mark.parametrize("in_band", [[2.0, 4.0, 1.0], [1.0, 4.0, 2.0]])
+def test_s21_band_both_orders(in_band):
+    s21 = np.array([8.0] + in_band + [0.5]) * np.exp(-1j)
+    network = _network(np.zeros(5), s21, np.full(5, 0.01), np.zeros(5))
+
+    assert s21_band_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx((0.0, 12.041200), abs=1e-6)
+    assert s21_band_db(network, 50 * GHZ, 70 * GHZ) == pytest.approx((-6.020600, 18.061800), abs=1e-6)
+
+
+@pytest.mark.parametrize("in_band", [[0.5, 0.2, 0.1], [0.1, 0.2, 0.5]])
+def test_s22_worst_both_orders(in_band):
+    s22 = np.array([0.95] + in_band + [0.95]) * np.exp(2j)
+    network = _network(np.full(5, 0.9), np.full(5, 0.3), np.full(5, 0.3), s22)
+
+    assert s22_worst_db(network, 57 * GHZ, 64 * GHZ) == pytest.approx(-6.020600, abs=1e-6)
+    assert s22_worst_db(network, 50 * GHZ, 70 * GHZ) == pytest.approx(-0.445528, abs=1e-6)
+
+
+SPAN_F = np.linspace(1, 110, 219) * GHZ
+
+
+def _resonator(f0):
+    """Series LC of 2 nH resonant at f0 with 5 ohm of loss, between 50 ohm ports."""
+    omega = 2 * np.pi * SPAN_F
+    inductance = 2e-9
+    capacitance = 1 / ((2 * np.pi * f0) ** 2 * inductance)
+    impedance = 5 + 1j * (omega * inductance - 1 / (omega * capacitance))
+    s21 = 100 / (100 + impedance)
+    s11 = impedance / (100 + impedance)
+    return two_port(SPAN_F, s11, s21, s21, s11)
+
+
+@pytest.mark.parametrize("f0", [58.5 * GHZ, 62 * GHZ])
+def test_peak_at_resonance(f0):
+    network = _resonator(f0)
+
+    assert s21_peak_frequency(network, 1 * GHZ, 110 * GHZ) == pytest.approx(f0, rel=1e-9)
+    assert s21_band_db(network, 57 * GHZ, 64 * GHZ)[1] == pytest.approx(-0.423786, abs=1e-6)
+
+    # spans wholly below and wholly above the resonance peak at their nearer edge
+    assert s21_peak_frequency(network, 1 * GHZ, f0 - 3 * GHZ) == pytest.approx(f0 - 3 * GHZ, rel=1e-9)
+    assert s21_peak_frequency(network, f0 + 3 * GHZ, 110 * GHZ) == pytest.approx(f0 + 3 * GHZ, rel=1e-9)
+
+
+def test_peak_of_a_flat_s21_is_the_lowest_point():
+    network = _network(np.zeros(5), np.full(5, 0.3), np.full(5, 0.3), np.zeros(5))
+    assert s21_peak_frequency(network, 57 * GHZ, 64 * GHZ) == 57 * GHZ
+
+
+# Step of S21 = 10, 4, 5, 8, 1 over 1, 2, 1, 2, 1: 20, 6.0206, 13.9794, 12.0412 and 0 dB
+HIGH_S21 = [10.0, 4.0, 5.0, 8.0, 1.0]
+LOW_S21 = [1.0, 2.0, 1.0, 2.0, 1.0]
+
+
+def _gain(s21, freq=BAND_F):
+    s21 = np.array(s21) * np.exp(0.7j)
+    return _network(np.zeros(len(s21)), s21, np.full(len(s21), 0.01), np.zeros(len(s21)), freq)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_step_both_orders(order):
+    high = _gain(HIGH_S21[::order])
+    low = _gain(LOW_S21[::order])
+
+    assert gain_step_band_db(high, low, 57 * GHZ, 64 * GHZ) == pytest.approx((6.0206, 13.9794), abs=1e-6)
+    assert gain_step_band_db(high, low, 50 * GHZ, 70 * GHZ) == pytest.approx((0.0, 20.0), abs=1e-9)
+    assert gain_step_band_db(low, high, 57 * GHZ, 64 * GHZ) == pytest.approx((-13.9794, -6.0206), abs=1e-6)
+
+
+def test_gain_step_refuses_another_grid():
+    high = _gain(HIGH_S21)
+    within = _gain(LOW_S21, BAND_F * (1 + 1e-7))
+    assert gain_step_band_db(high, within, 57 * GHZ, 64 * GHZ) == pytest.approx((6.0206, 13.9794), abs=1e-6)
+    for freq in (np.array([50, 57, 60, 64, 71]) * GHZ, BAND_F * (1 + 1e-5)):
+        with pytest.raises(MeasureError, match="differ in frequency"):
+            gain_step_band_db(high, _gain(LOW_S21, freq), 57 * GHZ, 64 * GHZ)
+    with pytest.raises(MeasureError, match="differ in frequency"):
+        gain_step_band_db(high, _gain(LOW_S21[:4], BAND_F[:4]), 57 * GHZ, 64 * GHZ)
+
+
+def test_gain_step_refuses_a_null_in_band():
+    low = _gain([1.0, 2.0, 0.0, 2.0, 1.0])
+    with pytest.raises(MeasureError, match="zero"):
+        gain_step_band_db(_gain(HIGH_S21), low, 57 * GHZ, 64 * GHZ)
+    assert gain_step_band_db(_gain(HIGH_S21), low, 64 * GHZ, 70 * GHZ) == pytest.approx((0.0, 12.0412), abs=1e-6)
+
+
+def test_gain_step_refuses_a_missing_network():
+    for high, low in ((None, _gain(LOW_S21)), (_gain(HIGH_S21), np.array(LOW_S21))):
+        with pytest.raises(MeasureError):
+            gain_step_band_db(high, low, 57 * GHZ, 64 * GHZ)
+
+
+@pytest.mark.parametrize("measure", [
+    s21_band_db, s21_peak_frequency, s22_worst_db,
+    lambda network, low, high: gain_step_band_db(network, network, low, high),
+])
+def test_band_figures_refuse_garbled(measure):
+    network = _gain(HIGH_S21)
+    for low, high in ((61 * GHZ, 63 * GHZ), (64 * GHZ, 57 * GHZ), (80 * GHZ, 90 * GHZ),
+                      (float("nan"), 64 * GHZ), ("abc", 64 * GHZ)):
+        with pytest.raises(MeasureError):
+            measure(network, low, high)
+    for garbled in (None, np.array(HIGH_S21)):
+        with pytest.raises(MeasureError):
+            measure(garbled, 57 * GHZ, 64 * GHZ)
 
 
 # NOISE FIGURE

@@ -59,11 +59,16 @@ def db(magnitude):
 
 # S-PARAMETERS
 
-def amplifier(gain_db, s11_in_band):
-    """A two-port whose S21 peaks at 60 GHz, with S11 worst in band at 64 GHz."""
-    ghz = SP_FREQUENCIES / 1e9
-    delay = np.exp(-2j * np.pi * SP_FREQUENCIES * 30e-12)
-    s21 = 10 ** (gain_db / 20) * np.exp(-((ghz - 60) / 40) ** 2) * delay
+def amplifier(gain_db, s11_in_band, peak_ghz, s22_in_band, frequencies=SP_FREQUENCIES):
+    """A two-port of gain_db at 60 GHz whose S21 peaks at peak_ghz, with S11 worst in band at 64 GHz.
+
+    S21 is a Gaussian of 40 GHz width, a parabola in dB. S22 is s22_in_band
+    at 58 and 63 GHz.
+    """
+    ghz = frequencies / 1e9
+    delay = np.exp(-2j * np.pi * frequencies * 30e-12)
+    shape = np.exp(((60 - peak_ghz) / 40) ** 2 - ((ghz - peak_ghz) / 40) ** 2)
+    s21 = 10 ** (gain_db / 20) * shape * delay
 
     # K least at 110 GHz, |Delta| greatest at 1 GHz
     s12 = np.where(np.isclose(ghz, 110), 0.3, 0.01) * delay
@@ -72,10 +77,18 @@ def amplifier(gain_db, s11_in_band):
     s11[np.isclose(ghz, 1)] = 0.5
     s11[np.isclose(ghz, 59.5)] = 0.8 * s11_in_band
     s11[np.isclose(ghz, 64)] = 1j * s11_in_band
+    s22[np.isclose(ghz, 58)] = s22_in_band[0] * np.exp(1j)
+    s22[np.isclose(ghz, 63)] = -s22_in_band[1]
 
-    # larger S11 just outside the band
+    # larger S11 and S22 just outside the band
     s11[np.isclose(ghz, 56.5) | np.isclose(ghz, 64.5)] = -0.6
+    s22[np.isclose(ghz, 56.5) | np.isclose(ghz, 64.5)] = 0.6j
     return {"S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
+
+
+def gain_at(gain_db, peak_ghz, ghz):
+    """|S21| in dB of amplifier() at a frequency, from its parabola."""
+    return gain_db + 20 * math.log10(math.e) * (((60 - peak_ghz) / 40) ** 2 - ((ghz - peak_ghz) / 40) ** 2)
 
 
 def rollett(s):
@@ -85,27 +98,44 @@ def rollett(s):
     return k, abs(delta)
 
 
+# Each mode as (S21 at 60 GHz in dB, worst |S11| in band, S21 peak in GHz, |S22| at 58 and 63 GHz).
+# In the first case the high-gain peak lies above the low-gain one, so the step
+# rises across the band, and in the second it falls.
 SP_CASES = {
-    "sp_hg_above": {"hg": (18.5, 0.3), "lg": (7.25, 0.25)},
-    "sp_lg_above": {"hg": (6.0, 0.2), "lg": (9.5, 0.35)},
+    "sp_hg_above": {"hg": (18.5, 0.3, 61.5, (0.45, 0.3)), "lg": (7.25, 0.25, 58.0, (0.25, 0.4))},
+    "sp_lg_above": {"hg": (6.0, 0.2, 58.0, (0.3, 0.45)), "lg": (9.5, 0.35, 61.5, (0.4, 0.25))},
 }
+# band edges in GHz of the least high-gain S21, the least step and the greatest step
+SP_EDGES = {"sp_hg_above": (57, 57, 64), "sp_lg_above": (64, 64, 57)}
 
 
-def write_sp(folder, case, modes=("hg", "lg")):
+def write_sp(folder, case, modes=("hg", "lg"), lg_frequencies=SP_FREQUENCIES):
     for mode in modes:
+        frequencies = lg_frequencies if mode == "lg" else SP_FREQUENCIES
         write_wrdata(folder / f"sp_{mode}.txt",
-                     {"frequency": SP_FREQUENCIES, **amplifier(*SP_CASES[case][mode])})
+                     {"frequency": frequencies, **amplifier(*SP_CASES[case][mode], frequencies)})
 
 
 def sp_expected(case):
     expected = {}
-    for mode, (gain_db, s11_in_band) in SP_CASES[case].items():
-        k, delta = rollett(amplifier(gain_db, s11_in_band))
+    for mode, (gain_db, s11_in_band, peak_ghz, s22_in_band) in SP_CASES[case].items():
+        k, delta = rollett(amplifier(gain_db, s11_in_band, peak_ghz, s22_in_band))
         expected[f"{mode}_gain_db"] = gain_db
         expected[f"{mode}_s11_db"] = db(s11_in_band)
         expected[f"{mode}_k_min"] = k.min()
         expected[f"{mode}_delta_max"] = delta.max()
+        expected[f"{mode}_s22_db"] = db(max(s22_in_band))
     expected["gain_step_db"] = SP_CASES[case]["hg"][0] - SP_CASES[case]["lg"][0]
+
+    # across the band
+    high, low = SP_CASES[case]["hg"], SP_CASES[case]["lg"]
+    least_edge, step_least_edge, step_greatest_edge = SP_EDGES[case]
+    expected["hg_band_min_db"] = gain_at(high[0], high[2], least_edge)
+    expected["hg_band_max_db"] = high[0] + 20 * math.log10(math.e) * ((60 - high[2]) / 40) ** 2
+    expected["hg_band_spread_db"] = expected["hg_band_max_db"] - expected["hg_band_min_db"]
+    expected["hg_peak_ghz"] = high[2]
+    for name, edge in (("step_band_min_db", step_least_edge), ("step_band_max_db", step_greatest_edge)):
+        expected[name] = gain_at(high[0], high[2], edge) - gain_at(low[0], low[2], edge)
     return expected
 
 
@@ -115,10 +145,20 @@ NF_SOURCES = {"q.xdut.xlna1.xq2.qnpn13g2": 4e-16, "n.xdut.xlna1.xr.nr1": 1e-16,
               "r.xdut.xlin.rloss": 3e-16, "q.xdut.xlna1.xq1.qnpn13g2": 2e-16}
 
 
-def write_nf(folder, lg_frequency=FREQUENCY, sources=True, sources_frequency=FREQUENCY):
+# 56 to 65 GHz, with 10 dB outside the band and 3.01 to 6.02 dB inside
+NF_BAND_FREQUENCIES = np.arange(56, 65.25, 0.5) * 1e9
+NF_BAND_DENSITY = KT0_50 * np.concatenate(([9, 9], np.linspace(1, 3, 15), [9, 9]))
+
+
+def write_nf(folder, lg_frequency=FREQUENCY, sources=True, sources_frequency=FREQUENCY,
+             band=NF_BAND_FREQUENCIES, band_order=1):
     for mode, density, frequency in (("hg", KT0_50, FREQUENCY), ("lg", 3 * KT0_50, lg_frequency)):
         write_wrdata(folder / f"nf_{mode}.txt",
                      {"frequency": frequency, "inoise_spectrum": density, "onoise_spectrum": 1e-15})
+    if band is not None:
+        density = NF_BAND_DENSITY[::band_order][:band.size]
+        write_wrdata(folder / "nf_hg_band.txt",
+                     {"frequency": band, "inoise_spectrum": density, "onoise_spectrum": 1e-15 * density / KT0_50})
     if sources:
         # as `print all` writes them, a total and its parts for each device
         lines = [f"frequency = {sources_frequency:.10e}", f"inoise_spectrum = {KT0_50:.10e}",
@@ -252,10 +292,15 @@ RUNS = {
     "sp_hg_above": ("sp_post.py", partial(write_sp, case="sp_hg_above")),
     "sp_lg_above": ("sp_post.py", partial(write_sp, case="sp_lg_above")),
     "sp_no_lg": ("sp_post.py", partial(write_sp, case="sp_hg_above", modes=("hg",))),
+    "sp_lg_finer": ("sp_post.py", partial(write_sp, case="sp_hg_above",
+                                          lg_frequencies=np.linspace(1e9, 110e9, 437))),
     "nf": ("nf_post.py", write_nf),
     "nf_off_frequency": ("nf_post.py", partial(write_nf, lg_frequency=59.5e9)),
     "nf_no_sources": ("nf_post.py", partial(write_nf, sources=False)),
     "nf_sources_off_frequency": ("nf_post.py", partial(write_nf, sources_frequency=59.5e9)),
+    "nf_band_falling": ("nf_post.py", partial(write_nf, band_order=-1)),
+    "nf_no_band": ("nf_post.py", partial(write_nf, band=None)),
+    "nf_band_short": ("nf_post.py", partial(write_nf, band=NF_BAND_FREQUENCIES[:-3])),
     "iso": ("iso_post.py", write_iso),
     "iso_missing": ("iso_post.py", lambda folder: None),
     "arm": ("arm_post.py", write_arm),
@@ -320,12 +365,25 @@ def test_sp_missing_low_gain_file_fails(runs):
     assert "sp_lg.txt" in failed(runs["sp_no_lg"])
 
 
+def test_sp_band_figures_by_hand(runs):
+    # peak at 61.5 GHz, 1.5 GHz above 60 GHz and 4.5 GHz above the least at 57 GHz
+    values = passed(runs["sp_hg_above"])
+    assert values["hg_band_max_db"] == pytest.approx(18.512215, abs=1e-4)
+    assert values["hg_band_min_db"] == pytest.approx(18.402284, abs=1e-4)
+    assert values["hg_peak_ghz"] == pytest.approx(61.5, abs=1e-4)
+    assert passed(runs["sp_lg_above"])["hg_peak_ghz"] == pytest.approx(58.0, abs=1e-4)
+
+
+def test_sp_sweeps_on_other_grids_fail(runs):
+    assert "differ in frequency" in failed(runs["sp_lg_finer"])
+
+
 # NF
 
 def test_nf_figures(runs):
     assert passed(runs["nf"], "hg noise ") == pytest.approx(
-        {"hg_nf_db": 3.0103, "lg_nf_db": 6.0206, "hg_noise1_pct": 40, "hg_noise2_pct": 30,
-         "hg_noise3_pct": 20, "hg_noise4_pct": 10}, abs=1e-4)
+        {"hg_nf_db": 3.0103, "lg_nf_db": 6.0206, "hg_nf_band_db": 6.0206, "hg_noise1_pct": 40,
+         "hg_noise2_pct": 30, "hg_noise3_pct": 20, "hg_noise4_pct": 10}, abs=1e-4)
 
 
 def test_nf_names_the_largest_sources(runs):
@@ -347,6 +405,20 @@ def test_nf_sources_off_60_ghz_fail(runs):
 
 def test_nf_point_off_60_ghz_fails(runs):
     assert "nf_lg.txt: expected one point at 60 GHz" in failed(runs["nf_off_frequency"])
+
+
+def test_nf_band_worst_at_either_edge(runs):
+    # rising to 64 GHz in one file and to 57 GHz in the other, with 10 dB just outside
+    assert passed(runs["nf"], "hg noise ")["hg_nf_band_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert passed(runs["nf_band_falling"], "hg noise ")["hg_nf_band_db"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_nf_missing_band_sweep_fails(runs):
+    assert "nf_hg_band.txt" in failed(runs["nf_no_band"])
+
+
+def test_nf_band_sweep_short_of_64_ghz_fails(runs):
+    assert "does not cover the band" in failed(runs["nf_band_short"])
 
 
 # ISO

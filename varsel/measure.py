@@ -232,6 +232,44 @@ def s11_worst_db(network, f_low, f_high):
     return float(_db(np.abs(network.s[inside, 0, 0])).max())
 
 
+def s22_worst_db(network, f_low, f_high):
+    inside = _band(network, f_low, f_high)
+    return float(_db(np.abs(network.s[inside, 1, 1])).max())
+
+
+def s21_band_db(network, f_low, f_high):
+    """Least and greatest |S21| in dB over the band."""
+    inside = _band(network, f_low, f_high)
+    gain = _db(np.abs(network.s[inside, 1, 0]))
+    return float(gain.min()), float(gain.max())
+
+
+def s21_peak_frequency(network, f_low, f_high):
+    """Sweep point of greatest |S21| over the span, in Hz. Ties go to the lowest."""
+    inside = _band(network, f_low, f_high)
+    index = int(np.argmax(np.abs(network.s[inside, 1, 0])))
+    return float(network.f[inside][index])
+
+
+def gain_step_band_db(high, low, f_low, f_high):
+    """Least and greatest of high-gain less low-gain |S21| in dB, point by point over the band.
+
+    The two sweeps must share their frequency grid, because the step is never
+    interpolated.
+    """
+    _check_two_port(high)
+    _check_two_port(low)
+    if high.f.shape != low.f.shape or not np.allclose(high.f, low.f, rtol=FREQUENCY_TOLERANCE, atol=0):
+        raise MeasureError(
+            f"the two sweeps differ in frequency ({high.f.size} points from {high.f[0]:.6g} Hz "
+            f"against {low.f.size} from {low.f[0]:.6g} Hz)")
+    inside = _band(high, f_low, f_high)
+    step = _db(np.abs(high.s[inside, 1, 0])) - _db(np.abs(low.s[inside, 1, 0]))
+    if not np.all(np.isfinite(step)):
+        raise MeasureError("S21 is zero at a point of the band, so the step has no value there")
+    return float(step.min()), float(step.max())
+
+
 def k_min(network, f_low, f_high):
     """Least Rollett K over the band. K is infinite where S12 S21 is zero."""
     inside = _band(network, f_low, f_high)

@@ -137,6 +137,8 @@ drawn leaf.
 | `make datasheet-plots` | fresh runs of the sp, nf_sweep (sweeps/varsel_sweeps.toml), iso and model benches, then the datasheet's plots in doc/plots/, outside CI |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
+It then runs `make sim` in a second clone, with no venv, model or layout
+built, as a new user would.
 
 ## Tools
 
