@@ -7,7 +7,7 @@ BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
 DATASHEET_BUILD ?= build
 
-.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings linearity touchstone datasheet-plots datasheet-tables test clean
+.PHONY: all venv model tables estimates extract cds-bounds layout kit-rules layout-plot sim stages crossings linearity step-budget touchstone datasheet-plots datasheet-tables test clean
 
 all: test
 
@@ -75,6 +75,10 @@ crossings: venv layout
 # transistor power sweep at tt against the model, outside CI, recorded in runs/
 linearity: $(if $(wildcard .venv/bin/python),,venv) layout model
 	$(PYTHON) -m varsel.linearity
+
+# gain step budget from stage 2's base currents, outside CI, recorded in runs/
+step-budget: $(if $(wildcard .venv/bin/python),,venv) layout
+	$(PYTHON) -m varsel.step_budget
 
 # S2P files of both modes at every corner in build/touchstone, outside CI
 touchstone: $(if $(wildcard .venv/bin/python),,venv) layout

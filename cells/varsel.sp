@@ -1,9 +1,10 @@
 * VARSEL receive arm
 
 * COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
-* Lc1 tunes the stage-1 tank above 60 GHz, because centred it leaves a gain
-* step of 6 to 8 dB at ss_hot.
-.param varsel_lsh=58p varsel_lin=114p varsel_le1=28p varsel_lc1=78p varsel_le2=39.7p varsel_lc2=136.1p
+* Lc1 and the two output sections are stagger-tuned, so the high-gain peak
+* lies from 57 GHz at ss_hot to 63 GHz at ff_cold and the gain is flat
+* within 3 dB across 57 to 64 GHz at every corner.
+.param varsel_lsh=58p varsel_lin=114p varsel_le1=28p varsel_lc1=78p varsel_le2=39.7p varsel_lc2=222.6p varsel_lout=205p
 
 .subckt varsel ant rfout ctl mode iref vcc gnd
 
@@ -25,9 +26,10 @@ xlc1 vc1 c2 varsel_coil l={varsel_lc1}
 xdec1 dec1 gnd varsel_est_cas1
 
 * STAGE 2
-xlna2 c2 e2 c4 rfout vb3h vb3l vcas2 dec2 gnd varsel_lna2
+xlna2 c2 e2 c4 rfout tap vc2 vb3h vb3l vcas2 dec2 gnd varsel_lna2
 xle2 e2 gnd varsel_coil l={varsel_le2}
 xlc2 vc2 c4 varsel_coil l={varsel_lc2}
+xlout tap gnd varsel_coil l={varsel_lout}
 xdec2 dec2 gnd varsel_est_cas2
 
 * BIAS AND GAIN MODE

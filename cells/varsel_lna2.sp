@@ -1,13 +1,11 @@
 * Second cascode stage, split for two gain modes
-.subckt varsel_lna2 in e2 c4 out vbh vbl vcas dec gnd
+.subckt varsel_lna2 in e2 c4 out tap vc vbh vbl vcas dec gnd
 
 * INTERSTAGE COUPLING
-* 33 fF lifts Q3h's input toward the tank's own resistance; Q3l's 9.6 fF
-* divides its drive, so the interstage load hardly moves between modes.
-* Q3l's value centres the step's mismatch spread in 8 to 14 dB (ss_hot low,
-* ff_cold high).
-xcich in bh cap_cmim w=4.69u l=4.69u
-xcicl in bl cap_cmim w=2.48u l=2.48u
+* 125 fF, so Q3h's input rather than the coupling sets the interstage load.
+* A smaller coupling lifts the load toward the tank and doubles the
+* interstage swing that stage 1 must take in low gain.
+xcich in bh cap_cmim w=9u l=9u
 
 * Q3H, HIGH GAIN, EMITTER TO LE2
 * Nx 6 at about 2.9 mA, 0.5 mA a unit. npn13G2 table: fT 245 GHz (tt) and
@@ -24,11 +22,26 @@ xq3lc mid bl el gnd npn13G2 Nx=2
 xrdeg el e2 gnd rppd w=4u l=0.56u
 
 * BASE FEEDS
-* 1 kohm to Q3h. Q3l's 300 ohm also loads its base behind Cic at 60 GHz and
-* sets the low-gain drive, which centres the step between ss_hot and ff_cold.
-* The replicas carry the same drops.
+* 1 kohm to each base carries only base current. Q3l's replica was sized
+* for a 300 ohm feed, so Q3l runs a few percent low.
 xrbh vbh bh gnd rppd w=1u l=3.7u
-xrbl vbl bl gnd rppd w=1u l=0.88u
+xrbl vbl bl gnd rppd w=1u l=3.7u
+
+* LOW-GAIN DRIVE
+* In low gain vbl (about 1 V) turns the switch on, and the interstage drives
+* Q3l through 45 fF, the switch and 33 ohm. That branch loads the interstage
+* as Q3h does in high gain, so the interstage stays alike in both modes.
+* Its resistance on top and Q3l's input below make a divider whose loss
+* grows with the slow corner's resistance and falls with beta, the opposite of
+* Q3h's gain, so the step holds within about 1 dB over the corners. In high
+* gain the switch is off, and only its own capacitance hangs on the
+* interstage.
+xcdrv in sw cap_cmim w=5.5u l=5.5u
+xmdrv sw vbl swo gnd sg13_lv_nmos w=20u l=0.13u ng=10 as=4.228p ad=4.228p ps=26.98u pd=26.98u
+xrsw sw gnd gnd rhigh w=0.5u l=10u
+xrswo swo gnd gnd rhigh w=0.5u l=10u
+xrdrv swo drv gnd rppd w=6u l=0.5u
+xcblk drv bl cap_cmim w=20u l=20u
 
 * Q4, SHARED CASCODE
 xq4a c4 vcas mid gnd npn13G2 Nx=2
@@ -41,9 +54,17 @@ xccas1 vcas ncas cap_cmim w=20u l=20u
 xccas2 vcas ncas cap_cmim w=20u l=20u
 xrcas ncas dec gnd rppd w=13.5u l=0.5u
 
-* OUTPUT DC BLOCK
-* 25 fF, the series arm of the output L match into 50 ohm
-xcout c4 out cap_cmim w=4.05u l=4.05u
+* OUTPUT MATCH
+* Two L sections, c4 to the tap coil (Lout) and the tap to RFOUT, because
+* one section from the collector node holds S22 under -10 dB over only
+* about 1.3 GHz either side of its centre. About 630 ohm across Lc2 de-Qs
+* the node. It returns to vc through its own block capacitor, because the
+* coil model's loss resistance also drops DC and would push about 27 uA of
+* the stage current through it.
+xrdamp c4 damp gnd rppd w=2u l=4.6u
+xcdamp damp vc cap_cmim w=10u l=10u
+xcout1 c4 tap cap_cmim w=2.56u l=2.56u
+xcout2 tap out cap_cmim w=4.36u l=4.36u
 
 * WIRE LOAD
 cwin in gnd 4f

@@ -1,0 +1,14 @@
+# Gain step budget
+
+Made by `make step-budget` (varsel/step_budget.py) on 2026-12-24, with varsel_trsw, varsel_lna1 and varsel_bias extracted (capacitance) and the rest schematic. It ran `signoff sim sweeps/varsel_sweeps.toml step_budget --corner ss_hot,ff_cold --out build/signoff/step_budget` on a scratch copy of the project whose stage 2 has a 0 V sense source in Q3h's and Q3l's base leads, the only change. Each corner has its nominal run and 20 bias-mismatch samples.
+
+The base-current ratio is Q3h's AC base current in high gain over Q3l's in low gain, with the arm driven from a 50 ohm source, so stage 1's tank is the source and both branches and their feeds load it. The S21 step is the same run's output in high gain over low gain.
+
+| Corner | Frequency | Base-current ratio, nominal | Least of the samples | S21 step, nominal | Least of the samples | Greatest of the samples |
+|---|---|---|---|---|---|---|
+| ss_hot | 57 GHz | 10.74 dB | 9.90 dB | 10.65 dB | 10.00 dB | 11.14 dB |
+| ss_hot | 60 GHz | 11.26 dB | 10.26 dB | 10.90 dB | 10.06 dB | 11.41 dB |
+| ss_hot | 64 GHz | 11.83 dB | 10.87 dB | 11.12 dB | 10.37 dB | 11.48 dB |
+| ff_cold | 57 GHz | 8.57 dB | 8.06 dB | 10.70 dB | 10.50 dB | 11.28 dB |
+| ff_cold | 60 GHz | 8.29 dB | 7.48 dB | 10.19 dB | 9.83 dB | 11.41 dB |
+| ff_cold | 64 GHz | 10.17 dB | 8.09 dB | 11.73 dB | 10.24 dB | 13.25 dB |
