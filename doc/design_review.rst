@@ -16,6 +16,13 @@ signoff/varsel_core.toml`` on 2026-12-24, with varsel_trsw, varsel_lna1 and
 varsel_bias extracted and the rest schematic, unless the entry names
 another run.
 
+The third table keeps the findings of a third reading, made after the core
+was drawn and the model built, and gives their state after stage 2 was
+redesigned for the band. Its figures are from ``signoff run
+signoff/varsel.toml`` of ``make test`` on 2026-12-24, with varsel_trsw,
+varsel_lna1 and varsel_bias extracted and stage 2, the gain-mode cell and the
+coils schematic, unless the entry names another run.
+
 Plan figures against the PDK
 ----------------------------
 
@@ -311,6 +318,155 @@ Second round, after the first cut
      - sp bench; the datasheet
      - the datasheet's band table gives S22 and the low-gain S21 at 57 and
        64 GHz at every corner, from the sp bench of the signoff run
+
+Third round, across the band
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - 25
+     - The arm is tuned above its band. The high-gain peak lies at 65 GHz at
+       tt and 69 GHz at ff_cold, the gain rises 7.2 to 7.9 dB across 57 to
+       64 GHz there, and the step comes from that slope, falling from 11.6
+       to 6.9 dB across the band at ss_hot.
+     - high
+     - The step is set by a resistive drive (finding 26), and then Lc1 and
+       a two-section output match are stagger-tuned.
+     - sp bench: hg_band_gain, hg_band_spread and hg_band_peak at every
+       corner
+     - peak from 57.0 GHz (ss_hot) to 63.0 GHz (ff_cold), spread 2.88 dB
+       worst (ss_hot), least in-band S21 16.48 dB (ss_hot)
+   * - 26
+     - With Q3h and Q3l driven alike, Q3l's degenerated input loads the
+       interstage far less than Q3h's, the interstage rises in low gain and
+       the step nets only 3 to 6 dB.
+     - high
+     - In low gain an sg13_lv switch gated by vbl joins a series branch of
+       45 fF and 33 ohm from the interstage to Q3l's base, and Q3l has no
+       other coupling. The branch loads the interstage about as Q3h does in
+       high gain, and its loss moves against Q3h's beta over the corners.
+       Design failures gives the tries.
+     - gain_step, gain_step_mismatch, step_band_least and
+       step_band_greatest, with and without mismatch, and
+       gain_step_margin_mismatch at every corner; ``make step-budget``
+     - step 10.4 to 11.7 dB across the band at the four corners, 9.76 to
+       12.86 dB over 20 samples, 9.98 dB least at 60 GHz (ss_hot). The
+       budget sheet below, before the tanks moved, kept 9 dB of S21 step in
+       every sample. Its base-current ratio falls to 7.5 dB at ff_cold,
+       where the two branches' beta differ
+   * - 27
+     - At the low-gain knee the interstage swings past what Q2's 0.9 V of
+       Vce allows (0.70 V peak at -12 dBm at ss_cold), so stage 1
+       compresses first.
+     - medium
+     - Q3h's coupling is 125 fF, so Q3h's input rather than the coupling
+       sets the interstage load. The interstage halves in both modes
+       (0.47 V peak at -12 dBm at ss_cold, scratch tone runs). The knee
+       then moves to the output stage, and centring the tanks raised the
+       low-gain S21 at the fast corner, so the row is still missed.
+     - model lg_p1db at every corner; ``make linearity`` with Q2's least
+       Vce
+     - missed, see the linearity section below and Design failures
+   * - 28
+     - RFOUT is not matched (S22 -1.0 to -2.1 dB in band), and one L section
+       holds -10 dB over only about 1.3 GHz either side of its centre.
+     - medium
+     - Two sections (10 fF, a 205 pH shunt coil, 29 fF) with 630 ohm
+       across Lc2 (222.6 pH), giving up about 1 dB of the least in-band
+       gain at the slow corners. No current was bought back.
+     - hg_s22 and lg_s22 at every corner; the K and abs(Delta) rows
+     - S22 -11.84 dB worst (high gain, ss_cold); K 40.6 least (ff_cold),
+       abs(Delta) 0.9528
+   * - 29
+     - Both circuit faults patch stage 2's schematic, and once stage 2 is
+       drawn neither patch changes what is simulated.
+     - high
+     - Stage 2 is still a schematic in this work, so both faults stay
+       there as small patches. The first, whose capacitors are now alike in
+       kind, becomes another slip of the new stage 2: the drive switch gated
+       by vbh. Each will move into the drawing with stage 2.
+     - signoff faults of the arm's configuration
+     - the switch on vbh fails gain_step (18.7 dB at ff_cold). The narrow
+       damping no longer drops K below 1, because the output match loads
+       Q4, and it fails hg_gain (11.0 dB at ss_hot) and moves the model's
+       gains
+   * - 30
+     - A standby that pulls the reference down must pull the PMOS mirror's
+       3.6 to 5 pF of gate down 0.6 V from 0.1 mA on waking, 20 to 30 ns
+       against a 20 ns target.
+     - medium
+     - Not built in this work. The wake is to be judged in the bias bench
+       within 50 ns at every corner.
+     - none yet
+     - not built
+   * - 31
+     - A model of blocks fitted into 50 ohm misses the cascade by -3.6 to
+       +6.4 dB, because stage 1's output and stage 2's input reflect 0.8 and
+       0.65 against 50 ohm.
+     - medium
+     - Not built in this work. Each block model is to hold its port
+       admittances from 1 to 110 GHz.
+     - none yet
+     - not built
+   * - 32
+     - The model's 60 GHz agreement is zero by construction, because the
+       model is fitted to the run it is compared with.
+     - medium
+     - The model of blocks (finding 31), not built in this work.
+     - model_hg_gain and model_lg_gain
+     - unchanged
+
+Checked in that reading with no finding: the Edwards-Sinsky mu of at least
+1.000 in both modes and in transmit at the four corners, the NF at ss_hot
+recomputed from a 290 K source, the settling after the MODE and CTL edges,
+K with a matched output, the standby NMOS's voltages, the supply ring on
+waking, the order of the shunts on waking in low gain, Q3l's Rdeg drop, and
+the effect of centring stage 1 on S11 and stage 2's noise.
+
+Gain step budget
+----------------
+
+The step was budgeted before the tanks moved, with the new drive, Lc1 at
+78 pH and the earlier output (``make step-budget`` on 2026-12-24, drawn
+leaves extracted, the rest schematic). The script runs the arm on a scratch
+copy whose stage 2 has a 0 V sense source in each gain device's base lead.
+Each corner has its nominal run and 20 bias-mismatch samples.
+
+=======  =========  ================  ============  =============  ============  ============
+Corner   Frequency  Base ratio, nom.  Base, least   S21 step, nom  Step, least   Step, most
+=======  =========  ================  ============  =============  ============  ============
+ss_hot   57 GHz     10.74 dB          9.90 dB       10.65 dB       10.00 dB      11.14 dB
+ss_hot   60 GHz     11.26 dB          10.26 dB      10.90 dB       10.06 dB      11.41 dB
+ss_hot   64 GHz     11.83 dB          10.87 dB      11.12 dB       10.37 dB      11.48 dB
+ff_cold  57 GHz     8.57 dB           8.06 dB       10.70 dB       10.50 dB      11.28 dB
+ff_cold  60 GHz     8.29 dB           7.48 dB       10.19 dB       9.83 dB       11.41 dB
+ff_cold  64 GHz     10.17 dB          8.09 dB       11.73 dB       10.24 dB      13.25 dB
+=======  =========  ================  ============  =============  ============  ============
+
+The S21 step kept 9.83 dB or more in every sample at both corners and all
+three frequencies before the tanks moved. The ratio of base currents tracks
+it within 0.7 dB at ss_hot, but reads up to 2.3 dB low at ff_cold, where
+Q3h's collector current is a larger multiple of its base current than
+Q3l's. The same sheet for the design as it stands is in runs/step_budget.md.
+
+Where the noise goes
+--------------------
+
+The nf bench at ss_hot (``signoff sim signoff/varsel.toml nf --corner
+ss_hot``, drawn leaves extracted, the rest schematic) reads 6.20 dB
+nominal and 6.38 dB in the worst of 20 samples (sample 9), against 6.23 and
+6.47 dB before this work. Its five largest contributions of the noise that
+the arm adds are both halves of Q2 (18.1% each) and three of Q1's quarters
+(7.7% each). Stage 2's devices are not among them. Across 57 to 64 GHz the
+high-gain NF is at most 6.98 dB at ss_hot.
 
 Start-up and stability of the bias
 ----------------------------------

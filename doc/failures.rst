@@ -431,3 +431,119 @@ the worst step read 8.31 dB, which is the bleed's own effect.
 The design is unchanged. A bleed needs Q3l's headroom at ss_cold back first.
 A larger Q4 would lower its Vbe but takes the same room from Q4 in high gain
 at ss_hot (0.819 V), and Q4's base feed lies in the drawn bias block.
+
+Gain step across the band: tries that were not kept
+----------------------------------------------------
+
+The earlier stage 2 drove Q3l through 9.6 fF, so its drive rose with
+frequency and the step fell from 11.6 to 6.9 dB across the band at ss_hot.
+Each try below ran on a scratch copy of the tree, with the drawn leaves
+extracted, stage 2 schematic, the stage-1 tank unchanged (Lc1 78 pH) and the
+old output. The figures are the sp bench's at the four corners with
+``--samples 0``, the step at 60 GHz first.
+
+- 33 fF to Q3l and a switched 20 ohm shunt at its base (40 um NMOS gated by
+  vbl, DC-blocked). The step read 9.5 dB at ss_hot and 13.0 dB at ff_cold,
+  flat within 1.2 dB across the band. A 120 um switch gave 11.0 and 14.9 dB.
+  The divider's loss follows omega R C, which rises 21% at the slow corners
+  and falls 19% at the fast ones, in the same direction as Q3h's gain, which
+  follows beta.
+- 33 fF to Q3l and a switched 100 ohm at its base, with Q3l's feed raised to
+  1 kohm. Q3l's input then shares the divider and its loss held within
+  0.3 dB over the corners, but the step fell to 5.6 dB (ss_hot) to 9.4 dB
+  (ff_cold). Q3h's current gain still follows beta and Q3l's does not.
+- No coupling to Q3l but a switched 200 ohm in series from the interstage to
+  its base. The divider's loss now falls with beta and rises with the slow
+  corner's resistance, and it over-corrected: 15.6 dB at ss_hot, 11.3 dB at
+  ff_cold. In low gain the interstage also resonated higher than in high
+  gain, so at ff_cold the step ran from 8.5 to 16.4 dB across the band.
+
+Kept: a series branch of a coupling capacitor, the switch and a resistor
+into Q3l's base, which mixes the last two. With 45 fF and 33 ohm the step
+reads 10.4 to 11.7 dB across the band at the four corners.
+
+Low-gain knee after the band redesign: tries
+--------------------------------------------
+
+The low-gain input P1dB (stretch row) was -12.41 dBm at tt and -15.19 dBm at
+ss_cold before this work. The transistor P1dB figures below come from a
+scratch copy of the model bench's tone deck at nine low-gain levels with
+node probes (-50 to -5 dBm), with the drawn leaves extracted and the rest
+schematic. They were not recorded beyond this note.
+
+- Interstage alike in both modes, 33 fF to Q3h, the series drive of the
+  previous section, Lc1 78 pH. -14.8 dBm at tt, -14.7 at ss_hot, -16.5 at
+  ss_cold and -13.4 at ff_cold. The interstage swung 0.80 V peak at
+  -12 dBm at ss_cold and took Q2's Vce down to 0.17 V, so stage 1 set the
+  knee.
+- A switched dump resistor at the interstage in low gain (133 to 250 ohm
+  behind its own switch, nine variants). The low-gain interstage fell by 5
+  to 10 dB against high gain, but the step rose to 14 to 20 dB, and the on
+  switch's capacitance detuned the low-gain interstage, so the step varied
+  by 3 dB and more across the band at ff_cold.
+- Q3h's coupling widened from 33 to 125 fF, with the low-gain drive widened
+  to match. Q3h's input then sets the interstage load, and the interstage
+  halved in both modes (0.47 V peak at -12 dBm at ss_cold) for 1 dB less
+  high-gain S21. -12.7 dBm at ss_hot, -14.7 at ss_cold and -16.1 at tt.
+  The knee moved to the output: Q4's Vce fell to 0.46 V at tt.
+- The same with the tanks centred and the output matched (the design now).
+  -13.6 dBm at ss_hot, -15.6 at ss_cold, -17.2 at tt and -20.1 at ff_cold.
+  Q4's Vce falls to 0.23 V (ff_cold) to 0.40 V (ss_hot) at -12 dBm. The
+  output delivers -5 to -6.5 dBm at the knee over the corners, so a -12 dBm
+  input knee needs a low-gain S21 of about 7 dB or less. Centring the tanks raised the
+  high-gain S21 at ff_cold from 20.4 to 26.1 dB, and the step holds near
+  10.5 dB, so the low-gain S21 there is 15.6 dB.
+
+The row stays unmet and listed. A knee at -12 dBm needs a low-gain S21 that
+moves less over the corners than the high-gain one, or more output current
+in low gain with Q4's headroom back.
+
+Output match: tries that were not kept
+--------------------------------------
+
+Q4's collector node is about 15 to 19 fF with Lc2, a Q near 15. Each try ran
+the sp bench at the four corners on a scratch copy. S22 is the worst of both
+modes and all corners from 57 to 64 GHz.
+
+- One L section from the hand calculation (209 pH, 840 ohm across it,
+  17.9 fF in series): -5.4 dB, centred too low, and its loaded Q of about 3
+  gives only about -9 dB at the band edges even when centred.
+- One section tuned by simulation (151 pH, 200 ohm, 42 fF): -11.7 dB, but it
+  gave up 2.9 dB of high-gain S21 at tt and 4.3 dB of the least in-band
+  gain at ss_hot.
+- A series coil into RFOUT with a shunt capacitor: -12.6 dB, but a lossy
+  coil sits in the signal path and the least gain at the slow corners fell
+  0.2 dB more.
+- The de-Q resistor straight from c4 to vc2: the coil model's series loss
+  also drops DC, so 27 uA of the stage current ran through the resistor and
+  the bias bench counted it as bias current. A 150 fF block capacitor in
+  series stops it, and the RF figures moved by less than 0.05 dB.
+
+Kept: two sections, a 10 fF series capacitor to a 205 pH shunt coil and a
+29 fF series capacitor to RFOUT, with 630 ohm across Lc2 (222.6 pH).
+
+Cascode headroom at the fast, hot, low-supply crossing
+------------------------------------------------------
+
+At ff, 1.9 V and 85 C Q2 has 0.757 V of Vce and Q4 0.764 V, against the
+0.8 V rule. The larger Lc2 of the output match drops 6 mV more across its
+model's series loss than the old 136 pH coil. On a scratch copy with the bias
+block from its schematic, the cascode feeds were lengthened from 18 and
+4.6 um to 23 and 8 um, and then to 24 and 9.5 um (bias bench, ff_hot_low of
+the crossings configuration, ss_cold, ss_hot, tt and ff_cold). Q2 rose only
+to 0.769 and 0.772 V, because the fast devices' base current is small,
+while Q1 at ss_hot fell from 0.929 to 0.883 and 0.874 V. A resistive feed
+from VCC cannot meet the rule there without a feed that tracks Vbe. The
+bias block is drawn, so this is left for its next revision and stays
+listed.
+
+Step budget by base currents at ff_cold
+---------------------------------------
+
+The step budget (``make step-budget``) reads Q3h's base current in high gain
+over Q3l's in low gain. At ss_hot it lies within 0.7 dB of the S21 step, but
+at ff_cold it reads 7.5 to 9.5 dB over the samples while the S21 step reads
+9.8 to 11.4 dB. Q3h's collector current is a larger multiple of its base
+current than Q3l's there, so the premise that both follow one beta does not
+hold at the fast corner. The S21 step of the same runs is the figure that
+the rows judge, and it keeps 9 dB in every sample.

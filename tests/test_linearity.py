@@ -36,3 +36,19 @@ def test_record_gives_the_difference_and_flags_more_than_one_db():
     apart = linearity.record(FULL, fitted(-20.7, -13.6), SWEEP, "netlists")
     assert "| low gain | -12.40 dBm | -12.30 dBm | -13.60 dBm | -1.20 dB | 0.06 dB |" in apart
     assert "more than 1 dB in low gain" in apart
+
+
+def test_stage1_table_keeps_corner_and_mode_apart():
+    ss = {"hg_p1db_dbm": -22.0, "lg_p1db_dbm": -15.5, "hg_q2_vce_min_v": 0.41, "lg_q2_vce_min_v": 0.25,
+          "hg_interstage_12dbm_v": 0.9, "lg_interstage_12dbm_v": 0.47}
+    tt = {key: value + 1 for key, value in ss.items()}
+    text = "\n".join(linearity.stage1_table({"tt": tt, "ss_cold": ss}))
+    assert "| ss_cold | low gain | -15.50 dBm | 0.250 V | 0.470 V peak |" in text
+    assert "| ss_cold | high gain | -22.00 dBm | 0.410 V | 0.900 V peak |" in text
+    assert "| tt | low gain | -14.50 dBm | 1.250 V | 1.470 V peak |" in text
+    assert text.index("| tt |") < text.index("| ss_cold |")
+
+
+def test_stage1_table_refuses_a_missing_figure():
+    with pytest.raises(KeyError):
+        linearity.stage1_table({"tt": {"hg_p1db_dbm": -20.0}})

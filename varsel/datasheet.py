@@ -649,9 +649,12 @@ def band_figures(networks):
         inside = (network.f >= BAND[0] * (1 - 1e-6)) & (network.f <= BAND[1] * (1 + 1e-6))
         if inside.sum() < 2:
             raise DatasheetError(f"{mode}: fewer than two points from 57 to 64 GHz")
-        s21 = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
-        figures[f"{mode}_s22_worst_db"] = float(20 * np.log10(np.abs(network.s[inside, 1, 1])).max())
-        figures[f"{mode}_s21_ripple_db"] = float(s21.max() - s21.min())
+        try:
+            least, greatest = measure.s21_band_db(network, *BAND)
+            figures[f"{mode}_s22_worst_db"] = measure.s22_worst_db(network, *BAND)
+        except measure.MeasureError as error:
+            raise DatasheetError(f"{mode}: {error}") from None
+        figures[f"{mode}_s21_ripple_db"] = greatest - least
     for frequency in (57e9, 64e9):
         figures[f"lg_s21_{frequency / 1e9:.0f}_db"] = measure.s21_db_at(networks["lg"], frequency)
     return figures

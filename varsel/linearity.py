@@ -6,6 +6,9 @@ from varsel.crossings import CrossingError, parse
 
 RECORD = runs.ROOT / "runs" / "linearity.md"
 SWEEP = runs.Run("sweeps/varsel_sweeps.toml", "linearity", "tt", "build/signoff/linearity_tt")
+# the corners of the knee's headroom, where stage 1's swing is read too
+KNEE_SWEEPS = [runs.Run("sweeps/varsel_sweeps.toml", "linearity", corner, f"build/signoff/linearity_{corner}")
+               for corner in ("ss_hot", "ss_cold")]
 MODEL = runs.Run("signoff/varsel.toml", "model", "tt", "build/signoff/linearity_model_tt")
 MODES = {"hg": "high gain", "lg": "low gain"}
 AGREEMENT_DB = 1.0
@@ -19,7 +22,18 @@ def figures(run, output):
         raise runs.RunError(f"{run.text}: {error}") from None
 
 
-def record(full, fitted, sweep, netlist):
+def stage1_table(by_corner):
+    """Q2's least Vce at each knee and the interstage swing at -12 dBm, by corner and mode."""
+    lines = ["| Corner | Mode | Input P1dB, transistors | Q2's least Vce at the knee | Interstage at -12 dBm |",
+             "|---|---|---|---|---|"]
+    for corner, full in by_corner.items():
+        for mode, name in MODES.items():
+            lines.append(f"| {corner} | {name} | {full[f'{mode}_p1db_dbm']:.2f} dBm "
+                         f"| {full[f'{mode}_q2_vce_min_v']:.3f} V | {full[f'{mode}_interstage_12dbm_v']:.3f} V peak |")
+    return lines
+
+
+def record(full, fitted, sweep, netlist, by_corner=None):
     lines = [
         "# Linearity at 60 GHz",
         "",
@@ -47,6 +61,13 @@ def record(full, fitted, sweep, netlist):
     else:
         lines += [f"The model's input P1dB is within {AGREEMENT_DB:g} dB of the full sweep's in both modes.", ""]
 
+    if by_corner:
+        lines += ["## Stage 1 at the knee", "",
+                  "Q2's least Vce is read over the DFT window at the sweep level nearest each knee. The "
+                  "interstage is the tone amplitude at stage 1's collector with -12 dBm into the arm. "
+                  f"The slow corners ran as `{KNEE_SWEEPS[0].text}` and the same at ss_cold.", "",
+                  *stage1_table(by_corner), ""]
+
     lines += ["## Full sweep", "",
               "Gain is output less input power. Compression is taken from the lowest level's gain.", "",
               "| Mode | Input (dBm) | Output (dBm) | Gain (dB) | Compression (dB) |", "|---|---|---|---|---|"]
@@ -58,13 +79,14 @@ def record(full, fitted, sweep, netlist):
 
 
 def main():
-    runs.simulate_all([SWEEP, MODEL])
-    outputs = {run: (runs.ROOT / run.out / runs.LOG).read_text() for run in (SWEEP, MODEL)}
+    runs.simulate_all([SWEEP, MODEL, *KNEE_SWEEPS])
+    outputs = {run: (runs.ROOT / run.out / runs.LOG).read_text() for run in (SWEEP, MODEL, *KNEE_SWEEPS)}
     full = figures(SWEEP, outputs[SWEEP])
     fitted = figures(MODEL, outputs[MODEL])
+    by_corner = {"tt": full, **{run.corner: figures(run, outputs[run]) for run in KNEE_SWEEPS}}
     sweep = sweeps.read_power(SWEEP.folder / "linearity_levels.csv")
     netlist = runs.provenance(SWEEP).netlist
-    RECORD.write_text(record(full, fitted, sweep, netlist))
+    RECORD.write_text(record(full, fitted, sweep, netlist, by_corner))
     print(RECORD.read_text())
     return 0
 

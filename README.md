@@ -10,11 +10,11 @@ two-stage npn13G2 cascode LNA with two gain modes follows, biased from a
 lumped models with Q = 15 at 60 GHz.
 
 ```
-               CTL                                              MODE
-                |                                                 |
-ANT ---+-----[ trsw ]----- Cdc --- Lin ---[ lna1 ]--- Cic ---[ lna2: Q3h | Q3l+Rdeg, Q4 ]--- Cout --- RFOUT
-       |       |   |                        |  Le1, Lc1          |  Le2, Lc2
-      Lsh     SRC  GND                      +------[ bias ]------+----[ gainmode ]
+               CTL                                                     MODE
+                |                                                        |
+ANT ---+-----[ trsw ]----- Cdc --- Lin ---[ lna1 ]--- Cic, drive ---[ lna2: Q3h | Q3l+Rdeg, Q4 ]--- match --- RFOUT
+       |       |   |                        |  Le1, Lc1                 |  Le2, Lc2, Lout
+      Lsh     SRC  GND                      +------[ bias ]-------------+----[ gainmode ]
        |       |                                      |
       Csh     Cres (4 plates)                        IREF
        |       |
@@ -69,13 +69,14 @@ Made by `signoff run signoff/varsel.toml` (report of 2026-12-24 02:09 UTC, signo
 
 The core's own configuration judges the isolation row (the last one) on the
 extracted switch alone and passes DRC, LVS and extraction of the three
-leaves. The low-gain input P1dB, a stretch row, misses its -12 dBm at tt,
-ss_hot and ss_cold, and the datasheet says where its knee is set. signoff/pending lists
-what is still open, with its reason. The record Schematic core before
-drawing in runs/ gives the main rows with the core as schematics, tuned for
-them, with the estimates of the planned geometry. It was run before Q3l's
-interstage capacitor was set for the final step spread, so its step figures
-are of 10 fF there.
+leaves. The rows whose about begins "Beyond the specification" are the
+project's own targets across 57 to 64 GHz, kept in signoff/varsel.toml and
+not in the locked limits. The low-gain input P1dB, a stretch row, misses its
+-12 dBm at every corner, and the datasheet says where its knee is set.
+signoff/pending lists what is still open, with its reason. The record
+Schematic core before drawing in runs/ gives the main rows with the core as
+schematics and the first stage 2, tuned for them, with the estimates of the
+planned geometry.
 
 The datasheet gives every row at every corner, each stage's current and Vce
 at every corner, the settling after the CTL and MODE edges, S22 and the
@@ -94,14 +95,15 @@ each mode), fits the model, and runs the model in the same fixture. Its
 figures are the model's error against the transistors at 60 GHz and across
 the band, and the model's input P1dB from its own power sweep. `make
 linearity` runs the transistor arm through a full power sweep at tt, outside
-CI, and records it beside the model's P1dB (runs/linearity.md).
+CI, and records it beside the model's P1dB (runs/linearity.md), with stage
+1's swing and Q2's least Vce at the knee at tt, ss_hot and ss_cold.
 
 ## Planted faults
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/swapped_interstage_caps.patch | Q3h's and Q3l's interstage capacitors swapped | gain_step (sp bench) |
-| tests/faults/narrow_cascode_damping.patch | Q4's base damping a decade high (1.35 um for 13.5 um of rppd) | hg_k at ff_cold (sp bench); moves the model's P1dB and gain |
+| tests/faults/drive_switch_on_wrong_bias.patch | the low-gain drive switch gated by Q3h's bias node (vbh) in place of Q3l's (vbl) | gain_step at ff_cold (sp bench) |
+| tests/faults/narrow_cascode_damping.patch | Q4's base damping a decade high (1.35 um for 13.5 um of rppd) | hg_gain at ss_hot (sp bench); moves the model's P1dB and gain |
 | tests/faults/joined_plate_returns.patch | the switch's Cres plate returns joined in the layout | LVS of varsel_trsw (core configuration) |
 
 The design review gives the second circuit fault's figures, clean and faulted,
@@ -133,6 +135,7 @@ drawn leaf.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (runs/crossings.md), outside CI |
 | `make datasheet-tables` | the datasheet's result tables (doc/results/) and the results table above, from the runs of the last `make test` in build/ (`DATASHEET_BUILD=FOLDER` for another), outside CI |
 | `make cds-bounds` | the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md), outside CI |
+| `make step-budget` | the gain step as a ratio of stage 2's base currents at ss_hot and ff_cold, 57, 60 and 64 GHz, 20 samples (runs/step_budget.md), outside CI |
 | `make touchstone` | the sp bench at every corner, written as S2P files of both modes in build/touchstone, outside CI |
 | `make datasheet-plots` | fresh runs of the sp, nf_sweep (sweeps/varsel_sweeps.toml), iso and model benches, then the datasheet's plots in doc/plots/, outside CI |
 
