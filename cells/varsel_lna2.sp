@@ -39,9 +39,13 @@ xrbl vbl bl gnd rppd w=1u l=3.7u
 xcdrv in sw cap_cmim w=5.5u l=5.5u
 xmdrv sw vbl swo gnd sg13_lv_nmos w=20u l=0.13u ng=10 as=4.228p ad=4.228p ps=26.98u pd=26.98u
 xrsw sw gnd gnd rhigh w=0.5u l=10u
-xrswo swo gnd gnd rhigh w=0.5u l=10u
 xrdrv swo drv gnd rppd w=6u l=0.5u
-xcblk drv bl cap_cmim w=20u l=20u
+* Q3l's base rises about 0.9 V at the MODE edge, and the block capacitor
+* carries that step onto the switch, which stays off until it decays. 2 kohm
+* against 120 fF lets it decay in about 0.25 ns. With rhigh and 0.6 pF the
+* transmit tone was still drifting 12 ns after the edge.
+xrswo swo gnd gnd rppd w=0.5u l=3.5u
+xcblk drv bl cap_cmim w=9u l=9u
 
 * Q4, SHARED CASCODE
 xq4a c4 vcas mid gnd npn13G2 Nx=2
