@@ -493,95 +493,91 @@ Behavioural model
 -----------------
 
 The model bench fits model/varsel.va to the transistor arm at each corner
-and then runs the model in the same fixture (``signoff run
-signoff/varsel.toml``, 2026-12-24, core extracted, rest schematic). Its
+and then runs the model in the same fixture (``signoff sim
+signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``,
+2026-12-24, after the band redesign, core extracted, rest schematic). Its
 figures at every corner are in the datasheet's Linearity section. We read
 them as follows.
 
-- The 60 GHz gain errors (0.0003 dB in both modes) and NF errors (below
-  0.0001 dB) are small by construction. The model is fitted to the same
-  runs, so these rows guard the fit and the model's equations, not an
+- The 60 GHz gain errors (0.0004 to 0.0005 dB in both modes) and NF errors
+  (below 0.0001 dB) are small by construction. The model is fitted to the
+  same runs, so these rows guard the fit and the model's equations, not an
   independent prediction.
 - The band error is the real test of the shape. From 57 to 64 GHz the model
-  stays within 0.02 dB of the transistors in both modes and within 0.09 dB
-  in transmit, at every corner. The first model, with a flat gain, was 3.6
-  and 5.9 dB off (Design failures).
-- The model's input P1dB is within 0.02 dB of the knee read from the
+  stays within 0.09 dB of the transistors in high gain, 0.15 dB in low gain
+  and 0.05 dB in transmit, at every corner, the largest at ff_cold. The
+  first model, with a flat gain, was 3.6 and 5.9 dB off (Design failures).
+- The model's input P1dB is within 0.03 dB of the knee read from the
   transistor levels at every corner. At tt, make linearity compares it with
   a full transistor sweep in 1 dB steps (the linearity record in runs/).
 - Beyond the knee the model follows a tanh. Up to 3 dB of compression the
-  transistors stay within 0.3 dB of it at tt, ss_hot and ss_cold. At
-  ff_cold the low-gain compression flattens from -8 to -5 dBm (1.7 to 1.5 dB,
-  the gain rising again), where the tanh gives 3 dB and more. The largest gap
-  is 1.98 dB there, and 0.74 dB in high gain. A link simulation that drives
-  VARSEL past its knee at ff_cold sees more compression than the
-  transistors give.
-- The low-gain input P1dB, a stretch row, reads -12.40 dBm at tt, -13.54 at
-  ss_hot, -15.19 at ss_cold and -11.55 at ff_cold, so it is met at ff_cold
-  alone. Q4 sets the knee, cut off by the sum of Q3l's current and the idle
-  Q3h's feedthrough. The one fix that met the row everywhere, a 1.3 mA bleed
-  into Q4 in low gain, cost Q3l's headroom at ss_cold (0.795 V against the
-  0.8 V rule) and was not kept. Design failures gives the tries and their
-  figures.
+  transistors stay within 0.77 dB of it in high gain (tt) and 0.47 dB in low
+  gain (ff_cold). Before the band redesign the low-gain compression at
+  ff_cold flattened past the knee and the gap reached 1.98 dB.
+- The low-gain input P1dB, a stretch row, reads -16.81 dBm at tt, -13.28 at
+  ss_hot, -15.23 at ss_cold and -19.58 at ff_cold after the band redesign
+  (``signoff sim signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold
+  --samples 0``), against -12.40, -13.54, -15.19 and -11.55 dBm before it.
+  The output stage now sets the knee, and centring the tanks raised the
+  low-gain S21 at the fast corner. Design failures gives the tries.
 
-Circuit fault in the stage-2 cascode damping
---------------------------------------------
+Circuit faults in stage 2
+-------------------------
 
-The second planted circuit fault, tests/faults/narrow_cascode_damping.patch,
-narrows the rppd in series with Q4's base decoupling from 13.5 um to
-1.35 um, a decimal point slipped in the width. The damping then reads about
-150 ohm in place of 15 ohm. This is the hazard that set the 15 ohm (the note
-Design failures, section Cascode base damping too high in stage 2): the base
-return no longer damps Q4, and its collector shows negative resistance.
-Under the patch the high-gain K falls to -0.16 at 63 GHz at ff_cold, where
-abs(S22) reaches 1.064, so the hg_k row fails there. Every sp row is still met at tt, ss_hot and ss_cold, and the
-high-gain S21 meets its row at every corner. The gain step also leaves its
-row at ff_cold, by 0.06 dB. The [[fault]] entry names hg_k.
+Both planted circuit faults are slips in stage 2, which is still a
+schematic, so each patches cells/varsel_lna2.sp in a copy of the tree.
+The earlier first fault swapped Q3h's and Q3l's interstage capacitors. The
+new stage 2 has no capacitor to Q3l of that kind, so the first fault is now
+the low-gain drive switch gated from vbh, Q3h's bias port, in place of vbl,
+a slip between two neighbouring ports
+(tests/faults/drive_switch_on_wrong_bias.patch). The switch then conducts
+in high gain and is off in low gain, so the step reads 18.9 dB at ff_cold
+and the gain_step row fails there.
+
+The second fault, tests/faults/narrow_cascode_damping.patch, still narrows
+the rppd in series with Q4's base decoupling from 13.5 um to 1.35 um, a
+decimal point slipped in the width, so the damping is about 150 ohm in
+place of 15 ohm. Before the output was matched this made Q4's collector
+show negative resistance at ff_cold and K fell to -0.16. The output match's
+630 ohm across Lc2 now loads that collector, and K stays at 3.7 or more.
+Q4's base is then no longer an RF ground, and the high-gain S21 at ss_hot
+falls to 11.0 dB, so the [[fault]] entry names hg_gain.
 
 Both sets below are from ``signoff sim signoff/varsel.toml sp --corner
-CORNER --samples 0``, the faulted set in a copy of the tree after ``git apply
-tests/faults/narrow_cascode_damping.patch``. varsel_trsw, varsel_lna1 and
-varsel_bias are extracted, and stage 2, the gain-mode cell and the coils are
-schematic.
+tt,ss_hot,ss_cold,ff_cold --samples 0``, the faulted set in a copy of the
+tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
+varsel_trsw, varsel_lna1 and varsel_bias are extracted, and stage 2, the
+gain-mode cell and the coils are schematic.
 
-============  =========  =========  ==============  ==============
-Figure        tt, clean  tt, fault  ff_cold, clean  ff_cold, fault
-============  =========  =========  ==============  ==============
-hg_gain_db    20.69      23.26      20.42           24.79
-hg_s11_db     -10.59     -9.88      -9.89           -9.53
-hg_k_min      12.76      5.93       7.11            -0.16
-hg_delta_max  0.9535     0.9535     0.9531          0.9531
-lg_gain_db    8.59       10.20      7.16            10.72
-lg_s11_db     -10.62     -10.45     -9.93           -9.85
-lg_k_min      15.88      11.59      8.32            2.49
-lg_delta_max  0.9535     0.9535     0.9531          0.9531
-gain_step_db  12.10      13.06      13.26           14.06
-============  =========  =========  ==============  ==============
-
-Q4 is the cascode of both modes, so the low-gain S21 at 60 GHz moves with
-the high-gain one. It rises by 1.62 dB at tt and 3.56 dB at ff_cold, and
-falls by 2.80 dB at ss_hot (8.99 to 6.19 dB) and 1.00 dB at ss_cold (11.26
-to 10.26 dB).
+============  =========  =========  =============  =============
+Figure        tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
+============  =========  =========  =============  =============
+hg_gain_db    23.61      17.45      18.74          11.00
+hg_s11_db     -10.88     -12.04     -11.14         -11.25
+hg_k_min      52.30      14.10      74.75          45.51
+lg_gain_db    12.37      8.44       7.82           2.58
+lg_k_min      124.20     46.16      166.03         93.26
+gain_step_db  11.24      9.01       10.92          8.42
+hg_s22_db     -12.29     -6.22      -13.40         -9.54
+============  =========  =========  =============  =============
 
 The model moves with it. Both sets below are from ``signoff sim
-signoff/varsel.toml model --corner tt --samples 0``, the faulted one in the
-same patched copy, and are model figures fitted to the transistor arm at tt
-(the core extracted, the rest schematic). The fault pulls both compression
-knees down, by 8.9 dB in high gain and 5.6 dB in low gain, because Q4's base
-now moves with the signal. The model still follows the faulted transistors
-within 0.001 dB at 60 GHz, so the agreement rows cannot catch it. The
-low-gain P1dB is a stretch row, so hg_k is the row that fails.
+signoff/varsel.toml model --corner tt,ss_hot --samples 0``, the faulted one
+in the same patched copy, and are model figures fitted to the transistor
+arm (the core extracted, the rest schematic). The model still follows the
+faulted transistors within 0.001 dB at 60 GHz, so the agreement rows cannot
+catch the fault, and hg_gain is the row that fails.
 
-=========================  =========  =========
-Model figure               tt, clean  tt, fault
-=========================  =========  =========
-hg_gain_db                 20.69      23.26
-lg_gain_db                 8.59       10.20
-hg_p1db_dbm                -20.91     -29.75
-lg_p1db_dbm                -12.41     -18.00
-hg_gain_error_db           0.0003     0.0003
-lg_gain_error_db           0.0003     0.0003
-hg_band_error_db           0.001      0.351
-lg_band_error_db           0.011      0.090
-tx_isolation_db            17.17      17.54
-=========================  =========  =========
+=========================  =========  =========  =============  =============
+Model figure               tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
+=========================  =========  =========  =============  =============
+hg_gain_db                 23.61      17.45      18.74          11.00
+lg_gain_db                 12.37      8.43       7.82           2.58
+hg_p1db_dbm                -25.56     -21.83     -21.77         -15.61
+lg_p1db_dbm                -16.81     -15.42     -13.28         -11.46
+hg_gain_error_db           0.0004     0.0003     0.0004         0.0004
+lg_gain_error_db           0.0004     0.0003     0.0005         0.0004
+hg_band_error_db           0.056      0.008      0.012          0.018
+lg_band_error_db           0.095      0.023      0.017          0.062
+tx_isolation_db            17.61      17.67      16.78          16.67
+=========================  =========  =========  =============  =============
