@@ -51,7 +51,9 @@ xcv1b vc1 decv1 cap_cmim w=40u l=40u
 xcv1c vc1 decv1 cap_cmim w=40u l=40u
 xcv1d vc1 decv1 cap_cmim w=40u l=40u
 xdecv1 decv1 gnd varsel_est_vcc
-xrv2 vcc vc2 gnd rppd w=20u l=0.5u
+* 7 ohm to stage 2, because the larger Lc2 of the output match drops more
+* DC in its model and took Q4 under 0.8 V in low gain at ss_hot
+xrv2 vcc vc2 gnd rppd w=28.6u l=0.5u
 xcv2a vc2 decv2 cap_cmim w=40u l=40u
 xcv2b vc2 decv2 cap_cmim w=40u l=40u
 xcv2c vc2 decv2 cap_cmim w=40u l=40u
