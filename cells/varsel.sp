@@ -37,7 +37,7 @@ xbias iref vcc vb1 vb3h vb3l vcas1 vcas2 gnd varsel_bias
 xgm mode vb3h vb3l gnd varsel_gainmode
 
 * SUPPLY DECOUPLING
-* Each stage's coil has its own decoupled node behind 10 ohm, because a shared
+* Each stage's coil has its own decoupled node behind rppd, because a shared
 * node let the stage-2 current feed back into stage 1 (K below 0 near 45 GHz).
 * Every node has four 40 um plates, as the estimates plan them.
 xcv0a vcc decv0 cap_cmim w=40u l=40u

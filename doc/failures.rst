@@ -547,3 +547,31 @@ at ff_cold it reads 7.5 to 9.5 dB over the samples while the S21 step reads
 current than Q3l's there, so the premise that both follow one beta does not
 hold at the fast corner. The S21 step of the same runs is the figure that
 the rows judge, and it keeps 9 dB in every sample.
+
+Low-gain drive held off after the MODE edge
+-------------------------------------------
+
+The first drive returned the switch's source side to ground through rhigh
+(about 27 kohm) and blocked Q3l's base with 0.6 pF. At the MODE edge Q3l's
+base rises about 0.9 V, and the block capacitor carried most of that step
+onto the switch's source, which kept it off until the node decayed with a
+time constant near 16 ns. The arm bench's transmit tone was then still
+moving by 1% across its window 12 ns after the edge at tt, ss_cold and
+ff_cold, so the post script refused the record and both function rows gave
+no value (``signoff run signoff/varsel.toml`` of a clean-clone CI run).
+2 kohm of rppd in place of the rhigh alone left the low-gain tone moving
+2.7% at 4.4 ns, because the 0.6 pF still set a 1.2 ns decay. 2 kohm with a
+120 fF block settles it: the tone is within 5% of its final value 2.6 to
+3.1 ns after the MODE edge at the four corners (arm bench, drawn leaves
+extracted, the rest schematic), and the step moved by less than 0.2 dB.
+
+Q4 under 0.8 V after the output match
+-------------------------------------
+
+The output match's Lc2 is 222.6 pH, and the coil model carries its
+60 GHz series loss (5.6 ohm) at DC too, 2.2 ohm more than the old 136 pH.
+Q4 then read 0.803 V in low gain at ss_hot, and 0.796 V in one of 20
+samples (bias bench). Stage 2's supply resistor is now 7 ohm instead of
+10 ohm, which gives Q4 0.812 V nominal and 0.805 V in the worst sample at
+ss_hot, with K still above 41 at every corner. A drawn coil's DC resistance
+will be lower than its 60 GHz loss, so this margin is conservative.
