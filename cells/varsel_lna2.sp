@@ -23,7 +23,7 @@ xrdeg el e2 gnd rppd w=4u l=0.56u
 
 * BASE FEEDS
 * 1 kohm to each base carries only base current. Q3l's replica was sized
-* for a 300 ohm feed, so Q3l runs a few percent low.
+* for a 300 ohm feed, so Q3l runs 2 to 6% low in low gain.
 xrbh vbh bh gnd rppd w=1u l=3.7u
 xrbl vbl bl gnd rppd w=1u l=3.7u
 
@@ -74,4 +74,6 @@ xcout2 tap out cap_cmim w=4.36u l=4.36u
 cwin in gnd 4f
 cwmid mid gnd 4f
 cwc4 c4 gnd 4f
+cwsw sw gnd 2f
+cwtap tap gnd 4f
 .ends varsel_lna2

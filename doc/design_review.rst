@@ -379,7 +379,7 @@ Third round, across the band
      - RFOUT is not matched (S22 -1.0 to -2.1 dB in band), and one L section
        holds -10 dB over only about 1.3 GHz either side of its centre.
      - medium
-     - Two sections (10 fF, a 205 pH shunt coil, 29 fF) with 630 ohm
+     - Two sections (10 fF, a 185 pH shunt coil, 29 fF) with 630 ohm
        across Lc2 (222.6 pH), giving up about 1 dB of the least in-band
        gain at the slow corners. No current was bought back.
      - hg_s22 and lg_s22 at every corner; the K and abs(Delta) rows

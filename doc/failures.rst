@@ -519,8 +519,12 @@ modes and all corners from 57 to 64 GHz.
   the bias bench counted it as bias current. A 150 fF block capacitor in
   series stops it, and the RF figures moved by less than 0.05 dB.
 
-Kept: two sections, a 10 fF series capacitor to a 205 pH shunt coil and a
-29 fF series capacitor to RFOUT, with 630 ohm across Lc2 (222.6 pH).
+Kept: two sections, a 10 fF series capacitor to a 185 pH shunt coil and a
+29 fF series capacitor to RFOUT, with 630 ohm across Lc2 (222.6 pH). The
+tuning first had 205 pH on the tap. 4 fF of wire load on the tap then took
+S22 to -8.9 dB at ff_cold, so the coil was retuned with the wire load in
+place, and Lc1 moved from 78 to 77 pH to hold the in-band spread under 3 dB
+at both ss_hot and ff_cold.
 
 Cascode headroom at the fast, hot, low-supply crossing
 ------------------------------------------------------
