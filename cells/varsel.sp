@@ -2,7 +2,7 @@
 
 * COILS, Q = 15 AT 60 GHZ, OUTSIDE THE CORE
 * Lc1 and the two output sections are stagger-tuned, so the high-gain peak
-* lies from 57 GHz at ss_hot to 63 GHz at ff_cold and the gain is flat
+* lies from 57 GHz at ss_hot to 63.5 GHz at ff_cold and the gain is flat
 * within 3 dB across 57 to 64 GHz at every corner.
 .param varsel_lsh=58p varsel_lin=114p varsel_le1=28p varsel_lc1=77p varsel_le2=39.7p varsel_lc2=222.6p varsel_lout=185p
 

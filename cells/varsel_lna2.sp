@@ -23,7 +23,7 @@ xrdeg el e2 gnd rppd w=4u l=0.56u
 
 * BASE FEEDS
 * 1 kohm to each base carries only base current. Q3l's replica was sized
-* for a 300 ohm feed, so Q3l runs 2 to 6% low in low gain.
+* for a 300 ohm feed, so Q3l runs 1 to 4% low in low gain.
 xrbh vbh bh gnd rppd w=1u l=3.7u
 xrbl vbl bl gnd rppd w=1u l=3.7u
 
@@ -61,11 +61,11 @@ xrcas ncas dec gnd rppd w=13.5u l=0.5u
 * OUTPUT MATCH
 * Two L sections, c4 to the tap coil (Lout) and the tap to RFOUT, because
 * one section from the collector node holds S22 under -10 dB over only
-* about 1.3 GHz either side of its centre. About 630 ohm across Lc2 de-Qs
+* about 1.3 GHz either side of its centre. About 450 ohm across Lc2 de-Qs
 * the node. It returns to vc through its own block capacitor, because the
 * coil model's loss resistance also drops DC and would push about 27 uA of
 * the stage current through it.
-xrdamp c4 damp gnd rppd w=2u l=4.6u
+xrdamp c4 damp gnd rppd w=2u l=3.2u
 xcdamp damp vc cap_cmim w=10u l=10u
 xcout1 c4 tap cap_cmim w=2.56u l=2.56u
 xcout2 tap out cap_cmim w=4.36u l=4.36u

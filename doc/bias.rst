@@ -25,7 +25,11 @@ Q3l                1 x Nx 1   0.45 mA  Q3l, Nx 6       6 x 300 ohm   6 x (Rdeg +
 =================  =========  =======  ==============  ============  ======================
 
 Q3l's single replica is ballasted by its 330 ohm emitter resistor, which
-drops about 0.15 V and cuts its area sensitivity to about an eighth. A
+drops about 0.15 V and cuts its area sensitivity to about an eighth. Its
+base resistor was sized for Q3l's first feed of 300 ohm. The redesigned
+stage 2 feeds Q3l through 1 kohm, so Q3l runs 1 to 4% below its earlier
+low-gain current over the corners, which also gives it a few millivolts
+more Vce at ss_cold. A
 replica cannot be averaged at its stage's density without its own current,
 so four instances everywhere would take the bias to about 5 mA. We average
 the stage-1 replica over four and Q3h's over two instead.
@@ -80,40 +84,41 @@ Results
 -------
 
 The block is drawn (see the drawn-core note), and these figures are from
-its extracted netlist together with the extracted switch and stage 1. The
-bias bench without mismatch samples, from ``make stages`` on 2026-12-23
-(``signoff sim signoff/varsel.toml bias --corner CORNER --samples 0``):
+its extracted netlist together with the extracted switch and stage 1, with
+stage 2 as redesigned for the band. The bias bench without mismatch
+samples, from ``signoff sim signoff/varsel.toml bias --corner
+tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24:
 
 =================  ======  ======  =======  =======
 Figure             tt      ss_hot  ss_cold  ff_cold
 =================  ======  ======  =======  =======
 hg_power_mw        21.50   19.92   20.15    23.04
-lg_power_mw        20.68   19.20   19.46    22.09
+lg_power_mw        20.61   19.04   19.38    22.06
 hg_stage1_ma       5.13    4.94    5.05     5.28
 hg_stage2_ma       3.04    2.96    2.97     3.12
-lg_stage2_ma       2.63    2.58    2.61     2.66
+lg_stage2_ma       2.60    2.49    2.56     2.65
 hg_bias_ma         2.54    2.54    2.53     2.54
 hg_vce_q1_v        1.096   0.929   0.931    1.206
 hg_vce_q2_v        0.834   0.900   0.896    0.825
 hg_vce_q3h_v       1.117   1.032   0.966    1.199
-hg_vce_q4_v        0.834   0.819   0.883    0.853
-lg_vce_q3l_v       0.984   0.897   0.824    1.071
-lg_vce_q4_v        0.831   0.811   0.880    0.852
+hg_vce_q4_v        0.836   0.822   0.887    0.855
+lg_vce_q3l_v       0.987   0.905   0.827    1.072
+lg_vce_q4_v        0.832   0.812   0.883    0.854
 =================  ======  ======  =======  =======
 
 Stage 1 and stage 2 in each mode stay within 4% of their tt values. The
 bias block takes 2.54 mA from VCC, 2.64 mA with IREF. Q1 and Q2 read the
 same in both modes.
 
-In ``signoff run signoff/varsel.toml`` of the same day the high-gain power
-over 20 mismatch samples at tt runs from 20.38 to 22.68 mW. Over the
-samples at every corner the gain step runs from 8.38 dB (ss_hot, sample 16)
-to 13.53 dB (ff_cold), the high-gain S21 is 17.36 dB or more and the
-high-gain NF is 6.47 dB or less (ss_hot, sample 11). The step's margin at
-ss_hot is thin. With the device lines of the schematic reversed, which hands
-the mismatch draws to other instances, sample 16 read 7.89 dB at ss_hot
-(a run of the drawing work, before Q3l's interstage capacitor was retuned),
-so we centred the spread with that capacitor rather than trust the order.
+In the same run with 20 mismatch samples at every corner, the high-gain
+power at tt runs from 20.26 to 22.55 mW, and every device keeps 0.8 V at
+every corner in every sample (0.805 V lowest, Q4 in low gain at ss_hot).
+The gain step and its spread over the samples are in the design review's
+note on the band redesign. Before that redesign the step's margin at ss_hot
+was thin (8.38 dB in sample 16), and with the device lines of the schematic
+reversed, which hands the mismatch draws to other instances, that sample
+read 7.89 dB. The resistive low-gain drive of the redesign narrowed the
+step's spread over the samples to about 2 dB.
 
 The mirror device's Vce is the PMOS diode node less its 0.1 V emitter
 drop, 0.67 V at ss_cold. It needs only to stay out of saturation, so the

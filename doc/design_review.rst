@@ -342,8 +342,8 @@ Third round, across the band
        a two-section output match are stagger-tuned.
      - sp bench: hg_band_gain, hg_band_spread and hg_band_peak at every
        corner
-     - peak from 57.0 GHz (ss_hot) to 63.0 GHz (ff_cold), spread 2.88 dB
-       worst (ss_hot), least in-band S21 16.48 dB (ss_hot)
+     - peak from 57.0 GHz (ss_hot) to 63.5 GHz (ff_cold), spread 2.93 dB
+       worst (ff_cold), least in-band S21 16.41 dB (ss_hot)
    * - 26
      - With Q3h and Q3l driven alike, Q3l's degenerated input loads the
        interstage far less than Q3h's, the interstage rises in low gain and
@@ -357,8 +357,8 @@ Third round, across the band
      - gain_step, gain_step_mismatch, step_band_least and
        step_band_greatest, with and without mismatch, and
        gain_step_margin_mismatch at every corner; ``make step-budget``
-     - step 10.4 to 11.7 dB across the band at the four corners, 9.76 to
-       12.86 dB over 20 samples, 9.98 dB least at 60 GHz (ss_hot). The
+     - step 10.8 to 12.0 dB across the band at the four corners, 10.19 to
+       13.18 dB over 20 samples, 10.21 dB least at 60 GHz (ss_hot). The
        budget sheet below, before the tanks moved, kept 9 dB of S21 step in
        every sample. Its base-current ratio falls to 7.5 dB at ff_cold,
        where the two branches' beta differ
@@ -368,23 +368,29 @@ Third round, across the band
        compresses first.
      - medium
      - Q3h's coupling is 125 fF, so Q3h's input rather than the coupling
-       sets the interstage load. The interstage halves in both modes
-       (0.47 V peak at -12 dBm at ss_cold, scratch tone runs). The knee
-       then moves to the output stage, and centring the tanks raised the
-       low-gain S21 at the fast corner, so the row is still missed.
+       sets the interstage load, and the interstage halves in both modes.
+       The knee then moves to the output stage, and centring the tanks
+       raised the low-gain S21 at the fast corner, so the row is still
+       missed.
      - model lg_p1db at every corner; ``make linearity`` with Q2's least
        Vce
-     - missed, see the linearity section below and Design failures
+     - missed. In low gain at -12 dBm the interstage swings 0.39 V peak at
+       ss_hot, 0.50 V at ss_cold and 0.61 V at tt, and Q2 keeps 0.51 to
+       0.58 V of Vce at the knee (the linearity record). Model P1dB
+       -13.35 dBm best (ss_hot), -19.47 dBm worst (ff_cold). See Design
+       failures
    * - 28
      - RFOUT is not matched (S22 -1.0 to -2.1 dB in band), and one L section
        holds -10 dB over only about 1.3 GHz either side of its centre.
      - medium
-     - Two sections (10 fF, a 185 pH shunt coil, 29 fF) with 630 ohm
+     - Two sections (10 fF, a 185 pH shunt coil, 29 fF) with 450 ohm
        across Lc2 (222.6 pH), giving up about 1 dB of the least in-band
-       gain at the slow corners. No current was bought back.
+       gain at the slow corners. No current was bought back. Stage 2's
+       supply resistor is 7 ohm, because the larger Lc2 drops more DC in
+       its model.
      - hg_s22 and lg_s22 at every corner; the K and abs(Delta) rows
-     - S22 -11.84 dB worst (high gain, ss_cold); K 40.6 least (ff_cold),
-       abs(Delta) 0.9528
+     - S22 -11.62 dB worst (high gain, ff_cold); K 42.6 least (ff_cold),
+       abs(Delta) 0.953
    * - 29
      - Both circuit faults patch stage 2's schematic, and once stage 2 is
        drawn neither patch changes what is simulated.
@@ -465,8 +471,8 @@ ss_hot``, drawn leaves extracted, the rest schematic) reads 6.20 dB
 nominal and 6.38 dB in the worst of 20 samples (sample 9), against 6.23 and
 6.47 dB before this work. Its five largest contributions of the noise that
 the arm adds are both halves of Q2 (18.1% each) and three of Q1's quarters
-(7.7% each). Stage 2's devices are not among them. Across 57 to 64 GHz the
-high-gain NF is at most 6.98 dB at ss_hot.
+(7.7% each, the fourth has the same share). Stage 2's devices are not among
+them. Across 57 to 64 GHz the high-gain NF is at most 6.98 dB at ss_hot.
 
 Start-up and stability of the bias
 ----------------------------------
@@ -493,33 +499,31 @@ Behavioural model
 -----------------
 
 The model bench fits model/varsel.va to the transistor arm at each corner
-and then runs the model in the same fixture (``signoff sim
-signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``,
-2026-12-24, after the band redesign, core extracted, rest schematic). Its
-figures at every corner are in the datasheet's Linearity section. We read
-them as follows.
+and then runs the model in the same fixture (``signoff run
+signoff/varsel.toml`` of a clean-clone CI run on 2026-12-24, after the band
+redesign, core extracted, rest schematic). Its figures at every corner are
+in the datasheet's Linearity section. We read them as follows.
 
 - The 60 GHz gain errors (0.0004 to 0.0005 dB in both modes) and NF errors
   (below 0.0001 dB) are small by construction. The model is fitted to the
   same runs, so these rows guard the fit and the model's equations, not an
   independent prediction.
 - The band error is the real test of the shape. From 57 to 64 GHz the model
-  stays within 0.09 dB of the transistors in high gain, 0.15 dB in low gain
-  and 0.05 dB in transmit, at every corner, the largest at ff_cold. The
+  stays within 0.11 dB of the transistors in high gain, 0.19 dB in low gain
+  and 0.06 dB in transmit, at every corner, the largest at ff_cold. The
   first model, with a flat gain, was 3.6 and 5.9 dB off (Design failures).
 - The model's input P1dB is within 0.03 dB of the knee read from the
   transistor levels at every corner. At tt, make linearity compares it with
   a full transistor sweep in 1 dB steps (the linearity record in runs/).
 - Beyond the knee the model follows a tanh. Up to 3 dB of compression the
-  transistors stay within 0.77 dB of it in high gain (tt) and 0.47 dB in low
+  transistors stay within 0.71 dB of it in high gain (tt) and 0.45 dB in low
   gain (ff_cold). Before the band redesign the low-gain compression at
   ff_cold flattened past the knee and the gap reached 1.98 dB.
-- The low-gain input P1dB, a stretch row, reads -16.81 dBm at tt, -13.28 at
-  ss_hot, -15.23 at ss_cold and -19.58 at ff_cold after the band redesign
-  (``signoff sim signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold
-  --samples 0``), against -12.40, -13.54, -15.19 and -11.55 dBm before it.
-  The output stage now sets the knee, and centring the tanks raised the
-  low-gain S21 at the fast corner. Design failures gives the tries.
+- The low-gain input P1dB, a stretch row, reads -16.89 dBm at tt, -13.35 at
+  ss_hot, -15.32 at ss_cold and -19.47 at ff_cold, against -12.40, -13.54,
+  -15.19 and -11.55 dBm before the band redesign. The output stage now sets
+  the knee, and centring the tanks raised the low-gain S21 at the fast
+  corner. Design failures gives the tries.
 
 Circuit faults in stage 2
 -------------------------
@@ -539,45 +543,44 @@ the rppd in series with Q4's base decoupling from 13.5 um to 1.35 um, a
 decimal point slipped in the width, so the damping is about 150 ohm in
 place of 15 ohm. Before the output was matched this made Q4's collector
 show negative resistance at ff_cold and K fell to -0.16. The output match's
-630 ohm across Lc2 now loads that collector, and K stays at 3.7 or more.
-Q4's base is then no longer an RF ground, and the high-gain S21 at ss_hot
-falls to 11.0 dB, so the [[fault]] entry names hg_gain.
+450 ohm across Lc2 now loads that collector, and K stays at 3.9 or more
+(ff_cold). Q4's base is then no longer an RF ground, and the high-gain S21
+at ss_hot falls to 10.9 dB, so the [[fault]] entry names hg_gain.
 
-Both sets below are from ``signoff sim signoff/varsel.toml sp --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0``, the faulted set in a copy of the
-tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
+The clean figures below are from ``signoff run signoff/varsel.toml`` of a
+clean-clone CI run, and the faulted ones from ``signoff sim
+signoff/varsel.toml sp model --corner tt,ss_hot --samples 0`` in a copy of
+the tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
 varsel_trsw, varsel_lna1 and varsel_bias are extracted, and stage 2, the
 gain-mode cell and the coils are schematic.
 
 ============  =========  =========  =============  =============
 Figure        tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
 ============  =========  =========  =============  =============
-hg_gain_db    23.61      17.45      18.74          11.00
-hg_s11_db     -10.88     -12.04     -11.14         -11.25
-hg_k_min      52.30      14.10      74.75          45.51
-lg_gain_db    12.37      8.44       7.82           2.58
-lg_k_min      124.20     46.16      166.03         93.26
-gain_step_db  11.24      9.01       10.92          8.42
-hg_s22_db     -12.29     -6.22      -13.40         -9.54
+hg_gain_db    23.46      17.37      18.64          10.91
+hg_s11_db     -10.88     -12.04     -11.13         -11.25
+hg_k_min      54.38      14.62      77.30          47.31
+lg_gain_db    12.30      8.40       7.81           2.55
+lg_k_min      125.29     47.34      167.33         95.21
+gain_step_db  11.16      8.97       10.83          8.36
+hg_s22_db     -12.08     -6.38      -13.26         -9.84
 ============  =========  =========  =============  =============
 
-The model moves with it. Both sets below are from ``signoff sim
-signoff/varsel.toml model --corner tt,ss_hot --samples 0``, the faulted one
-in the same patched copy, and are model figures fitted to the transistor
-arm (the core extracted, the rest schematic). The model still follows the
-faulted transistors within 0.001 dB at 60 GHz, so the agreement rows cannot
-catch the fault, and hg_gain is the row that fails.
+The model moves with it. These are model figures fitted to the transistor
+arm at each corner (the core extracted, the rest schematic). The model
+still follows the faulted transistors within 0.001 dB at 60 GHz, so the
+agreement rows cannot catch the fault, and hg_gain is the row that fails.
 
 =========================  =========  =========  =============  =============
 Model figure               tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
 =========================  =========  =========  =============  =============
-hg_gain_db                 23.61      17.45      18.74          11.00
-lg_gain_db                 12.37      8.43       7.82           2.58
-hg_p1db_dbm                -25.56     -21.83     -21.77         -15.61
-lg_p1db_dbm                -16.81     -15.42     -13.28         -11.46
+hg_gain_db                 23.46      17.37      18.64          10.91
+lg_gain_db                 12.30      8.40       7.81           2.55
+hg_p1db_dbm                -25.43     -21.88     -21.69         -15.57
+lg_p1db_dbm                -16.89     -15.51     -13.35         -11.51
 hg_gain_error_db           0.0004     0.0003     0.0004         0.0004
 lg_gain_error_db           0.0004     0.0003     0.0005         0.0004
-hg_band_error_db           0.056      0.008      0.012          0.018
-lg_band_error_db           0.095      0.023      0.017          0.062
-tx_isolation_db            17.61      17.67      16.78          16.67
+hg_band_error_db           0.067      0.012      0.014          0.018
+lg_band_error_db           0.114      0.022      0.022          0.063
+tx_isolation_db            17.61      17.68      16.78          16.67
 =========================  =========  =========  =============  =============

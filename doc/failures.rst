@@ -486,13 +486,16 @@ schematic. They were not recorded beyond this note.
   halved in both modes (0.47 V peak at -12 dBm at ss_cold) for 1 dB less
   high-gain S21. -12.7 dBm at ss_hot, -14.7 at ss_cold and -16.1 at tt.
   The knee moved to the output: Q4's Vce fell to 0.46 V at tt.
-- The same with the tanks centred and the output matched (the design now).
-  -13.6 dBm at ss_hot, -15.6 at ss_cold, -17.2 at tt and -20.1 at ff_cold.
-  Q4's Vce falls to 0.23 V (ff_cold) to 0.40 V (ss_hot) at -12 dBm. The
-  output delivers -5 to -6.5 dBm at the knee over the corners, so a -12 dBm
-  input knee needs a low-gain S21 of about 7 dB or less. Centring the tanks raised the
-  high-gain S21 at ff_cold from 20.4 to 26.1 dB, and the step holds near
-  10.5 dB, so the low-gain S21 there is 15.6 dB.
+- The same with the tanks centred and the output matched (the design now,
+  before the last retune of the tap coil). -13.6 dBm at ss_hot, -15.6 at
+  ss_cold, -17.2 at tt and -20.1 at ff_cold. Q4's Vce falls to 0.23 V
+  (ff_cold) to 0.40 V (ss_hot) at -12 dBm. The output delivers -5 to
+  -6.5 dBm at the knee over the corners, so a -12 dBm input knee needs a
+  low-gain S21 of about 7 dB or less. Centring the tanks raised the
+  high-gain S21 at ff_cold from 20.4 to 26 dB, and the step holds near
+  11 dB, so the low-gain S21 there is about 15 dB. The model bench of the
+  final design's CI run reads -13.35 dBm at ss_hot, -15.32 at ss_cold,
+  -16.89 at tt and -19.47 at ff_cold.
 
 The row stays unmet and listed. A knee at -12 dBm needs a low-gain S21 that
 moves less over the corners than the high-gain one, or more output current
@@ -520,11 +523,18 @@ modes and all corners from 57 to 64 GHz.
   series stops it, and the RF figures moved by less than 0.05 dB.
 
 Kept: two sections, a 10 fF series capacitor to a 185 pH shunt coil and a
-29 fF series capacitor to RFOUT, with 630 ohm across Lc2 (222.6 pH). The
+29 fF series capacitor to RFOUT, with 450 ohm across Lc2 (222.6 pH). The
 tuning first had 205 pH on the tap. 4 fF of wire load on the tap then took
 S22 to -8.9 dB at ff_cold, so the coil was retuned with the wire load in
 place, and Lc1 moved from 78 to 77 pH to hold the in-band spread under 3 dB
-at both ss_hot and ff_cold.
+at both ss_hot and ff_cold. With 630 ohm across Lc2, ``make crossings`` found
+S22 at -7.8 dB (high gain) and -9.1 dB (low gain) with fast transistors and
+slow passives at -20 C, because 10% more capacitance with the fast
+transistors' smaller output capacitance detunes the two sections. 450 ohm
+widens the match: -10.4 dB there and -14.7 dB or better at the CI corners,
+for about 0.8 dB of the least in-band gain at ss_hot (15.6 dB). 420 ohm gave
+-10.9 dB for 1 dB of gain, and the knee moved by less than 0.2 dB, because
+the output stage runs out of current before voltage.
 
 Cascode headroom at the fast, hot, low-supply crossing
 ------------------------------------------------------

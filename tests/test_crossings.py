@@ -49,3 +49,19 @@ def test_low_headroom_lists_each_device_below_0p8_v():
     figures = {"hg_vce_q2_v": 0.757, "hg_vce_q1_v": 1.07, "hg_vce_min_v": 0.757, "lg_vce_q4_v": 0.79}
     assert crossings.low_headroom(figures) == {"hg_vce_q2_v": 0.757, "lg_vce_q4_v": 0.79}
     assert crossings.low_headroom({"hg_vce_q2_v": 0.8}) == {}
+
+
+def test_a_missed_row_is_recorded_not_raised():
+    figures, rows = crossings.checked("sp", "ff_hot_low", 1, OUTPUT)
+    assert figures["gain_step_db"] == -3.25
+    assert rows["gain_step"].startswith("row gain_step, missed")
+
+
+def test_a_failed_run_is_raised():
+    with pytest.raises(crossings.CrossingError, match="exited 1"):
+        crossings.checked("sp", "ff_hot_low", 1, OUTPUT.replace("missed", "met"))
+    unmeasured = OUTPUT + "row hg_nf, not measured: 1 of 1 runs gave no value\n"
+    with pytest.raises(crossings.CrossingError, match="exited 1"):
+        crossings.checked("sp", "ff_hot_low", 1, unmeasured)
+    with pytest.raises(crossings.CrossingError, match="cannot read figure"):
+        crossings.checked("sp", "ff_hot_low", 1, "sp ff_hot_low: the post of bench sp exited with 1\n")

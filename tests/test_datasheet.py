@@ -359,3 +359,21 @@ def test_band_figures_need_the_band():
     network = measure.two_port(frequency, np.zeros(2), np.ones(2), np.zeros(2), np.zeros(2))
     with pytest.raises(datasheet.DatasheetError, match="fewer than two points"):
         datasheet.band_figures({"hg": network, "lg": network})
+
+
+def test_configuration_rows_follow_the_locked_ones():
+    config = ROOT / "signoff" / "varsel.toml"
+    _, locked = datasheet.read_limits(datasheet.limits_of("varsel", ROOT))
+    _, rows = datasheet.read_limits(datasheet.limits_of("varsel", ROOT), config)
+    assert [row.name for row in rows[:len(locked)]] == [row.name for row in locked]
+    own = {row.name: row for row in rows[len(locked):]}
+    assert own and all(row.about.startswith("Beyond the specification:") for row in own.values())
+    assert own["gain_step_margin_mismatch"].expected()[-1] == ("ff_cold", 20)
+    assert own["hg_nf_kept"].corners == ("ss_hot",)
+
+
+def test_configuration_rows_need_a_limit(tmp_path):
+    config = tmp_path / "varsel.toml"
+    config.write_text('[[spec]]\nname = "loose"\nfigure = "sp.hg_s22_db"\nabout = "Beyond the specification: x"\n')
+    with pytest.raises(DatasheetError, match="row loose has no limit"):
+        datasheet.read_limits(datasheet.limits_of("varsel", ROOT), config)

@@ -71,13 +71,24 @@ def crossings():
     return [corner for corner in config["corner"]]
 
 
+def checked(bench, corner, returncode, output):
+    """Figures and rows of a run. A run that exits non-zero counts only when every
+    row it judged was measured, so that a missed row is recorded and a failed
+    run is not."""
+    figures, rows = parse(bench, corner, output)
+    if returncode != 0:
+        unmeasured = [line for line in output.splitlines()
+                      if line.startswith("row ") and not ROW.match(line)]
+        if unmeasured or not any(" missed" in text for text in rows.values()):
+            raise CrossingError(f"{bench} {corner}: signoff sim exited {returncode}\n{output[-2000:]}")
+    return figures, rows
+
+
 def run(bench, corner):
     result = subprocess.run(
         ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
         cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise CrossingError(f"{bench} {corner}: signoff sim exited {result.returncode}\n{result.stdout[-2000:]}")
-    return parse(bench, corner, result.stdout)
+    return checked(bench, corner, result.returncode, result.stdout)
 
 
 def corner_text(corner):
@@ -96,23 +107,31 @@ def main():
         "of the design is listed too, although no row bounds it.",
         "",
     ]
-    missed, low = [], []
+    missed, beyond, low = [], [], []
     binding = binding_rows()
+    locked = {spec["name"] for spec in tomllib.loads(LIMITS.read_text())["spec"]}
     for corner in crossings():
         lines += [f"## {corner['name']}", "", corner_text(corner), ""]
         for bench, blocks in BENCHES.items():
             figures, rows = run(bench, corner["name"])
             lines.append(f"- {bench} ({blocks}): " + ", ".join(f"{k} = {v:g}" for k, v in figures.items()))
             for row, text in rows.items():
-                note = "" if row in binding else " (not bound here: stretch or typical only)"
+                own = row not in binding and row not in locked
+                note = ("" if row in binding else " (beyond the specification)" if own
+                        else " (not bound here: stretch or typical only)")
                 lines.append(f"  - {text}{note}")
-                if row in binding and text.startswith(f"row {row}, missed"):
-                    missed.append(f"{corner['name']} {row}")
+                if text.startswith(f"row {row}, missed"):
+                    if row in binding:
+                        missed.append(f"{corner['name']} {row}")
+                    elif own:
+                        beyond.append(f"{corner['name']} {row}")
             low += [f"{corner['name']} {name} = {value:g} V"
                     for name, value in low_headroom(figures).items()]
         lines.append("")
     lines += ["## Misses", ""]
     lines += [f"- {item}" for item in missed] or ["None."]
+    lines += ["", "## Misses of the rows beyond the specification", ""]
+    lines += [f"- {item}" for item in beyond] or ["None."]
     lines += ["", "## Below the headroom rule", ""]
     lines += [f"- {item}" for item in low] or ["None."]
     RECORD.parent.mkdir(exist_ok=True)

@@ -188,16 +188,16 @@ def limits_of(name, root=ROOT):
     return root / include
 
 
-def read_limits(path):
+def _toml(path):
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from None
-    corners = tuple(corner["name"] for corner in limits.get("corner", []))
-    if TYPICAL not in corners:
-        raise DatasheetError(f"{path}: no {TYPICAL} corner")
+
+
+def _rows(path, specs, corners):
     rows = []
-    for spec in limits.get("spec", []):
+    for spec in specs:
         name = spec.get("name", "?")
         if "figure" not in spec or "about" not in spec:
             raise DatasheetError(f"{path}: row {name} has no figure or no about")
@@ -211,8 +211,20 @@ def read_limits(path):
                         minimum=spec.get("min"), maximum=spec.get("max"), corners=own,
                         samples=spec.get("samples", 0), stretch=spec.get("stretch", False),
                         out_of_reach="out_of_reach" in spec, cell=spec.get("cell")))
+    return rows
+
+
+def read_limits(path, config=None):
+    """Corners and rows of a limits file, and the rows of its configuration beyond it."""
+    limits = _toml(path)
+    corners = tuple(corner["name"] for corner in limits.get("corner", []))
+    if TYPICAL not in corners:
+        raise DatasheetError(f"{path}: no {TYPICAL} corner")
+    rows = _rows(path, limits.get("spec", []), corners)
     if not rows:
         raise DatasheetError(f"{path}: no [[spec]] row")
+    if config is not None:
+        rows += _rows(config, _toml(config).get("spec", []), corners)
     return corners, rows
 
 
@@ -319,9 +331,9 @@ def read_stages(text, corner, source):
     return figures, tuple(match["cells"].split(", "))
 
 
-def load_run(folder, limits_path):
+def load_run(folder, limits_path, config=None):
     folder = Path(folder)
-    corners, rows = read_limits(limits_path)
+    corners, rows = read_limits(limits_path, config)
     report = read_report(folder / "report.json")
     points = read_values(folder / "spec" / "values.csv", rows)
     results = []
@@ -704,8 +716,9 @@ def write_tables(build, out, configurations=None):
     """Write the .rst tables into out and return the README's Markdown block."""
     build, out = Path(build), Path(out)
     if configurations is None:
-        configurations = {name: limits_of(name) for name in CONFIGURATIONS}
-    runs = [load_run(build / "signoff" / name, limits) for name, limits in configurations.items()]
+        configurations = {name: (limits_of(name), ROOT / "signoff" / f"{name}.toml") for name in CONFIGURATIONS}
+    runs = [load_run(build / "signoff" / name, *((limits,) if isinstance(limits, (str, Path)) else limits))
+            for name, limits in configurations.items()]
     for run, name in zip(runs, configurations):
         if run.report.name != name:
             raise DatasheetError(f"{run.folder}: the report is of {run.report.name}, not {name}")

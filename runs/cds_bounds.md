@@ -10,14 +10,14 @@ Both ends carry the same Cds, so the two estimates differ only in their comments
 
 | Corner | Cds end | hg_s11_db | lg_s11_db |
 |---|---|---|---|
-| tt | low | -10.590 | -10.621 |
-| tt | high | -10.590 | -10.621 |
-| ss_hot | low | -11.700 | -12.012 |
-| ss_hot | high | -11.700 | -12.012 |
-| ss_cold | low | -11.014 | -10.898 |
-| ss_cold | high | -11.014 | -10.898 |
-| ff_cold | low | -9.888 | -9.925 |
-| ff_cold | high | -9.888 | -9.925 |
+| tt | low | -10.884 | -10.639 |
+| tt | high | -10.884 | -10.639 |
+| ss_hot | low | -11.133 | -10.860 |
+| ss_hot | high | -11.133 | -10.860 |
+| ss_cold | low | -11.896 | -12.008 |
+| ss_cold | high | -11.896 | -12.008 |
+| ff_cold | low | -9.797 | -9.373 |
+| ff_cold | high | -9.797 | -9.373 |
 
 Commands:
 

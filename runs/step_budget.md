@@ -6,9 +6,9 @@ The base-current ratio is Q3h's AC base current in high gain over Q3l's in low g
 
 | Corner | Frequency | Base-current ratio, nominal | Least of the samples | S21 step, nominal | Least of the samples | Greatest of the samples |
 |---|---|---|---|---|---|---|
-| ss_hot | 57 GHz | 10.74 dB | 9.90 dB | 10.65 dB | 10.00 dB | 11.14 dB |
-| ss_hot | 60 GHz | 11.26 dB | 10.26 dB | 10.90 dB | 10.06 dB | 11.41 dB |
-| ss_hot | 64 GHz | 11.83 dB | 10.87 dB | 11.12 dB | 10.37 dB | 11.48 dB |
-| ff_cold | 57 GHz | 8.57 dB | 8.06 dB | 10.70 dB | 10.50 dB | 11.28 dB |
-| ff_cold | 60 GHz | 8.29 dB | 7.48 dB | 10.19 dB | 9.83 dB | 11.41 dB |
-| ff_cold | 64 GHz | 10.17 dB | 8.09 dB | 11.73 dB | 10.24 dB | 13.25 dB |
+| ss_hot | 57 GHz | 11.46 dB | 10.62 dB | 10.88 dB | 10.53 dB | 11.45 dB |
+| ss_hot | 60 GHz | 11.68 dB | 10.74 dB | 10.83 dB | 10.21 dB | 11.41 dB |
+| ss_hot | 64 GHz | 12.27 dB | 11.24 dB | 11.07 dB | 10.33 dB | 11.66 dB |
+| ff_cold | 57 GHz | 9.92 dB | 9.07 dB | 11.66 dB | 11.40 dB | 12.18 dB |
+| ff_cold | 60 GHz | 9.52 dB | 8.53 dB | 10.95 dB | 10.67 dB | 11.80 dB |
+| ff_cold | 64 GHz | 10.82 dB | 9.08 dB | 11.88 dB | 10.37 dB | 13.18 dB |
