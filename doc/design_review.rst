@@ -342,8 +342,8 @@ Third round, across the band
        a two-section output match are stagger-tuned.
      - sp bench: hg_band_gain, hg_band_spread and hg_band_peak at every
        corner
-     - peak from 57.0 GHz (ss_hot) to 63.5 GHz (ff_cold), spread 2.93 dB
-       worst (ff_cold), least in-band S21 16.41 dB (ss_hot)
+     - peak from 57.0 GHz (ss_hot) to 63.5 GHz (ff_cold), spread 2.85 dB
+       worst (ff_cold), least in-band S21 15.58 dB (ss_hot)
    * - 26
      - With Q3h and Q3l driven alike, Q3l's degenerated input loads the
        interstage far less than Q3h's, the interstage rises in low gain and
@@ -357,8 +357,8 @@ Third round, across the band
      - gain_step, gain_step_mismatch, step_band_least and
        step_band_greatest, with and without mismatch, and
        gain_step_margin_mismatch at every corner; ``make step-budget``
-     - step 10.8 to 12.0 dB across the band at the four corners, 10.19 to
-       13.18 dB over 20 samples, 10.21 dB least at 60 GHz (ss_hot). The
+     - step 10.8 to 12.0 dB across the band at the four corners, 10.17 to
+       13.15 dB over 20 samples, 10.18 dB least at 60 GHz (ss_hot). The
        budget sheet below, before the tanks moved, kept 9 dB of S21 step in
        every sample. Its base-current ratio falls to 7.5 dB at ff_cold,
        where the two branches' beta differ
@@ -376,21 +376,23 @@ Third round, across the band
        Vce
      - missed. In low gain at -12 dBm the interstage swings 0.39 V peak at
        ss_hot, 0.50 V at ss_cold and 0.61 V at tt, and Q2 keeps 0.51 to
-       0.58 V of Vce at the knee (the linearity record). Model P1dB
-       -13.35 dBm best (ss_hot), -19.47 dBm worst (ff_cold). See Design
+       0.57 V of Vce at the knee (the linearity record). Model P1dB
+       -13.23 dBm best (ss_hot), -19.31 dBm worst (ff_cold). See Design
        failures
    * - 28
      - RFOUT is not matched (S22 -1.0 to -2.1 dB in band), and one L section
        holds -10 dB over only about 1.3 GHz either side of its centre.
      - medium
      - Two sections (10 fF, a 185 pH shunt coil, 29 fF) with 450 ohm
-       across Lc2 (222.6 pH), giving up about 1 dB of the least in-band
-       gain at the slow corners. No current was bought back. Stage 2's
+       across Lc2 (222.6 pH), giving up 1.3 dB of the high-gain S21 at
+       60 GHz at ss_hot. No current was bought back. Stage 2's
        supply resistor is 7 ohm, because the larger Lc2 drops more DC in
        its model.
      - hg_s22 and lg_s22 at every corner; the K and abs(Delta) rows
-     - S22 -11.62 dB worst (high gain, ff_cold); K 42.6 least (ff_cold),
-       abs(Delta) 0.953
+     - S22 -14.73 dB worst (low gain, ff_cold), -10.4 dB at the fast,
+       cold crossing with slow passives (the crossings record); K 56.8
+       least (ff_cold), abs(Delta) 0.953. The least in-band S21 at the
+       slow-transistor, fast-passive crossing is 14.8 dB, listed as open
    * - 29
      - Both circuit faults patch stage 2's schematic, and once stage 2 is
        drawn neither patch changes what is simulated.
@@ -400,9 +402,9 @@ Third round, across the band
        kind, becomes another slip of the new stage 2: the drive switch gated
        by vbh. Each will move into the drawing with stage 2.
      - signoff faults of the arm's configuration
-     - the switch on vbh fails gain_step (18.7 dB at ff_cold). The narrow
+     - the switch on vbh fails gain_step (18.8 dB at ff_cold). The narrow
        damping no longer drops K below 1, because the output match loads
-       Q4, and it fails hg_gain (11.0 dB at ss_hot) and moves the model's
+       Q4, and it fails hg_gain (10.5 dB at ss_hot) and moves the model's
        gains
    * - 30
      - A standby that pulls the reference down must pull the PMOS mirror's
@@ -499,9 +501,9 @@ Behavioural model
 -----------------
 
 The model bench fits model/varsel.va to the transistor arm at each corner
-and then runs the model in the same fixture (``signoff run
-signoff/varsel.toml`` of a clean-clone CI run on 2026-12-24, after the band
-redesign, core extracted, rest schematic). Its figures at every corner are
+and then runs the model in the same fixture (``signoff sim
+signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
+on 2026-12-24, after the band redesign, core extracted, rest schematic). Its figures at every corner are
 in the datasheet's Linearity section. We read them as follows.
 
 - The 60 GHz gain errors (0.0004 to 0.0005 dB in both modes) and NF errors
@@ -509,18 +511,18 @@ in the datasheet's Linearity section. We read them as follows.
   same runs, so these rows guard the fit and the model's equations, not an
   independent prediction.
 - The band error is the real test of the shape. From 57 to 64 GHz the model
-  stays within 0.11 dB of the transistors in high gain, 0.19 dB in low gain
-  and 0.06 dB in transmit, at every corner, the largest at ff_cold. The
+  stays within 0.09 dB of the transistors in high gain, 0.16 dB in low gain
+  and 0.05 dB in transmit, at every corner, the largest at ff_cold. The
   first model, with a flat gain, was 3.6 and 5.9 dB off (Design failures).
 - The model's input P1dB is within 0.03 dB of the knee read from the
   transistor levels at every corner. At tt, make linearity compares it with
   a full transistor sweep in 1 dB steps (the linearity record in runs/).
 - Beyond the knee the model follows a tanh. Up to 3 dB of compression the
-  transistors stay within 0.71 dB of it in high gain (tt) and 0.45 dB in low
+  transistors stay within 0.49 dB of it in high gain (tt) and 0.41 dB in low
   gain (ff_cold). Before the band redesign the low-gain compression at
   ff_cold flattened past the knee and the gap reached 1.98 dB.
-- The low-gain input P1dB, a stretch row, reads -16.89 dBm at tt, -13.35 at
-  ss_hot, -15.32 at ss_cold and -19.47 at ff_cold, against -12.40, -13.54,
+- The low-gain input P1dB, a stretch row, reads -16.76 dBm at tt, -13.23 at
+  ss_hot, -15.22 at ss_cold and -19.31 at ff_cold, against -12.40, -13.54,
   -15.19 and -11.55 dBm before the band redesign. The output stage now sets
   the knee, and centring the tanks raised the low-gain S21 at the fast
   corner. Design failures gives the tries.
@@ -535,7 +537,7 @@ new stage 2 has no capacitor to Q3l of that kind, so the first fault is now
 the low-gain drive switch gated from vbh, Q3h's bias port, in place of vbl,
 a slip between two neighbouring ports
 (tests/faults/drive_switch_on_wrong_bias.patch). The switch then conducts
-in high gain and is off in low gain, so the step reads 18.9 dB at ff_cold
+in high gain and is off in low gain, so the step reads 18.8 dB at ff_cold
 and the gain_step row fails there.
 
 The second fault, tests/faults/narrow_cascode_damping.patch, still narrows
@@ -543,27 +545,26 @@ the rppd in series with Q4's base decoupling from 13.5 um to 1.35 um, a
 decimal point slipped in the width, so the damping is about 150 ohm in
 place of 15 ohm. Before the output was matched this made Q4's collector
 show negative resistance at ff_cold and K fell to -0.16. The output match's
-450 ohm across Lc2 now loads that collector, and K stays at 3.9 or more
+450 ohm across Lc2 now loads that collector, and K stays at 8.5 or more
 (ff_cold). Q4's base is then no longer an RF ground, and the high-gain S21
-at ss_hot falls to 10.9 dB, so the [[fault]] entry names hg_gain.
+at ss_hot falls to 10.5 dB, so the [[fault]] entry names hg_gain.
 
-The clean figures below are from ``signoff run signoff/varsel.toml`` of a
-clean-clone CI run, and the faulted ones from ``signoff sim
-signoff/varsel.toml sp model --corner tt,ss_hot --samples 0`` in a copy of
-the tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
+Both sets below are from ``signoff sim signoff/varsel.toml sp model
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0``, the faulted set in a copy
+of the tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
 varsel_trsw, varsel_lna1 and varsel_bias are extracted, and stage 2, the
 gain-mode cell and the coils are schematic.
 
 ============  =========  =========  =============  =============
 Figure        tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
 ============  =========  =========  =============  =============
-hg_gain_db    23.46      17.37      18.64          10.91
-hg_s11_db     -10.88     -12.04     -11.13         -11.25
-hg_k_min      54.38      14.62      77.30          47.31
-lg_gain_db    12.30      8.40       7.81           2.55
-lg_k_min      125.29     47.34      167.33         95.21
-gain_step_db  11.16      8.97       10.83          8.36
-hg_s22_db     -12.08     -6.38      -13.26         -9.84
+hg_gain_db    22.42      16.88      17.76          10.47
+hg_s11_db     -10.90     -11.98     -11.14         -11.24
+hg_k_min      70.96      21.20      97.73          57.75
+lg_gain_db    11.32      7.74       6.93           2.00
+lg_k_min      161.79     55.63      210.49         107.80
+gain_step_db  11.10      9.14       10.83          8.47
+hg_s22_db     -16.58     -6.89      -17.80         -9.45
 ============  =========  =========  =============  =============
 
 The model moves with it. These are model figures fitted to the transistor
@@ -574,13 +575,13 @@ agreement rows cannot catch the fault, and hg_gain is the row that fails.
 =========================  =========  =========  =============  =============
 Model figure               tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
 =========================  =========  =========  =============  =============
-hg_gain_db                 23.46      17.37      18.64          10.91
-lg_gain_db                 12.30      8.40       7.81           2.55
-hg_p1db_dbm                -25.43     -21.88     -21.69         -15.57
-lg_p1db_dbm                -16.89     -15.51     -13.35         -11.51
+hg_gain_db                 22.42      16.88      17.76          10.47
+lg_gain_db                 11.32      7.74       6.93           2.00
+hg_p1db_dbm                -24.77     -22.09     -21.26         -15.70
+lg_p1db_dbm                -16.76     -15.58     -13.23         -11.57
 hg_gain_error_db           0.0004     0.0003     0.0004         0.0004
-lg_gain_error_db           0.0004     0.0003     0.0005         0.0004
-hg_band_error_db           0.067      0.012      0.014          0.018
-lg_band_error_db           0.114      0.022      0.022          0.063
-tx_isolation_db            17.61      17.68      16.78          16.67
+lg_gain_error_db           0.0004     0.0003     0.0004         0.0004
+hg_band_error_db           0.055      0.010      0.013          0.016
+lg_band_error_db           0.097      0.017      0.019          0.056
+tx_isolation_db            17.60      17.68      16.78          16.67
 =========================  =========  =========  =============  =============

@@ -493,9 +493,9 @@ schematic. They were not recorded beyond this note.
   -6.5 dBm at the knee over the corners, so a -12 dBm input knee needs a
   low-gain S21 of about 7 dB or less. Centring the tanks raised the
   high-gain S21 at ff_cold from 20.4 to 26 dB, and the step holds near
-  11 dB, so the low-gain S21 there is about 15 dB. The model bench of the
-  final design's CI run reads -13.35 dBm at ss_hot, -15.32 at ss_cold,
-  -16.89 at tt and -19.47 at ff_cold.
+  11 dB, so the low-gain S21 there is about 15 dB. After the output's last
+  retune (450 ohm across Lc2) the model bench reads -13.23 dBm at ss_hot,
+  -15.22 at ss_cold, -16.76 at tt and -19.31 at ff_cold.
 
 The row stays unmet and listed. A knee at -12 dBm needs a low-gain S21 that
 moves less over the corners than the high-gain one, or more output current
@@ -534,7 +534,11 @@ transistors' smaller output capacitance detunes the two sections. 450 ohm
 widens the match: -10.4 dB there and -14.7 dB or better at the CI corners,
 for about 0.8 dB of the least in-band gain at ss_hot (15.6 dB). 420 ohm gave
 -10.9 dB for 1 dB of gain, and the knee moved by less than 0.2 dB, because
-the output stage runs out of current before voltage.
+the output stage runs out of current before voltage. The price shows at the
+crossing of slow transistors with fast passives at 85 C, where the least
+in-band gain is 14.8 dB against the 15 dB aimed for (15.8 dB with 630 ohm).
+The two crossings pull the resistor opposite ways, and that miss stays
+listed.
 
 Cascode headroom at the fast, hot, low-supply crossing
 ------------------------------------------------------

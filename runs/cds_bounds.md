@@ -10,14 +10,14 @@ Both ends carry the same Cds, so the two estimates differ only in their comments
 
 | Corner | Cds end | hg_s11_db | lg_s11_db |
 |---|---|---|---|
-| tt | low | -10.884 | -10.639 |
-| tt | high | -10.884 | -10.639 |
-| ss_hot | low | -11.133 | -10.860 |
-| ss_hot | high | -11.133 | -10.860 |
-| ss_cold | low | -11.896 | -12.008 |
-| ss_cold | high | -11.896 | -12.008 |
-| ff_cold | low | -9.797 | -9.373 |
-| ff_cold | high | -9.797 | -9.373 |
+| tt | low | -10.898 | -10.635 |
+| tt | high | -10.898 | -10.635 |
+| ss_hot | low | -11.143 | -10.856 |
+| ss_hot | high | -11.143 | -10.856 |
+| ss_cold | low | -11.891 | -11.994 |
+| ss_cold | high | -11.891 | -11.994 |
+| ff_cold | low | -9.815 | -9.380 |
+| ff_cold | high | -9.815 | -9.380 |
 
 Commands:
 

@@ -7,8 +7,8 @@ its tanh knee was set from the few transistor levels that the model bench simula
 
 | Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep | Stage 1's compression at the full sweep's P1dB |
 |---|---|---|---|---|---|
-| high gain | -25.35 dBm | -25.45 dBm | -25.43 dBm | -0.08 dB | 0.34 dB |
-| low gain | -16.88 dBm | -16.89 dBm | -16.89 dBm | -0.00 dB | 0.19 dB |
+| high gain | -24.74 dBm | -24.79 dBm | -24.77 dBm | -0.04 dB | 0.27 dB |
+| low gain | -16.76 dBm | -16.76 dBm | -16.76 dBm | +0.00 dB | 0.19 dB |
 
 The model's input P1dB is within 1 dB of the full sweep's in both modes.
 
@@ -18,12 +18,12 @@ Q2's least Vce is read over the DFT window at the sweep level nearest each knee.
 
 | Corner | Mode | Input P1dB, transistors | Q2's least Vce at the knee | Interstage at -12 dBm |
 |---|---|---|---|---|
-| tt | high gain | -25.35 dBm | 0.734 V | 0.415 V peak |
-| tt | low gain | -16.88 dBm | 0.508 V | 0.605 V peak |
-| ss_hot | high gain | -21.66 dBm | 0.811 V | 0.296 V peak |
-| ss_hot | low gain | -13.36 dBm | 0.575 V | 0.392 V peak |
-| ss_cold | high gain | -24.63 dBm | 0.807 V | 0.371 V peak |
-| ss_cold | low gain | -15.32 dBm | 0.561 V | 0.500 V peak |
+| tt | high gain | -24.74 dBm | 0.733 V | 0.419 V peak |
+| tt | low gain | -16.76 dBm | 0.507 V | 0.607 V peak |
+| ss_hot | high gain | -21.22 dBm | 0.800 V | 0.300 V peak |
+| ss_hot | low gain | -13.23 dBm | 0.574 V | 0.394 V peak |
+| ss_cold | high gain | -24.25 dBm | 0.797 V | 0.375 V peak |
+| ss_cold | low gain | -15.21 dBm | 0.559 V | 0.502 V peak |
 
 ## Full sweep
 
@@ -31,53 +31,53 @@ Gain is output less input power. Compression is taken from the lowest level's ga
 
 | Mode | Input (dBm) | Output (dBm) | Gain (dB) | Compression (dB) |
 |---|---|---|---|---|
-| high gain | -40 | -16.57 | 23.43 | 0.00 |
-| high gain | -35 | -11.63 | 23.37 | 0.06 |
-| high gain | -30 | -6.82 | 23.18 | 0.25 |
-| high gain | -29 | -5.89 | 23.11 | 0.32 |
-| high gain | -28 | -5.00 | 23.00 | 0.43 |
-| high gain | -27 | -4.14 | 22.86 | 0.57 |
-| high gain | -26 | -3.37 | 22.63 | 0.80 |
-| high gain | -25 | -2.70 | 22.30 | 1.13 |
-| high gain | -24 | -2.13 | 21.87 | 1.56 |
-| high gain | -23 | -1.65 | 21.35 | 2.08 |
-| high gain | -22 | -1.25 | 20.75 | 2.68 |
-| high gain | -21 | -0.91 | 20.09 | 3.34 |
-| high gain | -20 | -0.60 | 19.40 | 4.03 |
-| high gain | -19 | -0.31 | 18.69 | 4.74 |
-| high gain | -18 | -0.03 | 17.97 | 5.46 |
-| high gain | -17 | 0.25 | 17.25 | 6.18 |
-| high gain | -16 | 0.52 | 16.52 | 6.91 |
-| high gain | -15 | 0.76 | 15.76 | 7.67 |
-| high gain | -14 | 0.97 | 14.97 | 8.46 |
-| high gain | -13 | 1.15 | 14.15 | 9.28 |
-| high gain | -12 | 1.27 | 13.27 | 10.16 |
-| high gain | -11 | 1.35 | 12.35 | 11.08 |
-| high gain | -10 | 1.42 | 11.41 | 12.02 |
-| low gain | -40 | -27.73 | 12.27 | 0.00 |
-| low gain | -35 | -22.74 | 12.26 | 0.01 |
-| low gain | -30 | -17.77 | 12.23 | 0.03 |
-| low gain | -25 | -12.85 | 12.15 | 0.12 |
-| low gain | -22 | -9.98 | 12.02 | 0.25 |
-| low gain | -21 | -9.06 | 11.94 | 0.32 |
-| low gain | -20 | -8.15 | 11.85 | 0.42 |
-| low gain | -19 | -7.28 | 11.72 | 0.55 |
-| low gain | -18 | -6.46 | 11.54 | 0.73 |
-| low gain | -17 | -5.70 | 11.30 | 0.97 |
-| low gain | -16 | -5.02 | 10.98 | 1.29 |
-| low gain | -15 | -4.45 | 10.55 | 1.71 |
-| low gain | -14 | -3.96 | 10.04 | 2.23 |
-| low gain | -13 | -3.57 | 9.43 | 2.84 |
-| low gain | -12 | -3.26 | 8.74 | 3.52 |
-| low gain | -11 | -3.00 | 8.00 | 4.26 |
-| low gain | -10 | -2.79 | 7.21 | 5.05 |
-| low gain | -9 | -2.53 | 6.47 | 5.80 |
-| low gain | -8 | -2.17 | 5.83 | 6.44 |
-| low gain | -7 | -1.76 | 5.24 | 7.02 |
-| low gain | -6 | -1.35 | 4.65 | 7.61 |
-| low gain | -5 | -0.97 | 4.03 | 8.23 |
-| low gain | -4 | -0.63 | 3.37 | 8.89 |
-| low gain | -3 | -0.30 | 2.70 | 9.57 |
-| low gain | -2 | 0.01 | 2.01 | 10.25 |
-| low gain | -1 | 0.33 | 1.33 | 10.94 |
-| low gain | 0 | 0.64 | 0.64 | 11.63 |
+| high gain | -40 | -17.61 | 22.39 | 0.00 |
+| high gain | -35 | -12.66 | 22.34 | 0.05 |
+| high gain | -30 | -7.83 | 22.17 | 0.23 |
+| high gain | -29 | -6.90 | 22.10 | 0.30 |
+| high gain | -28 | -6.00 | 22.00 | 0.39 |
+| high gain | -27 | -5.12 | 21.88 | 0.51 |
+| high gain | -26 | -4.28 | 21.72 | 0.68 |
+| high gain | -25 | -3.53 | 21.47 | 0.92 |
+| high gain | -24 | -2.87 | 21.13 | 1.26 |
+| high gain | -23 | -2.30 | 20.70 | 1.70 |
+| high gain | -22 | -1.83 | 20.17 | 2.22 |
+| high gain | -21 | -1.43 | 19.57 | 2.83 |
+| high gain | -20 | -1.08 | 18.92 | 3.48 |
+| high gain | -19 | -0.77 | 18.23 | 4.16 |
+| high gain | -18 | -0.47 | 17.53 | 4.86 |
+| high gain | -17 | -0.17 | 16.83 | 5.56 |
+| high gain | -16 | 0.11 | 16.11 | 6.28 |
+| high gain | -15 | 0.37 | 15.37 | 7.02 |
+| high gain | -14 | 0.60 | 14.60 | 7.79 |
+| high gain | -13 | 0.79 | 13.79 | 8.60 |
+| high gain | -12 | 0.93 | 12.93 | 9.46 |
+| high gain | -11 | 1.01 | 12.01 | 10.38 |
+| high gain | -10 | 1.08 | 11.08 | 11.31 |
+| low gain | -40 | -28.71 | 11.29 | 0.00 |
+| low gain | -35 | -23.72 | 11.28 | 0.01 |
+| low gain | -30 | -18.75 | 11.25 | 0.03 |
+| low gain | -25 | -13.83 | 11.17 | 0.12 |
+| low gain | -22 | -10.96 | 11.04 | 0.24 |
+| low gain | -21 | -10.03 | 10.97 | 0.31 |
+| low gain | -20 | -9.12 | 10.88 | 0.41 |
+| low gain | -19 | -8.25 | 10.75 | 0.53 |
+| low gain | -18 | -7.42 | 10.59 | 0.70 |
+| low gain | -17 | -6.65 | 10.35 | 0.93 |
+| low gain | -16 | -5.96 | 10.04 | 1.24 |
+| low gain | -15 | -5.36 | 9.64 | 1.65 |
+| low gain | -14 | -4.86 | 9.14 | 2.15 |
+| low gain | -13 | -4.44 | 8.56 | 2.73 |
+| low gain | -12 | -4.10 | 7.90 | 3.38 |
+| low gain | -11 | -3.81 | 7.19 | 4.10 |
+| low gain | -10 | -3.57 | 6.43 | 4.86 |
+| low gain | -9 | -3.28 | 5.72 | 5.57 |
+| low gain | -8 | -2.88 | 5.12 | 6.17 |
+| low gain | -7 | -2.42 | 4.58 | 6.71 |
+| low gain | -6 | -1.97 | 4.03 | 7.25 |
+| low gain | -5 | -1.54 | 3.46 | 7.83 |
+| low gain | -4 | -1.17 | 2.83 | 8.45 |
+| low gain | -3 | -0.82 | 2.18 | 9.11 |
+| low gain | -2 | -0.49 | 1.51 | 9.77 |
+| low gain | -1 | -0.14 | 0.86 | 10.43 |
+| low gain | 0 | 0.19 | 0.19 | 11.10 |

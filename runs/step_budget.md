@@ -6,9 +6,9 @@ The base-current ratio is Q3h's AC base current in high gain over Q3l's in low g
 
 | Corner | Frequency | Base-current ratio, nominal | Least of the samples | S21 step, nominal | Least of the samples | Greatest of the samples |
 |---|---|---|---|---|---|---|
-| ss_hot | 57 GHz | 11.46 dB | 10.62 dB | 10.88 dB | 10.53 dB | 11.45 dB |
-| ss_hot | 60 GHz | 11.68 dB | 10.74 dB | 10.83 dB | 10.21 dB | 11.41 dB |
-| ss_hot | 64 GHz | 12.27 dB | 11.24 dB | 11.07 dB | 10.33 dB | 11.66 dB |
-| ff_cold | 57 GHz | 9.92 dB | 9.07 dB | 11.66 dB | 11.40 dB | 12.18 dB |
-| ff_cold | 60 GHz | 9.52 dB | 8.53 dB | 10.95 dB | 10.67 dB | 11.80 dB |
-| ff_cold | 64 GHz | 10.82 dB | 9.08 dB | 11.88 dB | 10.37 dB | 13.18 dB |
+| ss_hot | 57 GHz | 11.41 dB | 10.58 dB | 10.84 dB | 10.48 dB | 11.40 dB |
+| ss_hot | 60 GHz | 11.67 dB | 10.71 dB | 10.83 dB | 10.18 dB | 11.39 dB |
+| ss_hot | 64 GHz | 12.31 dB | 11.27 dB | 11.13 dB | 10.37 dB | 11.70 dB |
+| ff_cold | 57 GHz | 9.92 dB | 9.09 dB | 11.63 dB | 11.37 dB | 12.17 dB |
+| ff_cold | 60 GHz | 9.47 dB | 8.51 dB | 10.89 dB | 10.61 dB | 11.73 dB |
+| ff_cold | 64 GHz | 10.74 dB | 9.00 dB | 11.82 dB | 10.30 dB | 13.15 dB |
