@@ -537,8 +537,11 @@ for about 0.8 dB of the least in-band gain at ss_hot (15.6 dB). 420 ohm gave
 the output stage runs out of current before voltage. The price shows at the
 crossing of slow transistors with fast passives at 85 C, where the least
 in-band gain is 14.8 dB against the 15 dB aimed for (15.8 dB with 630 ohm).
-The two crossings pull the resistor opposite ways, and that miss stays
-listed.
+The two crossings pull the resistor opposite ways. A search over Lc2, the
+tap coil, Lc1, the resistor and both series capacitors (15 sets on a scratch
+copy, the sp bench at the four corners and both crossings) found no set
+that met both crossings and every band row at the corners. The best missed
+by 0.1 dB, so that miss stays listed.
 
 Cascode headroom at the fast, hot, low-supply crossing
 ------------------------------------------------------
