@@ -101,9 +101,9 @@ hg_bias_ma         2.54    2.54    2.53     2.54
 hg_vce_q1_v        1.096   0.929   0.931    1.206
 hg_vce_q2_v        0.834   0.900   0.896    0.825
 hg_vce_q3h_v       1.117   1.032   0.966    1.199
-hg_vce_q4_v        0.836   0.822   0.887    0.855
+hg_vce_q4_v        0.836   0.822   0.886    0.855
 lg_vce_q3l_v       0.987   0.905   0.827    1.072
-lg_vce_q4_v        0.832   0.812   0.883    0.854
+lg_vce_q4_v        0.832   0.812   0.882    0.854
 =================  ======  ======  =======  =======
 
 Stage 1 and stage 2 in each mode stay within 4% of their tt values. The

@@ -717,8 +717,11 @@ def write_tables(build, out, configurations=None):
     build, out = Path(build), Path(out)
     if configurations is None:
         configurations = {name: (limits_of(name), ROOT / "signoff" / f"{name}.toml") for name in CONFIGURATIONS}
-    runs = [load_run(build / "signoff" / name, *((limits,) if isinstance(limits, (str, Path)) else limits))
-            for name, limits in configurations.items()]
+    runs = []
+    for name, limits in configurations.items():
+        # a bare limits path, or the limits with the configuration that adds its own rows
+        limits, config = (limits, None) if isinstance(limits, (str, Path)) else limits
+        runs.append(load_run(build / "signoff" / name, limits, config))
     for run, name in zip(runs, configurations):
         if run.report.name != name:
             raise DatasheetError(f"{run.folder}: the report is of {run.report.name}, not {name}")
