@@ -80,7 +80,7 @@ linearity: $(if $(wildcard .venv/bin/python),,venv) layout model
 step-budget: $(if $(wildcard .venv/bin/python),,venv) layout
 	$(PYTHON) -m varsel.step_budget
 
-# S2P files of both modes at every corner in build/touchstone, outside CI
+# S2P files with noise parameters, both modes at every corner, in build/touchstone, outside CI
 touchstone: $(if $(wildcard .venv/bin/python),,venv) layout
 	$(PYTHON) -m varsel.touchstone
 

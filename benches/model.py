@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,57 +6,143 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from varsel import arm, measure, model  # noqa: E402
-from varsel.arm import FREQUENCY, SOURCE_OHMS, BenchError, at, band, network  # noqa: E402
+from varsel import arm, blocks, measure, model, noiseparams  # noqa: E402
+from varsel.arm import FREQUENCY, BenchError, at, band, network  # noqa: E402
+from varsel.blocks import STAGE1, STAGE2, SWITCH  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "varsel.osdi"
-SHAPE_SPAN = (52e9, 68e9)  # gain shape fitted wider than the band, to hold its edges
+IN_BAND_WEIGHT = 10.0  # 57 to 64 GHz against the rest of 1 to 110 GHz
 
-# the model's own sweep, fine enough to read its P1dB to a few hundredths of a dB
+# Tone levels in dBm from 50 ohm into each block, 3 to 4 dB apart through its
+# knee at every corner, the lowest 10 dB or more below it.
+STAGE2_LEVELS = {"hg": (-50, -30, -26, -22, -18, -14, -10, -6), "lg": (-50, -22, -18, -14, -10, -6, -2, 2)}
+STAGE1_LEVELS = (-50, -20, -16, -12, -8, -4, 0, 4)
+SWITCH_LEVELS = (-50, -10, 0)
+
+# the composed model's own sweep, fine enough to read its P1dB to a few hundredths of a dB
 SWEEP = tuple(range(-50, 6))
 
+# block and state of each fit error, with the six-port run that holds it
+FITS = (("switch_rx", SWITCH, "hg"), ("switch_tx", SWITCH, "tx"), ("stage1", STAGE1, "hg"),
+        ("stage2_hg", STAGE2, "hg"), ("stage2_lg", STAGE2, "lg"))
 
-# FIT
 
-def fit(folder, levels):
-    parameters = {"freq_hz": FREQUENCY, "z0_ohm": SOURCE_OHMS}
-    fitted = {}
-    for state in ("hg", "lg", "tx"):
-        net = network(folder, f"sp_{state}.txt")
-        index, inside = at(net, FREQUENCY), band(net)
-        s21 = net.s[index, 1, 0]
-        parameters[f"{state}_gain_db"] = 20 * math.log10(abs(s21))
-        parameters[f"{state}_phase_deg"] = math.degrees(np.angle(s21))
-        ports = {}
-        for port, term in (("in", net.s[:, 0, 0]), ("out", net.s[:, 1, 1])):
-            element = model.fit_series_rlc(net.f[inside], arm.impedance(term[inside]), FREQUENCY)
-            parameters[f"{state}_r{port}_ohm"] = element.r_ohm
-            parameters[f"{state}_l{port}_h"] = element.l_h
-            parameters[f"{state}_c{port}_f"] = element.c_f
-            ports[port] = element.impedance(net.f)
+def prefixed(parameters, *prefixes):
+    return {name: value for name, value in parameters.items() if name.startswith(prefixes)}
 
-        # open-circuit gain without the port factors, as the model builds S21
-        span = band(net, SHAPE_SPAN)
-        source_gain = net.s[:, 1, 0] / (2 * ports["in"] / (SOURCE_OHMS + ports["in"])
-                                         * SOURCE_OHMS / (SOURCE_OHMS + ports["out"]))
-        tanks = model.fit_tanks(net.f[span], np.abs(source_gain[span]))
-        parameters[f"{state}_tank1_hz"] = tanks.f1_hz
-        parameters[f"{state}_tank1_q"] = tanks.q1
-        parameters[f"{state}_tank2_hz"] = tanks.f2_hz
-        parameters[f"{state}_tank2_q"] = tanks.q2
 
-    for state in ("hg", "lg"):
-        parameters[f"{state}_nf_db"] = arm.noise_figure(folder, f"nf_{state}.txt")
-        power, supply, reference = arm.tone_levels(folder, "", state, levels[state])
-        compression = model.read_p1db(levels[state], power)
-        if compression.p1db_dbm is None:
-            raise BenchError(f"{state}: {compression.note}")
-        parameters[f"{state}_p1db_dbm"] = compression.p1db_dbm
-        parameters[f"{state}_icc_a"] = supply
-        fitted[state] = power
-        if state == "hg":
-            parameters["iref_v"] = reference
-    return parameters, fitted
+def card(name, module, parameters):
+    return f".model {name} {module} " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+
+
+def noise_card(prefix, parameters):
+    gu, correlation = parameters.correlation()
+    return {f"{prefix}_rn_ohm": parameters.rn_ohm, f"{prefix}_gu_s": max(gu, 0.0),
+            f"{prefix}_gcor_s": correlation.real, f"{prefix}_bcor_s": correlation.imag}
+
+
+def s21_db(net):
+    return 20 * np.log10(np.abs(net.s[:, 1, 0]))
+
+
+# SMALL SIGNAL AND NOISE OF EACH BLOCK
+
+def fit_blocks(folder):
+    """Model parameters of the three blocks from their own runs, and the bench networks they follow."""
+    nets = {name: blocks.block_network(folder, block, state) for name, block, state in FITS}
+    frequency = nets["stage1"].f
+    inside = band(nets["stage1"])
+    weight = np.where(inside, IN_BAND_WEIGHT, 1.0)
+
+    parameters = {"freq_hz": FREQUENCY}
+    parameters.update(model.fit_switch(frequency, nets["switch_rx"].s, nets["switch_tx"].s, weight))
+    stages = {"s1": model.fit_stage(frequency, nets["stage1"].y, weight, inside),
+              "s2h": model.fit_stage(frequency, nets["stage2_hg"].y, weight, inside),
+              "s2l": model.fit_stage(frequency, nets["stage2_lg"].y, weight, inside)}
+    for prefix, stage in stages.items():
+        parameters.update(stage.card(prefix))
+
+    noise = {"switch": blocks.noise_parameters(folder, SWITCH, "hg"),
+             "stage1": blocks.noise_parameters(folder, STAGE1, "hg"),
+             "stage2_hg": blocks.noise_parameters(folder, STAGE2, "hg"),
+             "stage2_lg": blocks.noise_parameters(folder, STAGE2, "lg")}
+    parameters.update(noise_card("s1", noise["stage1"]))
+    parameters.update(noise_card("s2h", noise["stage2_hg"]))
+    parameters.update(noise_card("s2l", noise["stage2_lg"]))
+    return parameters, nets, stages, noise
+
+
+def knee(folder, block, state, levels):
+    inputs, gains = blocks.tone_gain(folder, block, state, levels)
+    return model.knee_amplitude(inputs, gains), 20 * np.log10(gains[0] / gains[-1])
+
+
+# DECKS
+
+def input_admittance(stage, load, frequency=FREQUENCY):
+    """A fitted stage's input admittance with load across its output."""
+    y = stage.y([frequency])[0]
+    return y[0, 0] - y[0, 1] * y[1, 0] / (y[1, 1] + load)
+
+
+def shunt_load(node, admittance, blocked):
+    """The admittance at 60 GHz as a shunt R with C or L: the next block's fitted input as a load."""
+    omega = 2 * np.pi * FREQUENCY
+    lines, at = [], node
+    if blocked:
+        lines.append(f"cload {node} lblock {blocks.BLOCK_F:g}")
+        at = "lblock"
+    lines.append(f"rload {at} 0 {1 / admittance.real:.9g}")
+    if admittance.imag >= 0:
+        lines.append(f"cshunt {at} 0 {admittance.imag / omega:.9g}")
+    else:
+        lines.append(f"lshunt {at} 0 {-1 / (omega * admittance.imag):.9g}")
+    return lines
+
+
+def blocks_model_deck(header, vlogic, pre, parameters):
+    """The three block models alone, each between the ports of its own cut, as the six-port run has them."""
+    lines = ["VARSEL block models, S-parameters from 1 to 110 GHz, three states", *pre,
+             *arm.fixture("hg", vlogic, "none"), f".include {header}",
+             card("switch", "varsel_switch", prefixed(parameters, "freq_hz", "sw_")),
+             card("stage1", "varsel_stage1", prefixed(parameters, "freq_hz", "s1_")),
+             card("stage2", "varsel_stage2", prefixed(parameters, "freq_hz", "s2h_", "s2l_")),
+             "nswitch ant swo ctl 0 switch", "nstage1 in1 c2 mode 0 stage1", "nstage2 s2in rfout mode 0 stage2"]
+    for number, (_, node, _) in enumerate(blocks.nodes(), 1):
+        lines.append(f"vport{number} {node} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 50")
+    names = " ".join(f"S_{i}_{j}" for i in range(1, 7) for j in range(1, 7))
+    sweep = []
+    for state in blocks.STATES:
+        sweep += [*blocks.controls(state, vlogic), "sp lin 219 1e9 110e9", f"wrdata model_blocks_sp_{state}.txt {names}"]
+    return lines + arm.control(sweep)
+
+
+def model_tuner_deck(circuit, vlogic, pre):
+    """The composed model's noise at 60 GHz from every tuner, both modes."""
+    tuners = noiseparams.tuners(FREQUENCY)
+    lines = ["VARSEL model noise parameters at 60 GHz, both modes", *pre, *arm.fixture("hg", vlogic, "none"),
+             "vin src 0 dc 0 ac 1", "rtune src t1 50 noisy=0", "ltune t1 t2 1p", "ctune t2 ant 1p",
+             "rload rfout 0 50 noisy=0", *circuit]
+    run, number = ["set sqrnoise"], 0
+    for mode in ("hg", "lg"):
+        run.append(f"alter vmode dc={vlogic if mode == 'hg' else 0}")
+        for index, tuner in enumerate(tuners, 1):
+            number += 1
+            run += [f"alter rtune {tuner.r_ohm:.9g}", f"alter ltune {tuner.l_h:.9g}", f"alter ctune {tuner.c_f:.9g}",
+                    f"noise v(rfout) vin lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"setplot noise{number}",
+                    f"wrdata model_{mode}_noise_{index}.txt inoise_spectrum onoise_spectrum"]
+    return lines + arm.control(run)
+
+
+def model_noise_parameters(folder, mode):
+    tuners = noiseparams.tuners(FREQUENCY)
+    admittances, factors = [], []
+    for index, tuner in enumerate(tuners, 1):
+        data = measure.read_wrdata(folder / f"model_{mode}_noise_{index}.txt")
+        impedance = tuner.impedance(FREQUENCY)
+        admittances.append(1 / impedance)
+        factors.append(noiseparams.factor_from_inoise(data["inoise_spectrum"][0], impedance.real))
+    return noiseparams.fit(admittances, factors)
 
 
 # MAIN
@@ -68,64 +153,111 @@ def main():
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing: run make model")
+    pre = [".control", f"pre_osdi {OSDI}", ".endc"]
 
-    # transistors
+    # SMALL SIGNAL AND NOISE ON TRANSISTORS, THE WHOLE ARM AND EACH BLOCK
     circuit = arm.transistor_circuit(header, netlist)
     decks = arm.small_signal_decks(circuit, vlogic, "")
+    decks["blocks_sp"] = blocks.sp_deck(header, netlist, folder, vlogic)
+    for block, state in ((SWITCH, "hg"), (STAGE1, "hg"), (STAGE2, "hg"), (STAGE2, "lg")):
+        decks[f"{block.name}_{state}_noise"] = blocks.noise_deck(header, netlist, folder, vlogic, block, state)
+    arm.run_all(folder, decks)
+    parameters, nets, stages, noise = fit_blocks(folder)
+
+    # TONES, EACH BLOCK LOADED BY THE FITTED INPUT AFTER IT
+    # The OSDI blocks themselves stall a transient of the transistor arm at its
+    # first step, so a load is the fitted input admittance at 60 GHz in R, L and C.
+    loads = {state: input_admittance(stages[f"s2{state[0]}"], 1 / 50) for state in ("hg", "lg")}
+    decks = {}
     for state, levels in arm.LEVELS.items():
         decks[f"tone_{state}"] = arm.tone_deck(circuit, vlogic, state, levels, "")
+        decks[f"stage2_tone_{state}"] = blocks.tone_deck(header, netlist, folder, vlogic, STAGE2, state,
+                                                         STAGE2_LEVELS[state])
+        decks[f"stage1_tone_{state}"] = blocks.tone_deck(header, netlist, folder, vlogic, STAGE1, state, STAGE1_LEVELS,
+                                                         shunt_load("c2", loads[state], True))
+    decks["switch_tone_hg"] = blocks.tone_deck(header, netlist, folder, vlogic, SWITCH, "hg", SWITCH_LEVELS,
+                                               shunt_load("swo", input_admittance(stages["s1"], loads["hg"]), False))
     arm.run_all(folder, decks)
-    parameters, transistor_power = fit(folder, arm.LEVELS)
-    card = folder / "model_card.sp"
-    card.write_text(".model arm varsel\n" + "".join(f"+ {k}={v:.9g}\n" for k, v in parameters.items()))
 
-    # the model in the same fixture
-    pre = [".control", f"pre_osdi {OSDI}", ".endc"]
-    circuit = arm.model_circuit(header, parameters)
-    decks = arm.small_signal_decks(circuit, vlogic, "model_", pre)
+    figures = {}
     for state in ("hg", "lg"):
-        decks[f"model_tone_{state}"] = arm.tone_deck(circuit, vlogic, state, SWEEP, "model_", pre)
+        parameters[f"s2{state[0]}_knee_v"], figures[f"stage2_{state}_compression_db"] = knee(
+            folder, STAGE2, state, STAGE2_LEVELS[state])
+        parameters[f"s1_knee_{state}_v"], figures[f"stage1_{state}_compression_db"] = knee(
+            folder, STAGE1, state, STAGE1_LEVELS)
+        parameters[f"{state}_icc_a"], reference = blocks.tone_supply(folder, STAGE2, state, STAGE2_LEVELS[state][0])
+        if state == "hg":
+            parameters["iref_v"] = reference
+    _, gains = blocks.tone_gain(folder, SWITCH, "hg", SWITCH_LEVELS)
+    figures["switch_compression_db"] = float(20 * np.log10(gains[0] / gains[-1]))
+    (folder / "model_card.sp").write_text(".model arm varsel\n" + "".join(
+        f"+ {key}={value:.9g}\n" for key, value in parameters.items()))
+
+    # THE COMPOSED MODEL, AND EACH BLOCK MODEL ON ITS OWN
+    composed = arm.model_circuit(header, parameters)
+    decks = arm.small_signal_decks(composed, vlogic, "model_", pre)
+    for state in ("hg", "lg"):
+        decks[f"model_tone_{state}"] = arm.tone_deck(composed, vlogic, state, SWEEP, "model_", pre)
+    decks["model_blocks_sp"] = blocks_model_deck(header, vlogic, pre, parameters)
+    decks["model_tuners"] = model_tuner_deck(composed, vlogic, pre)
     arm.run_all(folder, decks)
 
-    # AGREEMENT
-    figures, model_gain = {}, {}
+    # BLOCK FITS
+    for name, block, state in FITS:
+        fitted = blocks.block_network(folder, block, state, prefix="model_", blocked=False)
+        inside = band(fitted)
+        figures[f"{name}_fit_error_db"] = model.worst_error_db(s21_db(fitted)[inside], s21_db(nets[name])[inside])[0]
+
+    # COMPOSITION AGAINST THE ARM
+    model_gain = {}
     for state in ("hg", "lg", "tx"):
         transistor, behaviour = network(folder, f"sp_{state}.txt"), network(folder, f"model_sp_{state}.txt")
         index, inside = at(transistor, FREQUENCY), band(transistor)
-        gain_t = 20 * np.log10(np.abs(transistor.s[:, 1, 0]))
-        gain_m = 20 * np.log10(np.abs(behaviour.s[:, 1, 0]))
+        gain_t, gain_m = s21_db(transistor), s21_db(behaviour)
         figures[f"{state}_gain_error_db"] = abs(gain_m[index] - gain_t[index])
         model_gain[state] = gain_m[index]
         figures[f"{state}_band_error_db"] = model.worst_error_db(gain_m[inside], gain_t[inside])[0]
         s11_t = 20 * np.log10(np.abs(transistor.s[:, 0, 0]))
         s11_m = 20 * np.log10(np.abs(behaviour.s[:, 0, 0]))
-        figures[f"{state}_s11_error_db"] = abs(s11_m[index] - s11_t[index])
+        figures[f"{state}_s11_error_db"] = model.worst_error_db(s11_m[inside], s11_t[inside])[0]
     figures["hg_gain_db"], figures["lg_gain_db"] = model_gain["hg"], model_gain["lg"]
     figures["tx_isolation_db"] = model_gain["hg"] - model_gain["tx"]
     for state in ("hg", "lg"):
-        model_nf = arm.noise_figure(folder, f"model_nf_{state}.txt")
-        figures[f"{state}_nf_error_db"] = abs(model_nf - parameters[f"{state}_nf_db"])
+        transistor_nf = arm.noise_figure(folder, f"nf_{state}.txt")
+        figures[f"{state}_nf_error_db"] = abs(arm.noise_figure(folder, f"model_nf_{state}.txt") - transistor_nf)
+        figures[f"{state}_nf_transistor_db"] = transistor_nf
+        composed_noise = model_noise_parameters(folder, state)
+        figures[f"{state}_nfmin_db"] = composed_noise.nfmin_db
+        figures[f"{state}_gamma_opt_mag"] = abs(composed_noise.gamma_opt())
+        figures[f"{state}_gamma_opt_deg"] = float(np.degrees(np.angle(composed_noise.gamma_opt())))
+        figures[f"{state}_rn_ohm"] = composed_noise.rn_ohm
+    for name, parameters_at in noise.items():
+        figures[f"{name}_nfmin_db"] = parameters_at.nfmin_db
 
     # COMPRESSION
     rows = ["mode,pin_dbm,pout_dbm"]
     levels_rows = ["mode,pin_dbm,pout_dbm"]
     for state in ("hg", "lg"):
+        transistor_power, _, _ = arm.tone_levels(folder, "", state, arm.LEVELS[state])
+        transistor_knee = model.read_p1db(arm.LEVELS[state], transistor_power)
         power, _, _ = arm.tone_levels(folder, "model_", state, SWEEP)
-        compression = model.read_p1db(SWEEP, power)
-        if compression.p1db_dbm is None:
-            raise BenchError(f"model {state}: {compression.note}")
-        figures[f"{state}_p1db_dbm"] = compression.p1db_dbm
-        figures[f"{state}_p1db_transistor_dbm"] = parameters[f"{state}_p1db_dbm"]
-        figures[f"{state}_tanh_misfit_db"] = model.tanh_misfit_db(
-            arm.LEVELS[state], transistor_power[state], parameters[f"{state}_p1db_dbm"])
+        composed_knee = model.read_p1db(SWEEP, power)
+        for label, found in (("transistor", transistor_knee), ("model", composed_knee)):
+            if found.p1db_dbm is None:
+                raise BenchError(f"{label} {state}: {found.note}")
+        figures[f"{state}_p1db_dbm"] = composed_knee.p1db_dbm
+        figures[f"{state}_p1db_transistor_dbm"] = transistor_knee.p1db_dbm
+        figures[f"{state}_p1db_error_db"] = abs(composed_knee.p1db_dbm - transistor_knee.p1db_dbm)
         rows += [f"{state},{level},{value:.4f}" for level, value in zip(SWEEP, power)]
-        levels_rows += [f"{state},{level},{value:.4f}" for level, value in zip(arm.LEVELS[state], transistor_power[state])]
+        levels_rows += [f"{state},{level},{value:.4f}" for level, value in zip(arm.LEVELS[state], transistor_power)]
     (folder / "model_sweep.csv").write_text("\n".join(rows) + "\n")
     (folder / "transistor_levels.csv").write_text("\n".join(levels_rows) + "\n")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    for name in ("hg_gain_db", "lg_gain_db", "tx_gain_db", "hg_nf_db", "lg_nf_db", "hg_icc_a", "lg_icc_a"):
+    for prefix, stage in stages.items():
+        print(f"fitted {prefix}: delay {stage.tau_s * 1e12:.2f} ps, reverse term {'kept' if stage.reverse else 'none'}")
+    for name in ("s1_knee_hg_v", "s1_knee_lg_v", "s2h_knee_v", "s2l_knee_v", "hg_icc_a", "lg_icc_a"):
         print(f"fitted {name}: {parameters[name]:.6g}")
 
 

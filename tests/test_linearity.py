@@ -52,3 +52,13 @@ def test_stage1_table_keeps_corner_and_mode_apart():
 def test_stage1_table_refuses_a_missing_figure():
     with pytest.raises(KeyError):
         linearity.stage1_table({"tt": {"hg_p1db_dbm": -20.0}})
+
+
+def test_stage1_is_read_at_the_slow_and_fast_corners():
+    assert [run.corner for run in linearity.KNEE_SWEEPS] == ["ss_hot", "ss_cold", "ff_cold"]
+    stage1 = {"hg_q2_vce_min_v": 0.7, "lg_q2_vce_min_v": 0.5, "hg_interstage_12dbm_v": 0.4,
+              "lg_interstage_12dbm_v": 0.6}
+    by_corner = {corner: {**FULL, **stage1} for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
+    text = linearity.record(FULL, fitted(-20.7, -12.1), SWEEP, "netlists", by_corner)
+    assert "--corner ss_hot --samples 0 --out build/signoff/linearity_ss_hot` and the same at ss_cold and ff_cold." in text
+    assert "| ff_cold | low gain | -12.40 dBm | 0.500 V | 0.600 V peak |" in text

@@ -24,7 +24,7 @@ def test_tanh_drive_at_one_db():
 
 def test_verilog_a_knee_uses_the_same_drive():
     text = (ROOT / "model" / "varsel.va").read_text()
-    drive = float(re.search(r"/ (0\.\d+);", text).group(1))
+    drive = float(re.search(r"/ (0\.\d+) \* tanh", text).group(1))
     assert drive == pytest.approx(model.TANH_P1DB_DRIVE, abs=1e-6)
 
 
@@ -73,50 +73,6 @@ def test_lowest_level_near_p1db_fails():
         model.read_p1db(levels, model.tanh_record(levels, -12, 9))
 
 
-def test_tanh_misfit_is_zero_for_a_tanh_and_not_for_a_sharper_knee():
-    levels = np.array(BENCH_LEVELS, dtype=float)
-    record = model.tanh_record(levels, -12.3, 8.6)
-    assert model.tanh_misfit_db(levels, record, -12.3) == pytest.approx(0, abs=1e-9)
-    sharper = record.copy()
-    sharper[levels == -17] += 0.2
-    assert model.tanh_misfit_db(levels, sharper, -12.3) == pytest.approx(0.2, abs=1e-6)
-
-
-# IMPEDANCE AND GAIN SHAPE
-
-def test_series_rlc_recovered():
-    frequency = np.linspace(57e9, 64e9, 15)
-    element = model.SeriesRLC(32.0, 120e-12, 80e-15)
-    fitted = model.fit_series_rlc(frequency, element.impedance(frequency), 60e9)
-    assert fitted.r_ohm == pytest.approx(32.0)
-    assert fitted.l_h == pytest.approx(120e-12, rel=1e-6)
-    assert fitted.c_f == pytest.approx(80e-15, rel=1e-6)
-
-
-def test_falling_reactance_takes_a_lone_capacitor():
-    frequency = np.linspace(57e9, 64e9, 15)
-    impedance = 7 - 1j * 30 * (frequency / 60e9) ** 2
-    fitted = model.fit_series_rlc(frequency, impedance, 60e9)
-    assert fitted.l_h == model.NO_INDUCTOR_H
-    assert fitted.impedance([60e9])[0] == pytest.approx(7 - 30j, abs=1e-3)
-
-
-def test_impedance_fit_needs_the_centre():
-    frequency = np.linspace(57e9, 64e9, 7)
-    with pytest.raises(ModelError, match="not among the frequencies"):
-        model.fit_series_rlc(frequency, np.full(7, 50 + 0j), 60e9)
-
-
-def test_tanks_follow_a_two_tank_response():
-    frequency = np.linspace(52e9, 68e9, 33)
-    shape = model.Tanks(25.0, 64.1e9, 2.7, 65.2e9, 6.1)
-    fitted = model.fit_tanks(frequency, shape.gain(frequency))
-    error = 20 * np.log10(fitted.gain(frequency) / shape.gain(frequency))
-    assert np.abs(error).max() < 0.01
-
-
-# AGREEMENT
-
 def test_worst_error_in_both_orders():
     assert model.worst_error_db([20.0, 21.0, 22.5], [20.1, 21.0, 21.0]) == pytest.approx((1.5, 2))
     assert model.worst_error_db([22.5, 21.0, 20.0], [21.0, 21.0, 20.1]) == pytest.approx((1.5, 0))
@@ -128,81 +84,127 @@ def test_worst_error_refuses_unpaired_points():
         model.worst_error_db([1, 2, 3], [1, 2])
 
 
-# THE COMPILED MODEL
-
-CARD = ("hg_gain_db=18.5 hg_phase_deg=-120 hg_rin_ohm=30 hg_lin_h=50p hg_cin_f=100f "
-        "hg_rout_ohm=7 hg_cout_f=100f hg_tank1_hz=64e9 hg_tank1_q=2.7 hg_tank2_hz=65e9 "
-        "hg_tank2_q=6 hg_nf_db=4.5 hg_p1db_dbm=-20")
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "varsel.va"), "-o", str(folder / "varsel.osdi")],
-                            capture_output=True, text=True, check=False)
-    assert result.returncode == 0, result.stdout + result.stderr
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {folder / 'varsel.osdi'}\n")
-    return folder
+# RATIONAL FITS
+
+FREQUENCY = np.linspace(1e9, 110e9, 219)
+INSIDE = (FREQUENCY >= 57e9) & (FREQUENCY <= 64e9)
+WEIGHT = np.where(INSIDE, 10.0, 1.0)
+KNOWN = model.Rational(0.02, 15e-15, [model.Section(58e9, 6.0, 0.01, -0.004), model.Section(20e9, 0.8, 0.003, 0.002)],
+                       5e9, 0.01)
 
 
-def ngspice(folder, name, body):
-    (folder / name).write_text(f"* {name}\n.model arm varsel {CARD}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, check=False)
-    assert result.returncode == 0 and "error" not in result.stdout.lower(), result.stdout + result.stderr
-    return result.stdout
+def test_rational_sections_have_their_stated_shape():
+    tank = model.Section(60e9, 5.0, 0.01, 0.0)
+    assert tank(2j * np.pi * 60e9) == pytest.approx(0.01 * 5.0)  # a q at the centre, real
+    lowpass = model.Section(60e9, 5.0, 0.0, 0.02)
+    assert lowpass(2j * np.pi * 1e3) == pytest.approx(0.02, rel=1e-6)
+    pole = model.Rational(0, 0, [model.Section(60e9, 1, 0, 0)] * 2, 10e9, 0.05)
+    assert pole([1e3])[0] == pytest.approx(0.05, rel=1e-6)
+    assert abs(pole([10e9])[0]) == pytest.approx(0.05 / math.sqrt(2), rel=1e-9)
 
 
-FIXTURE = """vsup vcc 0 2
-vctl ctl 0 0
-vmode mode 0 1.2
-iref 0 iref 100u
-ndut ant rfout ctl mode vcc 0 iref arm
-"""
+def test_vector_fit_recovers_a_known_admittance():
+    fitted = model.vector_fit(FREQUENCY, KNOWN(FREQUENCY), WEIGHT)
+    assert np.max(np.abs(fitted(FREQUENCY) / KNOWN(FREQUENCY) - 1)) < 1e-6
+    card = fitted.card("s1_11")
+    assert set(card) == {f"s1_11_{key}" for key in ("d", "e", "fr", "g", "f1", "q1", "a1", "b1", "f2", "q2", "a2", "b2")}
 
 
-def test_model_meets_its_gain_phase_and_noise(osdi):
-    ngspice(osdi, "sp.sp", FIXTURE + """v1 ant 0 dc 0 ac 1 portnum 1 z0 50
-v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-.control
-set wr_singlescale
-set wr_vecnames
-sp lin 3 59e9 61e9
-wrdata sp.txt S_2_1
-.endc""")
-    s21 = measure.read_wrdata(osdi / "sp.txt")["S_2_1"][1]
-    assert 20 * math.log10(abs(s21)) == pytest.approx(18.5, abs=0.01)
-    assert math.degrees(np.angle(s21)) == pytest.approx(-120, abs=0.1)
-
-    ngspice(osdi, "noise.sp", FIXTURE + """vin src 0 dc 0 ac 1
-rsource src ant 50 noisy=0
-rload rfout 0 50 noisy=0
-.control
-set wr_singlescale
-set wr_vecnames
-set sqrnoise
-noise v(rfout) vin lin 1 60e9 60e9
-wrdata noise.txt inoise_spectrum
-.endc""")
-    density = measure.read_wrdata(osdi / "noise.txt")["inoise_spectrum"][0]
-    assert measure.noise_figure_db(density, 50) == pytest.approx(4.5, abs=0.01)
+def test_vector_fit_refuses_garbled_input():
+    with pytest.raises(ModelError, match="finite"):
+        model.vector_fit(FREQUENCY, np.where(INSIDE, np.nan, 1.0), WEIGHT)
+    with pytest.raises(ModelError, match="one response"):
+        model.vector_fit(FREQUENCY, KNOWN(FREQUENCY)[:-1], WEIGHT)
+    with pytest.raises(ModelError, match="frequencies or more"):
+        model.vector_fit(FREQUENCY[:5], KNOWN(FREQUENCY[:5]), WEIGHT[:5])
 
 
-def test_model_compresses_by_one_db_at_its_p1db(osdi):
-    gains = []
-    for level in (-40, -20):
-        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
-        ngspice(osdi, "tone.sp", FIXTURE + f"""vin src 0 sin(0 {emf} 60e9)
-rsource src ant 50
-rload rfout 0 50
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1p 1n 0 0.1p
-wrdata tone.txt v(rfout)
-.endc""")
-        data = measure.read_wrdata(osdi / "tone.txt")
-        amplitude = measure.tone_amplitude(data["time"], data["v(rfout)"], 60e9, 0.45e-9, 30)
-        gains.append(measure.power_gain_db(amplitude, emf))
-    # the fine step keeps the trapezoidal rule's frequency warping off the tanks' slope
-    assert gains[0] == pytest.approx(18.5, abs=0.05)
-    assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.05)
+def test_allpass_has_unit_gain_and_its_delay_at_low_frequency():
+    response = model.allpass(FREQUENCY, 4e-12)
+    assert np.allclose(np.abs(response), 1)
+    assert np.angle(model.allpass([1e9], 4e-12))[0] == pytest.approx(-2 * np.pi * 1e9 * 4e-12, rel=1e-3)
+
+
+def test_transconductance_fit_finds_its_delay():
+    y21 = -0.08 * model.allpass(FREQUENCY, 3e-12) * KNOWN(FREQUENCY) / 0.02
+    tau, rational = model.fit_transconductance(FREQUENCY, y21, WEIGHT)
+    assert tau == pytest.approx(3e-12, abs=1e-15)
+    assert np.max(np.abs(model.allpass(FREQUENCY, tau) * rational(FREQUENCY) / y21 - 1)) < 1e-6
+
+
+def stage_y(reverse):
+    y = np.empty((FREQUENCY.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = KNOWN(FREQUENCY)
+    y[:, 1, 1] = KNOWN(FREQUENCY) / 2
+    y[:, 1, 0] = -0.05 * model.allpass(FREQUENCY, 2e-12) * KNOWN(FREQUENCY) / 0.02
+    y[:, 0, 1] = reverse * KNOWN(FREQUENCY)
+    return y
+
+
+def test_stage_keeps_a_reverse_term_only_where_it_shows():
+    small, large = model.fit_stage(FREQUENCY, stage_y(1e-4), WEIGHT, INSIDE), \
+        model.fit_stage(FREQUENCY, stage_y(0.05), WEIGHT, INSIDE)
+    assert not small.reverse and large.reverse
+    assert np.all(small.y(FREQUENCY)[:, 0, 1] == 0)
+    assert np.max(np.abs(large.y(FREQUENCY) - stage_y(0.05))) < 1e-6
+    assert large.card("s2h")["s2h_tau_s"] == pytest.approx(2e-12, abs=1e-15)
+
+
+# SWITCH
+
+SWITCH = {**model.SWITCH_START, **model.SWITCH_TX_START, "sw_l1_h": 61e-12, "sw_c2_f": 120e-15,
+          "sw_r3_ohm": 3.2, "sw_c2_tx_f": 2.3e-12}
+
+
+def test_switch_network_is_reciprocal_and_its_series_arm_is_the_coupling():
+    y = model.switch_y(FREQUENCY, SWITCH)
+    assert np.allclose(y[:, 0, 1], y[:, 1, 0])
+    s = 2j * np.pi * FREQUENCY
+    series = 1 / (SWITCH["sw_r3_ohm"] + s * SWITCH["sw_l3_h"] + 1 / (s * SWITCH["sw_c3_f"]))
+    assert np.allclose(-y[:, 1, 0], series)
+    # the transmit set changes the shunt at ANT only
+    transmit = model.switch_y(FREQUENCY, SWITCH, transmit=True)
+    assert np.allclose(transmit[:, 1, 1], y[:, 1, 1]) and not np.allclose(transmit[:, 0, 0], y[:, 0, 0])
+
+
+def test_s_from_y_of_a_matched_load_and_a_through():
+    shunt = np.zeros((1, 2, 2), dtype=complex)
+    shunt[0] = [[1 / 50, 0], [0, 1 / 50]]
+    assert np.allclose(model.s_from_y(shunt)[0], 0)
+    series = np.array([[[1e6, -1e6], [-1e6, 1e6]]], dtype=complex)
+    assert np.allclose(model.s_from_y(series)[0], [[0, 1], [1, 0]], atol=1e-4)
+
+
+def test_switch_fit_recovers_known_elements():
+    receive = model.s_from_y(model.switch_y(FREQUENCY, SWITCH))
+    transmit = model.s_from_y(model.switch_y(FREQUENCY, SWITCH, transmit=True))
+    fitted = model.fit_switch(FREQUENCY, receive, transmit, WEIGHT)
+    assert np.max(np.abs(model.s_from_y(model.switch_y(FREQUENCY, fitted)) - receive)) < 1e-4
+    assert np.max(np.abs(model.s_from_y(model.switch_y(FREQUENCY, fitted, transmit=True)) - transmit)) < 1e-4
+
+
+# KNEE OF A BLOCK
+
+def tanh_gains(inputs, knee):
+    drive = model.TANH_P1DB_DRIVE * np.asarray(inputs) / knee
+    return 3.0 * np.array([model.tanh_fundamental_ratio(value) for value in drive])
+
+
+def test_knee_of_a_tanh_block_is_found():
+    inputs = 0.3 * 10 ** (np.array([-40, -12, -8, -4, -2, 0, 2, 4]) / 20)
+    assert model.knee_amplitude(inputs, tanh_gains(inputs, 0.3)) == pytest.approx(0.3, rel=0.01)
+    # short of 1 dB, the knee comes from the top level's compression
+    below = inputs[:5]
+    assert model.knee_amplitude(below, tanh_gains(below, 0.3)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_knee_needs_compression_and_sane_input():
+    inputs = np.array([0.001, 0.01, 0.02])
+    with pytest.raises(ModelError, match="too little"):
+        model.knee_amplitude(inputs, [2.0, 2.0, 1.999])
+    with pytest.raises(ModelError, match="positive"):
+        model.knee_amplitude(inputs, [2.0, -2.0, 1.0])
+    with pytest.raises(ModelError, match="missing"):
+        model.knee_amplitude(inputs, [2.0, None, 1.0])

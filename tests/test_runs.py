@@ -20,8 +20,8 @@ def test_drawn_leaves_follow_includes():
 
 
 def test_benches_follow_includes():
-    assert runs.benches("sweeps/varsel_sweeps.toml")[-3:] == ["nf_sweep", "linearity", "step_budget"]
-    assert "nf_sweep" not in runs.benches("signoff/varsel.toml")
+    assert runs.benches("sweeps/varsel_sweeps.toml")[-4:] == ["nf_sweep", "noise_params", "linearity", "step_budget"]
+    assert not {"nf_sweep", "noise_params"} & set(runs.benches("signoff/varsel.toml"))
     assert {"sp", "nf", "iso"} <= set(runs.benches("sweeps/varsel_sweeps.toml"))
 
 

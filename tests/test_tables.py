@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from varsel import kit, tables
+from varsel import kit, noiseparams, tables
 
 CASES = Path(__file__).parent / "cases"
 
@@ -47,11 +47,11 @@ def test_noise_factor_of_a_noise_matching_the_source_is_two():
 
 @pytest.mark.parametrize("zopt", [40 + 55j, 60 - 30j])
 def test_noise_fit_returns_known_parameters(zopt):
-    known = tables.NoiseParameters(fmin=1.5, rn=30.0, yopt=1 / zopt)
+    known = noiseparams.NoiseParameters(fmin=1.5, rn_ohm=30.0, yopt_s=1 / zopt)
     sources = tables.source_impedances(10)
-    fitted = tables.fit_noise_parameters(sources, known.factor(sources))
+    fitted = tables.fit_noise_parameters(sources, known.factor(1 / sources))
     assert fitted.fmin == pytest.approx(1.5, rel=1e-9)
-    assert fitted.rn == pytest.approx(30.0, rel=1e-9)
+    assert fitted.rn_ohm == pytest.approx(30.0, rel=1e-9)
     assert fitted.zopt.real == pytest.approx(zopt.real, rel=1e-9)
     assert fitted.zopt.imag == pytest.approx(zopt.imag, rel=1e-9)
     assert fitted.nfmin_db == pytest.approx(10 * np.log10(1.5))

@@ -60,7 +60,7 @@ def fixture(state, vlogic, ports):
     elif ports == "noise":
         # noiseless terminations: the source's own 4kT0R is added afterwards at 290 K
         lines += ["vin src 0 dc 0 ac 1", "rsource src ant 50 noisy=0", "rload rfout 0 50 noisy=0"]
-    else:
+    elif ports == "tone":
         lines += [".param amp=1m", "vin src 0 sin(0 {amp} 60e9)", "rsource src ant 50", "rload rfout 0 50"]
     return lines
 

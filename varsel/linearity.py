@@ -6,9 +6,10 @@ from varsel.crossings import CrossingError, parse
 
 RECORD = runs.ROOT / "runs" / "linearity.md"
 SWEEP = runs.Run("sweeps/varsel_sweeps.toml", "linearity", "tt", "build/signoff/linearity_tt")
-# the corners of the knee's headroom, where stage 1's swing is read too
+# the slow corners of the knee's headroom and the fast corner of the lowest
+# P1dB, where stage 1's swing is read too
 KNEE_SWEEPS = [runs.Run("sweeps/varsel_sweeps.toml", "linearity", corner, f"build/signoff/linearity_{corner}")
-               for corner in ("ss_hot", "ss_cold")]
+               for corner in ("ss_hot", "ss_cold", "ff_cold")]
 MODEL = runs.Run("signoff/varsel.toml", "model", "tt", "build/signoff/linearity_model_tt")
 MODES = {"hg": "high gain", "lg": "low gain"}
 AGREEMENT_DB = 1.0
@@ -65,7 +66,8 @@ def record(full, fitted, sweep, netlist, by_corner=None):
         lines += ["## Stage 1 at the knee", "",
                   "Q2's least Vce is read over the DFT window at the sweep level nearest each knee. The "
                   "interstage is the tone amplitude at stage 1's collector with -12 dBm into the arm. "
-                  f"The slow corners ran as `{KNEE_SWEEPS[0].text}` and the same at ss_cold.", "",
+                  f"The other corners ran as `{KNEE_SWEEPS[0].text}` and the same at "
+                  f"{' and '.join(run.corner for run in KNEE_SWEEPS[1:])}.", "",
                   *stage1_table(by_corner), ""]
 
     lines += ["## Full sweep", "",

@@ -1,19 +1,19 @@
 import csv
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from varsel import kit
+from varsel import kit, noiseparams
+from varsel.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 PLOTS = ROOT / "doc" / "plots"
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
+BOLTZMANN = noiseparams.BOLTZMANN
+T0 = noiseparams.T0
 F_RF = 60e9
 OMEGA = 2 * np.pi * F_RF
 
@@ -97,57 +97,20 @@ def noise_factor(inoise, source_resistance):
     return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * np.asarray(source_resistance))
 
 
-@dataclass(frozen=True)
-class NoiseParameters:
-    fmin: float
-    rn: float
-    yopt: complex
-
-    @property
-    def nfmin_db(self):
-        return 10 * np.log10(self.fmin)
-
-    @property
-    def zopt(self):
-        return 1 / self.yopt
-
-    def factor(self, source_impedance):
-        ys = 1 / np.asarray(source_impedance, dtype=complex)
-        return self.fmin + self.rn / ys.real * np.abs(ys - self.yopt) ** 2
-
-
 def fit_noise_parameters(source_impedance, factor, rtol=1e-4):
-    """Least-squares fit of F = Fmin + Rn/Gs |Ys - Yopt|^2.
-
-    Expanded, F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs with B = Rn,
-    C = Rn |Yopt|^2, D = -2 Rn Bopt and A = Fmin - 2 Rn Gopt, which is linear
-    in A to D. A residual above rtol of F means the data are not a noisy
-    two-port and raises.
-    """
+    """Noise parameters from five or more source impedances, refused above a residual of rtol in F."""
     ys = 1 / np.asarray(source_impedance, dtype=complex)
     factor = np.asarray(factor, dtype=float)
     if len(ys) < 5 or len(ys) != len(factor):
         raise ValueError("the noise fit needs at least five source impedances, one F each")
-    if np.any(ys.real <= 0):
-        raise ValueError("source impedances must have a positive real part")
-
-    gs, bs = ys.real, ys.imag
-    design = np.column_stack([np.ones_like(gs), gs + bs ** 2 / gs, 1 / gs, bs / gs])
-    scale = np.linalg.norm(design, axis=0)
-    solution, *_ = np.linalg.lstsq(design / scale, factor, rcond=None)
-    a, rn, c, d = solution / scale
-
-    residual = np.max(np.abs(design @ (solution / scale) - factor) / factor)
+    try:
+        parameters = noiseparams.fit(ys, factor)
+    except MeasureError as error:
+        raise ValueError(str(error)) from None
+    residual = np.max(np.abs(parameters.factor(ys) - factor) / factor)
     if residual > rtol:
         raise ValueError(f"noise fit residual {residual:.2e} of F, the data are not a two-port")
-    if rn <= 0:
-        raise ValueError(f"noise fit gives Rn = {rn:.3g} ohm")
-    bopt = -d / (2 * rn)
-    gopt_squared = c / rn - bopt ** 2
-    if gopt_squared <= 0:
-        raise ValueError("noise fit gives no real Gopt")
-    gopt = np.sqrt(gopt_squared)
-    return NoiseParameters(fmin=a + 2 * rn * gopt, rn=rn, yopt=complex(gopt, bopt))
+    return parameters
 
 
 def series_elements(reactance):
@@ -414,7 +377,7 @@ def npn_table(corner, nx):
             check_optimum(corner, nx, base[i], parameters, folder / "optimum")
         rows.append([
             corner, nx, op[i, 2] / nx * 1e3, op[i, 2] * 1e3, op[i, 3], op[i, 4], ft / 1e9, ft_at_spot / 1e9,
-            parameters.nfmin_db, parameters.rn, parameters.zopt.real, parameters.zopt.imag,
+            parameters.nfmin_db, parameters.rn_ohm, parameters.zopt.real, parameters.zopt.imag,
         ])
     return rows
 

@@ -109,7 +109,7 @@ figures are the model's error against the transistors at 60 GHz and across
 the band, and the model's input P1dB from its own power sweep. `make
 linearity` runs the transistor arm through a full power sweep at tt, outside
 CI, and records it beside the model's P1dB (runs/linearity.md), with stage
-1's swing and Q2's least Vce at the knee at tt, ss_hot and ss_cold.
+1's swing and Q2's least Vce at the knee at tt, ss_hot, ss_cold and ff_cold.
 
 ## Planted faults
 
@@ -149,7 +149,7 @@ drawn leaf.
 | `make datasheet-tables` | the datasheet's result tables (doc/results/) and the results table above, from the runs of the last `make test` in build/ (`DATASHEET_BUILD=FOLDER` for another), outside CI |
 | `make cds-bounds` | the sp bench at every corner with the Cds remainder at both ends of its uncertainty (runs/cds_bounds.md), outside CI |
 | `make step-budget` | the gain step as a ratio of stage 2's base currents at ss_hot and ff_cold, 57, 60 and 64 GHz, 20 samples (runs/step_budget.md), outside CI |
-| `make touchstone` | the sp bench at every corner, written as S2P files of both modes in build/touchstone, outside CI |
+| `make touchstone` | the sp and noise_params (sweeps/varsel_sweeps.toml) benches at every corner, written as S2P files of both modes with noise parameters from 57 to 64 GHz in build/touchstone; fails where NFmin exceeds the noise figure from 50 ohm; outside CI |
 | `make datasheet-plots` | fresh runs of the sp, nf_sweep (sweeps/varsel_sweeps.toml), iso and model benches, then the datasheet's plots in doc/plots/, outside CI |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
