@@ -94,8 +94,16 @@ MODEL_FIGURES = (
     ("lg_p1db_dbm", "Model input P1dB, low gain"),
     ("hg_p1db_transistor_dbm", "Transistor input P1dB from the bench's levels, high gain"),
     ("lg_p1db_transistor_dbm", "Transistor input P1dB from the bench's levels, low gain"),
-    ("hg_tanh_misfit_db", "Largest gap, transistor compression less tanh, high gain, up to 3 dB"),
-    ("lg_tanh_misfit_db", "Largest gap, transistor compression less tanh, low gain, up to 3 dB"),
+    ("hg_p1db_error_db", "Model less transistors, high-gain input P1dB, magnitude"),
+    ("lg_p1db_error_db", "Model less transistors, low-gain input P1dB, magnitude"),
+    ("switch_rx_fit_error_db", "Switch model less its block bench, receive S21, largest from 57 to 64 GHz"),
+    ("switch_tx_fit_error_db", "Switch model less its block bench, transmit S21, largest from 57 to 64 GHz"),
+    ("stage1_fit_error_db", "Stage 1 model less its block bench, S21, largest from 57 to 64 GHz"),
+    ("stage2_hg_fit_error_db", "Stage 2 model less its block bench, high-gain S21, largest from 57 to 64 GHz"),
+    ("stage2_lg_fit_error_db", "Stage 2 model less its block bench, low-gain S21, largest from 57 to 64 GHz"),
+    ("hg_nfmin_db", "Model NFmin at 60 GHz, high gain"),
+    ("hg_gamma_opt_mag", "Model magnitude of Gamma_opt at 60 GHz, high gain"),
+    ("hg_rn_ohm", "Model Rn at 60 GHz, high gain"),
 )
 LOW_GAIN_FIGURES = (
     ("sp", "lg_gain_db", "Low-gain S21 at 60 GHz"),
@@ -648,8 +656,8 @@ def model_rst(run):
     figures = {corner: read_post(run.folder / "spec" / MODEL_BENCH / corner / "command.log")
                for corner in run.corners}
     header = ["Figure", "Description", "Unit", *run.corners]
-    note = (" The model bench fits the Verilog-A model to the transistor arm at each corner and"
-            " simulates it in the same fixture, no mismatch samples.")
+    note = (" The model bench fits each block model to its own block bench at each corner, composes"
+            " them and compares the composition with the transistor arm, no mismatch samples.")
     return [run_line(run, rst_literal) + note, "",
             *rst_table(header, figure_rows(MODEL_FIGURES, run.corners, figures, rst_literal, rst_escape))]
 
