@@ -274,7 +274,7 @@ def test_write_tables_of_the_case_run(tmp_path):
     files = {path.name: path.read_text() for path in (tmp_path / "out").iterdir()}
     assert set(files) == {"spec_rows.rst", "spec_corners.rst", "bias.rst", "arm.rst", "low_gain.rst", "band.rst",
                           "model.rst"}
-    assert "-12.37" in files["model.rst"] and "17.17" in files["model.rst"]
+    assert "-16.48" in files["model.rst"] and "17.63" in files["model.rst"] and "0.0567" in files["model.rst"]
     # |6 - 7.5j| at 57 GHz and |7.2 + 3.1j| at 64 GHz
     assert "``lg_s21_57_db``      Low-gain S21 at 57 GHz" in files["band.rst"]
     assert "19.65" in files["band.rst"] and "17.89" in files["band.rst"]
