@@ -98,18 +98,26 @@ its use in a system simulation.
 
 ## Behavioural model
 
-model/varsel.va holds, for each gain mode and for transmit, the 60 GHz S21,
-the input and output impedance near 60 GHz, two tanks that shape S21 from 52
-to 68 GHz, the noise figure from a 50 ohm source and a tanh limiter set by the
-input P1dB. `make model` compiles it with OpenVAF into build/model. The model
-bench (benches/model.py) runs the transistor arm at its corner (S-parameters
-in three states, .noise in both modes, and a 60 GHz tone at eight levels in
-each mode), fits the model, and runs the model in the same fixture. Its
-figures are the model's error against the transistors at 60 GHz and across
-the band, and the model's input P1dB from its own power sweep. `make
-linearity` runs the transistor arm through a full power sweep at tt, outside
-CI, and records it beside the model's P1dB (runs/linearity.md), with stage
-1's swing and Q2's least Vce at the knee at tt, ss_hot, ss_cold and ff_cold.
+model/varsel.va is built from three block models, each fitted from its own
+block bench at the corner and composed only in the top module varsel:
+
+| Block | From, to | Model |
+|---|---|---|
+| switch | ANT to stage 1's base | pi network of R, L and C, receive and transmit sets, noise of its own resistances |
+| stage 1 | stage 1's base to the interstage | Y-parameters as rational admittances, a delayed transconductance, input noise en and in with their correlation, a tanh knee for each mode |
+| stage 2 | the interstage to RFOUT | the same, with a high-gain and a low-gain set |
+
+The block benches are written by the model bench (benches/model.py) from
+the arm's own top netlist, cut at stage 1's base and at the interstage, so
+each block runs with the whole bias network, supply and estimates. Each gives
+S-parameters from 1 to 110 GHz, noise parameters at 60 GHz from nine source
+admittances and a 60 GHz tone sweep with the next block's fitted input as its
+load. The bench then composes the blocks and compares the composition with
+the transistor arm: S21 and S11 at 60 GHz and across 57 to 64 GHz, NF, the
+input P1dB, and each block's own fit error. `make model` compiles the model
+with OpenVAF into build/model. `make linearity` runs the transistor arm
+through a full power sweep, outside CI, and records it beside the model's
+P1dB (runs/linearity.md).
 
 ## Planted faults
 
