@@ -596,3 +596,25 @@ samples (bias bench). Stage 2's supply resistor is now 7 ohm instead of
 10 ohm, which gives Q4 0.812 V nominal and 0.805 V in the worst sample at
 ss_hot, with K still above 41 at every corner. A drawn coil's DC resistance
 will be lower than its 60 GHz loss, so this margin is conservative.
+
+Block model as the load of a transistor tone run
+------------------------------------------------
+
+Stage 1's tone sweep was first loaded by the compiled stage-2 block model
+behind a 1 uF DC block at the interstage. ngspice stopped every level at
+the first transient step (timestep too small at about 5 fs, reported at a
+bias-block emitter), at tt. The same deck with the stage-1 model as the
+load, or with 1 ohm in series with the stage-2 model, ran; the stage-2 model
+alone behind 50 ohm ran too, and its input admittance with a 50 ohm load is
+passive from 10 MHz to 300 GHz. The cause was not found. Each block's tone
+run is now loaded by the next block's fitted input admittance at 60 GHz as a
+shunt R with C or L, which is all that the 60 GHz knee reads.
+
+Noise source of the block models
+--------------------------------
+
+The first stage models put en in series with a voltage branch from the pin
+to an inner node. That branch was not the cause of the stall above (the
+same deck failed without it), but the stage's equations now take the pin
+voltage less en, which is the same series source without a branch of its
+own.
