@@ -62,10 +62,10 @@ def fit_blocks(folder):
     for prefix, stage in stages.items():
         parameters.update(stage.card(prefix))
 
-    noise = {"switch": blocks.noise_parameters(folder, SWITCH, "hg"),
-             "stage1": blocks.noise_parameters(folder, STAGE1, "hg"),
-             "stage2_hg": blocks.noise_parameters(folder, STAGE2, "hg"),
-             "stage2_lg": blocks.noise_parameters(folder, STAGE2, "lg")}
+    noise = {"switch": blocks.noise_parameters(folder, f"{SWITCH.name}_hg_noise"),
+             "stage1": blocks.noise_parameters(folder, f"{STAGE1.name}_hg_noise"),
+             "stage2_hg": blocks.noise_parameters(folder, f"{STAGE2.name}_hg_noise"),
+             "stage2_lg": blocks.noise_parameters(folder, f"{STAGE2.name}_lg_noise")}
     parameters.update(noise_card("s1", noise["stage1"]))
     parameters.update(noise_card("s2h", noise["stage2_hg"]))
     parameters.update(noise_card("s2l", noise["stage2_lg"]))
@@ -132,17 +132,6 @@ def model_tuner_deck(circuit, vlogic, pre):
                     f"noise v(rfout) vin lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"setplot noise{number}",
                     f"wrdata model_{mode}_noise_{index}.txt inoise_spectrum onoise_spectrum"]
     return lines + arm.control(run)
-
-
-def model_noise_parameters(folder, mode):
-    tuners = noiseparams.tuners(FREQUENCY)
-    admittances, factors = [], []
-    for index, tuner in enumerate(tuners, 1):
-        data = measure.read_wrdata(folder / f"model_{mode}_noise_{index}.txt")
-        impedance = tuner.impedance(FREQUENCY)
-        admittances.append(1 / impedance)
-        factors.append(noiseparams.factor_from_inoise(data["inoise_spectrum"][0], impedance.real))
-    return noiseparams.fit(admittances, factors)
 
 
 # MAIN
@@ -226,7 +215,7 @@ def main():
         transistor_nf = arm.noise_figure(folder, f"nf_{state}.txt")
         figures[f"{state}_nf_error_db"] = abs(arm.noise_figure(folder, f"model_nf_{state}.txt") - transistor_nf)
         figures[f"{state}_nf_transistor_db"] = transistor_nf
-        composed_noise = model_noise_parameters(folder, state)
+        composed_noise = blocks.noise_parameters(folder, f"model_{state}_noise")
         figures[f"{state}_nfmin_db"] = composed_noise.nfmin_db
         figures[f"{state}_gamma_opt_mag"] = abs(composed_noise.gamma_opt())
         figures[f"{state}_gamma_opt_deg"] = float(np.degrees(np.angle(composed_noise.gamma_opt())))

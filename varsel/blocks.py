@@ -130,13 +130,13 @@ def noise_deck(header, netlist, folder, vlogic, block, state):
 
 # TONE WITH THE NEXT BLOCK AS THE LOAD
 
-def tone_deck(header, netlist, folder, vlogic, block, state, levels, load_lines=(), pre=()):
+def tone_deck(header, netlist, folder, vlogic, block, state, levels, load_lines=()):
     """A 60 GHz tone from 50 ohm into the block's input at each level, the load given by load_lines.
 
     load_lines join the output node; without them the output sees 50 ohm, as RFOUT does.
     """
     source, load = block.ports
-    lines = [f"VARSEL {block.name} 60 GHz tone at {len(levels)} levels, {state}", *pre,
+    lines = [f"VARSEL {block.name} 60 GHz tone at {len(levels)} levels, {state}",
              *fixture(state, vlogic, "none"), ".param amp=1m", "vin src 0 sin(0 {amp} 60e9)"]
     if block.blocked[0]:
         lines += ["rsource src s1 50", f"csource s1 {source} {BLOCK_F:g}"]
@@ -199,14 +199,14 @@ def block_network(folder, block, state, prefix="", blocked=True):
     return skrf.Network(frequency=network.frequency, a=abcd, z0=50)
 
 
-def noise_parameters(folder, block, state):
-    """The block's noise parameters at 60 GHz from its tuner runs."""
+def noise_parameters(folder, stem):
+    """Noise parameters at 60 GHz from the tuner runs STEM_1.txt, STEM_2.txt and on."""
     tuners = noiseparams.tuners(FREQUENCY)
     admittances, factors = [], []
     for number, tuner in enumerate(tuners, 1):
-        data = measure.read_wrdata(folder / f"{block.name}_{state}_noise_{number}.txt")
+        data = measure.read_wrdata(folder / f"{stem}_{number}.txt")
         if data["frequency"].size != 1 or abs(data["frequency"][0] - FREQUENCY) > 1:
-            raise measure.MeasureError(f"{block.name}_{state}_noise_{number}.txt: expected one point at 60 GHz")
+            raise measure.MeasureError(f"{stem}_{number}.txt: expected one point at 60 GHz")
         impedance = tuner.impedance(FREQUENCY)
         admittances.append(1 / impedance)
         factors.append(noiseparams.factor_from_inoise(data["inoise_spectrum"][0], impedance.real))
