@@ -420,17 +420,20 @@ Third round, across the band
        +6.4 dB, because stage 1's output and stage 2's input reflect 0.8 and
        0.65 against 50 ohm.
      - medium
-     - Not built in this work. Each block model is to hold its port
-       admittances from 1 to 110 GHz.
-     - none yet
-     - not built
+     - Each block model holds its Y-parameters from 1 to 110 GHz, fitted from
+       its own block bench, and the blocks are composed only in the model.
+     - model bench: each block's fit error and the composition against the
+       transistor arm
+     - built; at tt and ff_cold the composition is within 0.13 dB at 60 GHz
+       (model bench, after this change)
    * - 32
      - The model's 60 GHz agreement is zero by construction, because the
        model is fitted to the run it is compared with.
      - medium
-     - The model of blocks (finding 31), not built in this work.
+     - The model of blocks (finding 31).
      - model_hg_gain and model_lg_gain
-     - unchanged
+     - built; the rows now read 0.01 to 0.12 dB over the four corners
+       (clean-clone signoff run of the model built from blocks)
 
 Checked in that reading with no finding: the Edwards-Sinsky mu of at least
 1.000 in both modes and in transmit at the four corners, the NF at ss_hot
@@ -500,8 +503,20 @@ cut's rhigh return (5.2847 dB at tt, 7.3508 dB at ss_hot, schematic).
 Behavioural model
 -----------------
 
-The model bench fits model/varsel.va to the transistor arm at each corner
-and then runs the model in the same fixture (``signoff sim
+The model is now built from blocks (README, Behavioural model): the switch,
+stage 1 and stage 2 are each fitted from their own block bench and composed
+only in the model. In the clean-clone signoff run the composition is within
+0.12 dB of the transistor arm's high-gain S21 at 60 GHz and 0.03 dB in low
+gain over the four corners. Single model-bench runs at tt and ff_cold
+(``signoff sim signoff/varsel.toml model --corner tt --samples 0`` and the
+same at ff_cold, core extracted, rest schematic) give band errors up to
+0.31 dB, NF errors below 0.01 dB, block fit errors of 0.006 to 0.079 dB and,
+at tt, knees within 0.68 dB (high gain) and 0.28 dB (low gain) of the
+transistors. The rest of this section is the record of the model before
+that change.
+
+The model bench fitted model/varsel.va to the transistor arm at each corner
+and then ran the model in the same fixture (``signoff sim
 signoff/varsel.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
 on 2026-12-24, after the band redesign, core extracted, rest schematic). Its figures at every corner are
 in the datasheet's Linearity section. We read them as follows.
