@@ -13,10 +13,11 @@ from varsel.blocks import STAGE1, STAGE2, SWITCH  # noqa: E402
 OSDI = ROOT / "build" / "model" / "varsel.osdi"
 IN_BAND_WEIGHT = 10.0  # 57 to 64 GHz against the rest of 1 to 110 GHz
 
-# Tone levels in dBm from 50 ohm into each block, 3 to 4 dB apart through its
-# knee at every corner, the lowest 10 dB or more below it.
-STAGE2_LEVELS = {"hg": (-50, -30, -26, -22, -18, -14, -10, -6), "lg": (-50, -22, -18, -14, -10, -6, -2, 2)}
-STAGE1_LEVELS = (-50, -20, -16, -12, -8, -4, 0, 4)
+# Tone levels in dBm from 50 ohm into each block, 2 to 4 dB apart through its
+# knee at every corner, the lowest 10 dB or more below it. The top levels
+# reach past a block that expands first, as stage 1 does into a faulted stage 2.
+STAGE2_LEVELS = {"hg": (-50, -30, -26, -22, -18, -14, -10, -6), "lg": (-50, -22, -18, -14, -10, -6, -2, 2, 6)}
+STAGE1_LEVELS = {"hg": (-50, -32, -28, -24, -20, -16, -12, -8, -4, 0, 4, 8), "lg": (-50, -20, -14, -10, -8, -6, -4, -2, 2)}
 SWITCH_LEVELS = (-50, -10, 0)
 
 # the composed model's own sweep, fine enough to read its P1dB to a few hundredths of a dB
@@ -79,27 +80,6 @@ def knee(folder, block, state, levels):
 
 # DECKS
 
-def input_admittance(stage, load, frequency=FREQUENCY):
-    """A fitted stage's input admittance with load across its output."""
-    y = stage.y([frequency])[0]
-    return y[0, 0] - y[0, 1] * y[1, 0] / (y[1, 1] + load)
-
-
-def shunt_load(node, admittance, blocked):
-    """The admittance at 60 GHz as a shunt R with C or L: the next block's fitted input as a load."""
-    omega = 2 * np.pi * FREQUENCY
-    lines, at = [], node
-    if blocked:
-        lines.append(f"cload {node} lblock {blocks.BLOCK_F:g}")
-        at = "lblock"
-    lines.append(f"rload {at} 0 {1 / admittance.real:.9g}")
-    if admittance.imag >= 0:
-        lines.append(f"cshunt {at} 0 {admittance.imag / omega:.9g}")
-    else:
-        lines.append(f"lshunt {at} 0 {-1 / (omega * admittance.imag):.9g}")
-    return lines
-
-
 def blocks_model_deck(header, vlogic, pre, parameters):
     """The three block models alone, each between the ports of its own cut, as the six-port run has them."""
     lines = ["VARSEL block models, S-parameters from 1 to 110 GHz, three states", *pre,
@@ -153,19 +133,18 @@ def main():
     arm.run_all(folder, decks)
     parameters, nets, stages, noise = fit_blocks(folder)
 
-    # TONES, EACH BLOCK LOADED BY THE FITTED INPUT AFTER IT
-    # The OSDI blocks themselves stall a transient of the transistor arm at its
-    # first step, so a load is the fitted input admittance at 60 GHz in R, L and C.
-    loads = {state: input_admittance(stages[f"s2{state[0]}"], 1 / 50) for state in ("hg", "lg")}
+    # TONES, EACH BLOCK DRIVING THE REST OF THE ARM
+    # Stage 2's input draws more current as its swing grows, which compresses
+    # the interstage; a linear load in its place put the composed knee 1 dB
+    # high at ss_cold (Design failures).
     decks = {}
     for state, levels in arm.LEVELS.items():
         decks[f"tone_{state}"] = arm.tone_deck(circuit, vlogic, state, levels, "")
         decks[f"stage2_tone_{state}"] = blocks.tone_deck(header, netlist, folder, vlogic, STAGE2, state,
                                                          STAGE2_LEVELS[state])
-        decks[f"stage1_tone_{state}"] = blocks.tone_deck(header, netlist, folder, vlogic, STAGE1, state, STAGE1_LEVELS,
-                                                         shunt_load("c2", loads[state], True))
-    decks["switch_tone_hg"] = blocks.tone_deck(header, netlist, folder, vlogic, SWITCH, "hg", SWITCH_LEVELS,
-                                               shunt_load("swo", input_admittance(stages["s1"], loads["hg"]), False))
+        decks[f"stage1_tone_{state}"] = blocks.tone_deck(header, netlist, folder, vlogic, STAGE1, state,
+                                                         STAGE1_LEVELS[state])
+    decks["switch_tone_hg"] = blocks.tone_deck(header, netlist, folder, vlogic, SWITCH, "hg", SWITCH_LEVELS)
     arm.run_all(folder, decks)
 
     figures = {}
@@ -173,7 +152,7 @@ def main():
         parameters[f"s2{state[0]}_knee_v"], figures[f"stage2_{state}_compression_db"] = knee(
             folder, STAGE2, state, STAGE2_LEVELS[state])
         parameters[f"s1_knee_{state}_v"], figures[f"stage1_{state}_compression_db"] = knee(
-            folder, STAGE1, state, STAGE1_LEVELS)
+            folder, STAGE1, state, STAGE1_LEVELS[state])
         parameters[f"{state}_icc_a"], reference = blocks.tone_supply(folder, STAGE2, state, STAGE2_LEVELS[state][0])
         if state == "hg":
             parameters["iref_v"] = reference

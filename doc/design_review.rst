@@ -23,6 +23,12 @@ signoff/varsel.toml`` of ``make test`` on 2026-12-24, with varsel_trsw,
 varsel_lna1 and varsel_bias extracted and stage 2, the gain-mode cell and the
 coils schematic, unless the entry names another run.
 
+The fourth table keeps the findings of a fourth reading, made after stage 2
+was centred on the band, and gives their state after the model was built
+from blocks. Its figures are from ``signoff run signoff/varsel.toml`` of
+``make test`` on 2026-12-24 (clean clone, empty HOME), with the same leaves
+extracted and the rest schematic, unless the entry names another run.
+
 Plan figures against the PDK
 ----------------------------
 
@@ -442,6 +448,135 @@ K with a matched output, the standby NMOS's voltages, the supply ring on
 waking, the order of the shunts on waking in low gain, Q3l's Rdeg drop, and
 the effect of centring stage 1 on S11 and stage 2's noise.
 
+Fourth round, after stage 2 was centred on the band
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - 33
+     - The model rows cannot fail. The model was fitted to the whole
+       transistor arm at each corner and compared with that same run, so
+       they read 0.0004 dB at every corner, while the specification asks for
+       the model's parameters from block runs.
+     - high
+     - A model of blocks (switch, stage 1, stage 2), each fitted from its
+       own block bench and composed only in the model. No block is held to
+       its own 60 GHz S-parameters: each is an equivalent circuit fitted
+       from 1 to 110 GHz, so the composition can miss.
+     - model_hg_gain and model_lg_gain on the composition; each block's fit
+       error printed; the project rows model_hg_band, model_lg_band,
+       model_hg_nf, model_hg_knee and model_lg_knee
+     - built. {{MODEL_STATE}}
+   * - 34
+     - The low-gain knee is out of reach at ff_cold: -19.33 dBm from the
+       transistor sweep, with the interstage at 0.80 V peak at -12 dBm and
+       Q2 at 0.46 V of Vce. On scratch copies, a 1.3 mA low-gain bleed into
+       Q4's emitter gave -16.56 dBm (-12.63 dBm at ss_cold), IREF
+       proportional to temperature -20.09 dBm, the bleed with Q3l's current
+       doubled and Rdeg halved -17.91 dBm, and the bleed with a switched
+       150 ohm shunt at c4 -15.75 dBm at a cost of 3.3 dB of high-gain S21.
+       c4's swing of about 0.57 V peak, not the current, sets the output's
+       knee.
+     - medium
+     - The bleed is kept, with Q3l's headroom at ss_cold given back first.
+       The row stays listed with this analysis.
+     - model lg_p1db at every corner; ``make linearity`` at ff_cold; the
+       bias bench's Vce in both modes
+     - the bleed is not built in this work. ``make linearity`` now sweeps
+       ff_cold too: {{LINEARITY_STATE}}
+   * - 35
+     - A circuit fault patched into a drawn leaf's layout alone stops at the
+       layout-versus-schematic match that extraction runs first, so the
+       bench named in the fault's entry never sees it.
+     - high
+     - A circuit slip in a drawn leaf patches its schematic and its drawing
+       alike (build = "make layout"), so LVS matches and the extracted leaf
+       carries the slip.
+     - signoff faults of the arm's configuration, with LVS of the faulted
+       leaf passing
+     - not built: stage 2 is still a schematic, so both faults patch only
+       its schematic, which is what the arm simulates. Each reaches stage
+       2's block network alone (model bench on a patched copy, outside CI):
+       Q4's base damping a decade high takes stage 2's high-gain block S21
+       at 60 GHz from 6.99 to 2.32 dB at ss_hot, and through stage 2's
+       input, stage 1's loaded knee from 75.9 to 264.9 mV; the composed
+       model's high-gain S21 falls from 17.79 to 10.43 dB. The drive switch
+       on vbh takes stage 2's low-gain block S21 from -4.63 to -11.84 dB at
+       ff_cold, and that run fails for want of a low-gain knee. Section
+       Circuit faults in stage 2 gives both
+   * - 36
+     - The bias revision planned to switch the idle stage-2 source off.
+       After a rising MODE edge vb3l would then discharge only through its
+       replica's junction (still near 0.7 V after 100 ns at tt), so the
+       gain-mode shunt and the drive switch would stay on in high gain.
+       MODE cannot turn a PMOS source off under 2.1 V either, and no bench
+       has a rising MODE edge.
+     - high
+     - Both sources keep running and the idle one stays shunted; the saving
+       comes from the replica ratios (about 1.3 mA). A rising MODE edge
+       joins the bias bench.
+     - bias bench: vb3l, vb3h and Q3h's current after a rising MODE edge at
+       tt and ff_cold
+     - not built (the bias block's second revision)
+   * - 37
+     - A standby that only pulls the reference down lets the mirror's gate
+       discharge through its own falling current, so the stage currents
+       fall as (1 + t/19 ns) to the power -2 and stay above 0.1 mA for
+       hundreds of ns. The arm bench's transmit window would see a drifting
+       tone, and a window late enough needs several hundred thousand points
+       a corner.
+     - high
+     - The mirror is switched off actively (its gate to VCC through an hv
+       device, the replica nodes shunted by CTL-gated lv NMOS), its gate
+       charge is cut for the wake, and current and wake are judged in the
+       bias bench with no tone.
+     - bias bench at every corner: transmit current and wake; the arm bench
+       within 40,000 points
+     - not built (transmit standby); finding 30 stays open with it
+   * - 38
+     - The model of blocks has no transmit state for the stages. Once
+       standby is built, the model would join the transmit switch to biased
+       stages and draw 21.5 mW where the transistors draw about 0.2 mW.
+     - medium
+     - With standby, the stage blocks are also fitted at CTL high, and the
+       transmit current comes from the bias bench.
+     - model bench: transmit S21 and supply current against the transistor
+       arm
+     - not built. Until standby is built, the transistor stages keep their
+       high-gain bias in transmit, as the model's do. {{TX_STATE}}
+   * - 39
+     - The band rows leave little room for drawing stage 2: peak 57.0 GHz
+       against 57 at ss_hot, least in-band S21 15.58 dB against 15, spread
+       2.85 dB against 3 at ff_cold. Lc2 resonates about 32 fF, so each
+       femtofarad at c4 beyond its 4 fF estimate moves that section by
+       about 1 GHz.
+     - medium
+     - Lc2, Lout, Lc1 and the match's plates are retuned on the extracted
+       stage 2.
+     - sp band rows at every corner with stage 2 extracted; ``make
+       crossings``
+     - not built (stage 2 is not drawn yet); the band rows stand as in
+       finding 25
+
+Checked in that reading with no finding: the bleed keeps the step, K and
+high-gain power (scratch runs of that reading); a standby with today's
+shunts leaves the cascode bases at VCC with no current and the switch bias
+untouched; a +10 dBm burst puts about 0.1 V peak on the unbiased Q1 base,
+too little to rectify; noise parameters do not depend on the load, so a cut
+at the interstage carries Lc1's and Q2's noise exactly when each block's
+noise is taken from at least four source admittances; the pending list
+agreed with the crossings record and the signoff run; the arm at ss_hot
+settles in low gain about 3 ns after the MODE edge, with a dip of about
+3 dB below its final gain near 2 ns, and in transmit by about 8 ns.
+
 Gain step budget
 ----------------
 
@@ -564,9 +699,10 @@ show negative resistance at ff_cold and K fell to -0.16. The output match's
 (ff_cold). Q4's base is then no longer an RF ground, and the high-gain S21
 at ss_hot falls to 10.5 dB, so the [[fault]] entry names hg_gain.
 
-Both sets below are from ``signoff sim signoff/varsel.toml sp model
---corner tt,ss_hot,ss_cold,ff_cold --samples 0``, the faulted set in a copy
-of the tree after ``git apply tests/faults/narrow_cascode_damping.patch``.
+The sp figures below are from ``signoff sim signoff/varsel.toml sp model
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0``, run before the model was
+built from blocks, the faulted set in a copy of the tree after ``git apply
+tests/faults/narrow_cascode_damping.patch``.
 varsel_trsw, varsel_lna1 and varsel_bias are extracted, and stage 2, the
 gain-mode cell and the coils are schematic.
 
@@ -582,21 +718,40 @@ gain_step_db  11.10      9.14       10.83          8.47
 hg_s22_db     -16.58     -6.89      -17.80         -9.45
 ============  =========  =========  =============  =============
 
-The model moves with it. These are model figures fitted to the transistor
-arm at each corner (the core extracted, the rest schematic). The model
-still follows the faulted transistors within 0.001 dB at 60 GHz, so the
-agreement rows cannot catch the fault, and hg_gain is the row that fails.
+The model of blocks moves with it, through stage 2's block. Both columns
+below are from ``signoff sim signoff/varsel.toml model --corner ss_hot
+--samples 0``, the faulted one in a copy of the tree after ``git apply
+tests/faults/narrow_cascode_damping.patch``, outside CI; varsel_trsw,
+varsel_lna1 and varsel_bias extracted, the rest schematic. The switch's and
+stage 1's block networks do not move. Stage 2's does, and its input, the
+load of stage 1's tone run, takes stage 1's fitted knee with it. The
+composition follows the faulted transistors within 0.05 dB at 60 GHz, so
+the agreement rows cannot catch the fault, and hg_gain is the row that
+fails.
 
-=========================  =========  =========  =============  =============
-Model figure               tt, clean  tt, fault  ss_hot, clean  ss_hot, fault
-=========================  =========  =========  =============  =============
-hg_gain_db                 22.42      16.88      17.76          10.47
-lg_gain_db                 11.32      7.74       6.93           2.00
-hg_p1db_dbm                -24.77     -22.09     -21.26         -15.70
-lg_p1db_dbm                -16.76     -15.58     -13.23         -11.57
-hg_gain_error_db           0.0004     0.0003     0.0004         0.0004
-lg_gain_error_db           0.0004     0.0003     0.0004         0.0004
-hg_band_error_db           0.055      0.010      0.013          0.016
-lg_band_error_db           0.097      0.017      0.019          0.056
-tx_isolation_db            17.60      17.68      16.78          16.67
-=========================  =========  =========  =============  =============
+=============================================  =============  =============
+Figure                                         ss_hot, clean  ss_hot, fault
+=============================================  =============  =============
+switch, block S21 at 60 GHz (dB)               -2.39          -2.39
+stage 1, block S21 at 60 GHz (dB)              4.96           4.96
+stage 2, high-gain block S21 at 60 GHz (dB)    6.99           2.32
+stage 2, low-gain block S21 at 60 GHz (dB)     -5.23          -9.60
+``s1_knee_hg_v`` (mV)                          75.9           264.9
+``s2h_knee_v`` (mV)                            120.4          117.9
+``hg_gain_db``, composed model                 17.79          10.43
+``lg_gain_db``, composed model                 6.90           2.01
+``hg_gain_error_db``                           0.035          0.041
+``stage2_hg_fit_error_db``                     0.023          0.030
+``hg_p1db_dbm``, composed model                -20.49         -16.58
+``hg_p1db_transistor_dbm``                     -21.27         -15.70
+``lg_p1db_dbm``, composed model                -13.40         -12.44
+``hg_nf_transistor_db``                        6.20           6.56
+=============================================  =============  =============
+
+The first fault, the drive switch gated by vbh, also reaches stage 2's
+block alone. The same bench at ff_cold on a patched copy leaves the switch
+and stage 1 as they were and takes stage 2's low-gain block S21 at 60 GHz
+from -4.63 to -11.84 dB and its high-gain S21 from 9.39 to 8.36 dB. That
+run then fails: stage 2's low-gain block, its drive cut, compresses 0.10 dB
+at most up to +2 dBm and expands at +6 dBm, so no knee is placed and the
+bench gives no composed figure. The fault is caught by gain_step.

@@ -607,8 +607,27 @@ bias-block emitter), at tt. The same deck with the stage-1 model as the
 load, or with 1 ohm in series with the stage-2 model, ran; the stage-2 model
 alone behind 50 ohm ran too, and its input admittance with a 50 ohm load is
 passive from 10 MHz to 300 GHz. The cause was not found. Each block's tone
-run is now loaded by the next block's fitted input admittance at 60 GHz as a
-shunt R with C or L, which is all that the 60 GHz knee reads.
+run was then loaded by the next block's fitted input admittance at 60 GHz as
+a shunt R with C or L, which missed the knee by 1 dB (next note).
+
+Linear load in the block tone runs
+----------------------------------
+
+With stage 1's tone run loaded by stage 2's fitted input admittance, the
+composed model's high-gain P1dB was 1.05 dB above the transistors' at
+ss_cold (-23.29 against -24.34 dBm, clean-clone signoff run of the model
+built from blocks), and 0.68 to 0.92 dB above at tt and ss_hot. The arm's
+own tone run at ss_cold, with the interstage probed, showed why: stage 1
+had compressed 0.54 dB at 16.9 mV on its base, while the linear load let it
+compress only 0.03 dB at 21.7 mV. Q3h's base draws more current as the
+interstage swings, so stage 2's input admittance rises with the level,
+which no linear load holds. Each block's tone run now drives the rest of the
+arm after its cut, the cuts joined again by 0 V sources, so the next block's
+own input loads it. Stage 1's high-gain sweep now runs from -32 to 0 dBm
+above its -50 dBm reference, in place of -20 to +4 dBm, to bracket its new
+knee and to reach past the expansion that a faulted stage 2 gives it. On a scratch copy of the ss_cold run the composed
+P1dB came to -24.28 dBm in high gain and -15.22 dBm in low gain, against
+-24.34 and -15.22 dBm from the transistors.
 
 Noise source of the block models
 --------------------------------

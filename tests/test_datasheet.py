@@ -33,6 +33,7 @@ def build_tree(build, values=None, report=None):
     for corner in CORNERS:
         (run / "spec" / "model" / corner).mkdir(parents=True)
         shutil.copy(CASES / "datasheet_model.log", run / "spec" / "model" / corner / "command.log")
+        shutil.copy(CASES / "datasheet_model_card.sp", run / "spec" / "model" / corner / "model_card.sp")
         for mode in ("hg", "lg"):
             shutil.copy(CASES / "touchstone_sp.txt", run / "spec" / "sp" / corner / f"sp_{mode}.txt")
     bias = (CASES / "datasheet_bias.log").read_text()
@@ -273,7 +274,7 @@ def test_write_tables_of_the_case_run(tmp_path):
     block = datasheet.write_tables(build, tmp_path / "out", CONFIGURATIONS)
     files = {path.name: path.read_text() for path in (tmp_path / "out").iterdir()}
     assert set(files) == {"spec_rows.rst", "spec_corners.rst", "bias.rst", "arm.rst", "low_gain.rst", "band.rst",
-                          "model.rst"}
+                          "model.rst", "model_card.rst"}
     assert "-16.48" in files["model.rst"] and "17.63" in files["model.rst"] and "0.0567" in files["model.rst"]
     # |6 - 7.5j| at 57 GHz and |7.2 + 3.1j| at 64 GHz
     assert "``lg_s21_57_db``      Low-gain S21 at 57 GHz" in files["band.rst"]
@@ -290,6 +291,42 @@ def test_write_tables_of_the_case_run(tmp_path):
     assert ("| Transmit-state isolation at 60 GHz, drawn switch | at least 15 dB | 19.23 dB | 17.52 dB | "
             "ss_hot | met | extracted (varsel_trsw) |") in block
     assert "| not measured | not measured | n/a |" in block
+
+
+def test_model_card_tables_give_each_parameter_in_its_unit(tmp_path):
+    build = tmp_path / "build"
+    build_tree(build)
+    datasheet.write_tables(build, tmp_path / "out", CONFIGURATIONS)
+    text = (tmp_path / "out" / "model_card.rst").read_text()
+    lines = text.splitlines()
+    # sw_l1_h=5.76097206e-11 H, s1_knee_hg_v=0.104807624 V, s2h_tau_s=2e-12 s, s1_21_f2 in GHz
+    assert any(line.startswith("``sw_l1_h``") and " pH " in line and line.split()[-3:] == ["57.61"] * 3
+               for line in lines), text
+    assert any(line.startswith("``s1_knee_hg_v``") and " mV " in line and line.split()[-1] == "104.8"
+               for line in lines)
+    assert any(line.startswith("``s2h_tau_s``") and " ps " in line and line.split()[-1] == "2" for line in lines)
+    assert sum(line.startswith(("tt", "ss_hot", "ff_cold")) and " Y21 " in line for line in lines) == 9
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".model arm varsel\n", ""), "does not begin with"),
+    (lambda text: text.replace("+ sw_r1_ohm=", "+ sw_r1_ohm ="), "line 5: not a parameter line"),
+    (lambda text: text.replace("+ sw_r1_ohm=1.50856739", "+ sw_r1_ohm=1.5o856739"), "sw_r1_ohm is not a number"),
+    (lambda text: text.replace("+ sw_r1_ohm=1.50856739", "+ sw_r1_ohm=nan"), "sw_r1_ohm is not finite"),
+    (lambda text: text + "+ sw_r1_ohm=2\n", "sw_r1_ohm is given twice"),
+    (lambda text: text.replace("+ sw_r1_ohm=1.50856739\n", ""), "no sw_r1_ohm"),
+    (lambda text: text + "+ s3_knee_v=0.1\n", "s3_knee_v has no place"),
+])
+def test_a_garbled_or_incomplete_model_card_fails(tmp_path, change, message):
+    build = tmp_path / "build"
+    run = build_tree(build)
+    path = run / "spec" / "model" / "ss_hot" / "model_card.sp"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.write_tables(build, tmp_path / "out", CONFIGURATIONS)
+    path.unlink()
+    with pytest.raises(DatasheetError, match="no model card"):
+        datasheet.write_tables(build, tmp_path / "out", CONFIGURATIONS)
 
 
 def test_readme_block_is_replaced_between_its_markers(tmp_path):

@@ -27,6 +27,22 @@ def test_garbled_or_missing_figures_fail():
         linearity.figures(linearity.SWEEP, "model tt: hg_p1db_dbm=-20\n")
 
 
+def test_a_truncated_summary_fails_and_the_command_log_gives_every_figure(tmp_path, monkeypatch):
+    with pytest.raises(runs.RunError, match="cannot read figure"):
+        linearity.figures(linearity.MODEL, "model tt: hg_p1db_dbm=-25.36, lg_rn_ohm=81.9 and 14 more\n")
+    run = runs.Run("signoff/varsel.toml", "model", "tt", "out")
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    with pytest.raises(runs.RunError, match="no bench output"):
+        linearity.command_figures(run)
+    run.folder.mkdir(parents=True)
+    (run.folder / "command.log").write_text("hg_p1db_dbm = -25.3576\nfitted s1: delay 0.25 ps\n"
+                                            "lg_p1db_dbm = -16.3766\n")
+    assert linearity.command_figures(run) == {"hg_p1db_dbm": -25.3576, "lg_p1db_dbm": -16.3766}
+    (run.folder / "command.log").write_text("hg_p1db_dbm = low\n")
+    with pytest.raises(runs.RunError, match="cannot read"):
+        linearity.command_figures(run)
+
+
 def test_record_gives_the_difference_and_flags_more_than_one_db():
     close = linearity.record(FULL, fitted(-20.7, -12.1), SWEEP, "netlists")
     assert "| high gain | -20.80 dBm | -20.70 dBm | -20.70 dBm | +0.10 dB | 0.31 dB |" in close

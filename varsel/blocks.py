@@ -130,33 +130,39 @@ def noise_deck(header, netlist, folder, vlogic, block, state):
 
 # TONE WITH THE NEXT BLOCK AS THE LOAD
 
-def tone_deck(header, netlist, folder, vlogic, block, state, levels, load_lines=()):
-    """A 60 GHz tone from 50 ohm into the block's input at each level, the load given by load_lines.
+def tone_deck(header, netlist, folder, vlogic, block, state, levels):
+    """A 60 GHz tone from 50 ohm into the block's input at each level, the rest of the arm after it as its load.
 
-    load_lines join the output node; without them the output sees 50 ohm, as RFOUT does.
+    Each cut after the block is joined again by a 0 V source, so the block
+    drives the next block's own input, whose admittance moves with the swing as
+    the transistors' does, and RFOUT sees 50 ohm. The cut nodes before the
+    block close in 50 ohm.
     """
-    source, load = block.ports
+    source = block.ports[0]
+    position = BLOCKS.index(block)
     lines = [f"VARSEL {block.name} 60 GHz tone at {len(levels)} levels, {state}",
              *fixture(state, vlogic, "none"), ".param amp=1m", "vin src 0 sin(0 {amp} 60e9)"]
     if block.blocked[0]:
         lines += ["rsource src s1 50", f"csource s1 {source} {BLOCK_F:g}"]
     else:
         lines.append(f"rsource src {source} 50")
-    for number, (_, node, blocked) in enumerate(nodes(), 1):
-        if node in (source, load):
+    for number, (owner, node, blocked) in enumerate(nodes(), 1):
+        if BLOCKS.index(owner) >= position:
             continue
         if blocked:
             lines += [f"cterm{number} {node} q{number} {BLOCK_F:g}", f"rterm{number} q{number} 0 50"]
         else:
             lines.append(f"rterm{number} {node} 0 50")
-    lines += list(load_lines) if load_lines else [f"rload {load} 0 50"]
+    for earlier, later in zip(BLOCKS[position:], BLOCKS[position + 1:]):
+        lines.append(f"vjoin_{later.name} {earlier.ports[1]} {later.ports[0]} dc 0")
+    lines.append(f"rload {BLOCKS[-1].ports[1]} 0 50")
     lines += circuit(header, netlist, folder)
     loop = [f"foreach level {' '.join(str(level) for level in levels)}",
             "  let amplitude = sqrt(8*50*1e-3*10^($level/10))",
             "  alterparam amp = $&amplitude",
             "  reset",
             f"  tran {STEP:g} {STOP:g} 0 {STEP:g}",
-            f"  wrdata {block.name}_tone_{state}_{{$level}}.txt v({source}) v({load}) i(vsup) v(iref)",
+            f"  wrdata {block.name}_tone_{state}_{{$level}}.txt v({source}) v({block.ports[1]}) i(vsup) v(iref)",
             "  destroy all",
             "end"]
     return lines + [".option method=trap"] + control(loop)
@@ -218,7 +224,11 @@ def tone_gain(folder, block, state, levels):
     source, load = block.ports
     inputs, gains = [], []
     for level in levels:
-        data = measure.read_wrdata(folder / f"{block.name}_tone_{state}_{level}.txt")
+        name = f"{block.name}_tone_{state}_{level}.txt"
+        data = measure.read_wrdata(folder / name)
+        for node in (source, load):
+            if f"v({node})" not in data:
+                raise measure.MeasureError(f"{name}: no vector v({node})")
         amplitude = [measure.tone_amplitude(data["time"], data[f"v({node})"], FREQUENCY, WINDOW, PERIODS)
                      for node in (source, load)]
         inputs.append(amplitude[0])

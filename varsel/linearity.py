@@ -3,6 +3,7 @@ from datetime import date
 
 from varsel import runs, sweeps
 from varsel.crossings import CrossingError, parse
+from varsel.datasheet import DatasheetError, read_post
 
 RECORD = runs.ROOT / "runs" / "linearity.md"
 SWEEP = runs.Run("sweeps/varsel_sweeps.toml", "linearity", "tt", "build/signoff/linearity_tt")
@@ -23,6 +24,18 @@ def figures(run, output):
         raise runs.RunError(f"{run.text}: {error}") from None
 
 
+def command_figures(run):
+    """Every figure of a command bench, from the log in its run folder.
+
+    signoff's own summary line names only the first few of the model bench's
+    figures and then says how many more there are.
+    """
+    try:
+        return read_post(run.folder / "command.log")
+    except DatasheetError as error:
+        raise runs.RunError(f"{run.text}: {error}") from None
+
+
 def stage1_table(by_corner):
     """Q2's least Vce at each knee and the interstage swing at -12 dBm, by corner and mode."""
     lines = ["| Corner | Mode | Input P1dB, transistors | Q2's least Vce at the knee | Interstage at -12 dBm |",
@@ -40,8 +53,9 @@ def record(full, fitted, sweep, netlist, by_corner=None):
         "",
         f"Made by `make linearity` (varsel/linearity.py) on {date.today().isoformat()}, at tt, with {netlist}.",
         f"The transistor arm ran through a full power sweep (`{SWEEP.text}`), and the model bench ran",
-        f"once (`{MODEL.text}`), as CI runs it. The model's P1dB is read from its own power sweep, and",
-        "its tanh knee was set from the few transistor levels that the model bench simulates.",
+        f"once (`{MODEL.text}`), as CI runs it. The model's P1dB is read from its own power sweep. It is",
+        "the composition of the block models, each block's knee fitted from its own tone run with the rest",
+        "of the arm after its cut as its load; no knee is read from the transistor arm.",
         "",
         "| Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep "
         "| Stage 1's compression at the full sweep's P1dB |",
@@ -84,7 +98,7 @@ def main():
     runs.simulate_all([SWEEP, MODEL, *KNEE_SWEEPS])
     outputs = {run: (runs.ROOT / run.out / runs.LOG).read_text() for run in (SWEEP, MODEL, *KNEE_SWEEPS)}
     full = figures(SWEEP, outputs[SWEEP])
-    fitted = figures(MODEL, outputs[MODEL])
+    fitted = command_figures(MODEL)
     by_corner = {"tt": full, **{run.corner: figures(run, outputs[run]) for run in KNEE_SWEEPS}}
     sweep = sweeps.read_power(SWEEP.folder / "linearity_levels.csv")
     netlist = runs.provenance(SWEEP).netlist

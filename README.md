@@ -111,8 +111,8 @@ The block benches are written by the model bench (benches/model.py) from
 the arm's own top netlist, cut at stage 1's base and at the interstage, so
 each block runs with the whole bias network, supply and estimates. Each gives
 S-parameters from 1 to 110 GHz, noise parameters at 60 GHz from nine source
-admittances and a 60 GHz tone sweep with the next block's fitted input as its
-load. The bench then composes the blocks and compares the composition with
+admittances and a 60 GHz tone sweep that drives the rest of the arm after the
+cut, so that each block sees the next block's own input. The bench then composes the blocks and compares the composition with
 the transistor arm: S21 and S11 at 60 GHz and across 57 to 64 GHz, NF, the
 input P1dB, and each block's own fit error. `make model` compiles the model
 with OpenVAF into build/model. `make linearity` runs the transistor arm
@@ -123,12 +123,12 @@ P1dB (runs/linearity.md).
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/drive_switch_on_wrong_bias.patch | the low-gain drive switch gated by Q3h's bias node (vbh) in place of Q3l's (vbl) | gain_step at ff_cold (sp bench) |
-| tests/faults/narrow_cascode_damping.patch | Q4's base damping a decade high (1.35 um for 13.5 um of rppd) | hg_gain at ss_hot (sp bench); moves the model's P1dB and gain |
+| tests/faults/drive_switch_on_wrong_bias.patch | the low-gain drive switch gated by Q3h's bias node (vbh) in place of Q3l's (vbl) | gain_step at ff_cold (sp bench); reaches stage 2's block alone |
+| tests/faults/narrow_cascode_damping.patch | Q4's base damping a decade high (1.35 um for 13.5 um of rppd) | hg_gain at ss_hot (sp bench); reaches stage 2's block alone and moves the composed model's gain |
 | tests/faults/joined_plate_returns.patch | the switch's Cres plate returns joined in the layout | LVS of varsel_trsw (core configuration) |
 
-The design review gives the second circuit fault's figures, clean and faulted,
-and says how the layout fault is caught.
+The design review gives each circuit fault's figures through the block
+models, clean and faulted, and says how the layout fault is caught.
 
 ## Drawn core
 
