@@ -474,7 +474,15 @@ Fourth round, after stage 2 was centred on the band
      - model_hg_gain and model_lg_gain on the composition; each block's fit
        error printed; the project rows model_hg_band, model_lg_band,
        model_hg_nf, model_hg_knee and model_lg_knee
-     - built. {{MODEL_STATE}}
+     - built. The locked rows read 0.035 to 0.122 dB in high gain
+       and 0.007 to 0.025 dB in low gain over the four corners. Each
+       block's own fit error is 0.006 to 0.079 dB in band. The composition
+       keeps S21 within 0.16 dB across the band in high gain and 0.31 dB in
+       low gain (ff_cold), NF within 0.011 dB, and each knee within 0.94 dB
+       of the transistors (high gain, ff_cold). Each block's knee is fitted
+       with the rest of the arm after its cut as its load; a linear load in
+       its place put the high-gain knee 1.05 dB off at ss_cold (Design
+       failures)
    * - 34
      - The low-gain knee is out of reach at ff_cold: -19.33 dBm from the
        transistor sweep, with the interstage at 0.80 V peak at -12 dBm and
@@ -491,7 +499,10 @@ Fourth round, after stage 2 was centred on the band
      - model lg_p1db at every corner; ``make linearity`` at ff_cold; the
        bias bench's Vce in both modes
      - the bleed is not built in this work. ``make linearity`` now sweeps
-       ff_cold too: {{LINEARITY_STATE}}
+       ff_cold too: -19.33 dBm in low gain, with the interstage at 0.797 V peak
+       at -12 dBm and Q2 at 0.456 V of Vce at the knee (the linearity
+       record). The model gives -19.59 dBm there, and the row stays on the
+       pending list
    * - 35
      - A circuit fault patched into a drawn leaf's layout alone stops at the
        layout-versus-schematic match that extraction runs first, so the
@@ -551,7 +562,10 @@ Fourth round, after stage 2 was centred on the band
      - model bench: transmit S21 and supply current against the transistor
        arm
      - not built. Until standby is built, the transistor stages keep their
-       high-gain bias in transmit, as the model's do. {{TX_STATE}}
+       high-gain bias in transmit, as the model's do. The composed model's transmit S21 is
+       within 0.12 dB of the transistors' at 60 GHz and within 0.16 dB
+       across the band at every corner. The transmit supply current is not
+       compared yet
    * - 39
      - The band rows leave little room for drawing stage 2: peak 57.0 GHz
        against 57 at ss_hot, least in-band S21 15.58 dB against 15, spread

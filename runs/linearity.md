@@ -2,19 +2,20 @@
 
 Made by `make linearity` (varsel/linearity.py) on 2026-12-24, at tt, with varsel_trsw, varsel_lna1, varsel_bias extracted (capacitance), the rest schematic (varsel_lna2, varsel_gainmode, varsel_coil).
 The transistor arm ran through a full power sweep (`signoff sim sweeps/varsel_sweeps.toml linearity --corner tt --samples 0 --out build/signoff/linearity_tt`), and the model bench ran
-once (`signoff sim signoff/varsel.toml model --corner tt --samples 0 --out build/signoff/linearity_model_tt`), as CI runs it. The model's P1dB is read from its own power sweep, and
-its tanh knee was set from the few transistor levels that the model bench simulates.
+once (`signoff sim signoff/varsel.toml model --corner tt --samples 0 --out build/signoff/linearity_model_tt`), as CI runs it. The model's P1dB is read from its own power sweep. It is
+the composition of the block models, each block's knee fitted from its own tone run with the rest
+of the arm after its cut as its load; no knee is read from the transistor arm.
 
 | Mode | Transistors, full sweep | Transistors, model bench levels | Model | Model less full sweep | Stage 1's compression at the full sweep's P1dB |
 |---|---|---|---|---|---|
-| high gain | -24.74 dBm | -24.79 dBm | -24.77 dBm | -0.04 dB | 0.27 dB |
-| low gain | -16.76 dBm | -16.76 dBm | -16.76 dBm | +0.00 dB | 0.19 dB |
+| high gain | -24.74 dBm | -24.79 dBm | -25.36 dBm | -0.62 dB | 0.27 dB |
+| low gain | -16.76 dBm | -16.76 dBm | -16.38 dBm | +0.38 dB | 0.19 dB |
 
 The model's input P1dB is within 1 dB of the full sweep's in both modes.
 
 ## Stage 1 at the knee
 
-Q2's least Vce is read over the DFT window at the sweep level nearest each knee. The interstage is the tone amplitude at stage 1's collector with -12 dBm into the arm. The slow corners ran as `signoff sim sweeps/varsel_sweeps.toml linearity --corner ss_hot --samples 0 --out build/signoff/linearity_ss_hot` and the same at ss_cold.
+Q2's least Vce is read over the DFT window at the sweep level nearest each knee. The interstage is the tone amplitude at stage 1's collector with -12 dBm into the arm. The other corners ran as `signoff sim sweeps/varsel_sweeps.toml linearity --corner ss_hot --samples 0 --out build/signoff/linearity_ss_hot` and the same at ss_cold and ff_cold.
 
 | Corner | Mode | Input P1dB, transistors | Q2's least Vce at the knee | Interstage at -12 dBm |
 |---|---|---|---|---|
@@ -24,6 +25,8 @@ Q2's least Vce is read over the DFT window at the sweep level nearest each knee.
 | ss_hot | low gain | -13.23 dBm | 0.574 V | 0.394 V peak |
 | ss_cold | high gain | -24.25 dBm | 0.797 V | 0.375 V peak |
 | ss_cold | low gain | -15.21 dBm | 0.559 V | 0.502 V peak |
+| ff_cold | high gain | -26.17 dBm | 0.707 V | 0.512 V peak |
+| ff_cold | low gain | -19.33 dBm | 0.456 V | 0.797 V peak |
 
 ## Full sweep
 
