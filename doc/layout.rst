@@ -84,9 +84,9 @@ row, y across it.
      - 3.0 um beyond the bottom plate, ending in the ret pin
      - 280 Via4
 
-layout/estimates.py measures every part of this table from the polygons of
-build/gds/varsel_trsw.gds (see Estimates from the drawing below), so a
-change to the drawing moves the estimates.
+The switch's reader in layout/drawn.py measures every part of this table
+from the polygons of build/gds/varsel_trsw.gds (see Estimates from the
+drawing below), so a change to the drawing moves the estimates.
 
 Results
 -------
@@ -170,6 +170,12 @@ cas2 and vcc are not drawn and keep their planned geometry from
 layout/geometry.toml. A drawn leaf without a reader stops the script, so
 the plan never stands in for a drawn part. The generated file's header
 names the source of every part.
+
+The script is in three files. layout/physics.py holds the kit data and the
+models of bars, vias, MIM plates and facing capacitance with its fringe.
+layout/drawn.py holds the reader of each drawn leaf and of the extracted
+coupling. layout/estimates.py builds the estimates from them and writes the
+netlist.
 
 The figures below are estimates of the drawn switch, as written into
 cells/varsel_estimates.sp.
