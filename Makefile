@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
-LEAVES := varsel_trsw varsel_lna1 varsel_bias
+LEAVES := varsel_trsw varsel_lna1 varsel_bias varsel_gainmode
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -47,6 +47,7 @@ layout-plot: layout
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_trsw.gds doc/plots/varsel_trsw_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_lna1.gds doc/plots/varsel_lna1_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_bias.gds doc/plots/varsel_bias_layout.png
+	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_gainmode.gds doc/plots/varsel_gainmode_layout.png
 
 # The benches extract the drawn leaves from build/gds, so every target that
 # simulates the arm draws the layout first.

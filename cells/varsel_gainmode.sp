@@ -13,6 +13,4 @@ xmnl vb3l mode gnd gnd sg13_lv_nmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8
 * 0.95 V that vb3l gives at ss_hot
 xmnh vb3h vb3l gnd gnd sg13_lv_nmos w=14.35u l=0.13u ng=7 as=3.034p ad=3.034p ps=19.36u pd=19.36u
 
-* WIRE LOAD
-cwmode mode gnd 3f
 .ends varsel_gainmode

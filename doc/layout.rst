@@ -1,8 +1,8 @@
 Drawn core
 ==========
 
-The T/R switch varsel_trsw, the first cascode stage varsel_lna1 and the
-bias mirror varsel_bias are drawn. layout/core.py draws each leaf with gdstk into
+The T/R switch varsel_trsw, the first cascode stage varsel_lna1, the
+bias mirror varsel_bias and the gain-mode cell varsel_gainmode are drawn. layout/core.py draws each leaf with gdstk into
 build/gds/CELL.gds, from device cells that layout/devices.py takes from the
 kit's PCells in KLayout (``make layout`` runs both). Every port is labelled
 on metal in the top cell.
@@ -417,3 +417,84 @@ Gain step sigma at ss_hot (dB)      0.665             0.680             0.698
 The worst gain step is sample 16 in all three. The gain_step_mismatch row
 (at least 8 dB) is met on the extracted block, but its margin depends on
 which draw lands on which device, and the reversed schematic misses it.
+
+Gain-mode cell
+--------------
+
+.. image:: plots/varsel_gainmode_layout.png
+
+varsel_gainmode is 10.4 um by 10.3 um (107 um2). xmnl (one gate of 3.9 um)
+stands to the left of xmnh (seven gates of 2.05 um), both sg13_lv_nmos
+PCells with the bottoms of their active on one line. Every source strip
+falls on Metal2 to a 3.0 um Metal2 ground bus under the pair, and the
+substrate tie (Activ and pSD, 1.6 um by 9.4 um, 75 contacts) lies under that
+bus, joined to it by a Via1 array. The farthest N+ is the top of xmnl, 6.1 um
+from the tie (LU.b asks for 20 um).
+
+xmnh's drain strips rise on Metal2 to the vb3h bus above it. Its gates are
+joined by a contacted poly bar over the drain end of the active, and the
+Metal1 of that bar runs left into xmnl's drain strip, which is vb3l. xmnl's
+drain rises on Metal2 to the vb3l bus, and its gate is contacted above the
+active and reached from the mode pin on Metal1.
+
+The lines are sized for the kit's average DC current densities (1 mA/um on
+Metal1, 2 mA/um on Metal2, 0.4 mA a via, from the kit's technology LEF),
+with xmnl sinking about 0.6 mA and xmnh about 1.3 mA:
+
+- Every strip has Metal1 and Metal2 over its whole length, 0.21 um wide,
+  with a Via1 every 0.41 um (5 on xmnh's strips, 9 on xmnl's). Beyond the
+  active, where no strip of the other net lies beside it, the Metal2 widens
+  to 0.5 um. A strip of xmnh carries at most 2/7 of 1.3 mA (0.37 mA).
+- xmnl's two strips, which carry the whole 0.6 mA, are widened by 0.2 um
+  outward beyond the active, to 0.41 um of Metal1 and Metal2.
+- The vb3h bus is 2.0 um wide, the vb3l bus 1.0 um and the ground bus
+  3.0 um.
+
+======  =========  ===================================
+Port    Layer      Place
+======  =========  ===================================
+mode    Metal1     left edge, at the level of xmnl's gate
+vb3l    Metal2     left end of the vb3l bus
+vb3h    Metal2     right end of the vb3h bus
+gnd     Metal2     right end of the ground bus
+======  =========  ===================================
+
+The schematic's 3 fF wire load on mode is removed, since the leaf is now
+extracted.
+
+Results
+~~~~~~~
+
+=============================  ==================================================
+Check                          Result
+=============================  ==================================================
+DRC, kit deck                  no violation
+LVS                            match, 2 devices and 4 ports
+Extraction                     9.29 fF of wiring capacitance
+LU.b and wide-line spacing     no violation (``make kit-rules``)
+=============================  ==================================================
+
+DRC, LVS and extraction are from ``signoff run signoff/varsel_core.toml
+--only drc,lvs,pex``. The extraction
+(build/signoff/varsel_core/netlists/varsel_gainmode.spice) puts 4.8 fF on vb3h, 3.2 fF on vb3l and 0.6 fF on mode to gnd, and 0.5 fF
+between vb3h and vb3l. It lists xmnh as its seven 2.05 um gates.
+
+The benches with the extracted cell, against the same benches with the
+gain-mode cell's schematic (``signoff sim signoff/varsel.toml BENCH --corner
+CORNER --samples 0``, the other drawn leaves extracted in both):
+
+=====================================  ==============  ==============
+Figure                                 Schematic       Extracted
+=====================================  ==============  ==============
+bias tt, hg_power_mw                   21.496          21.496
+bias tt, lg_power_mw                   20.61           20.61
+bias tt, lg_stage2_ma                  2.5978          2.5978
+bias tt, lg_vce_min_v                  0.8324          0.8324
+arm ss_hot, hg_gain_db                 17.679          17.679
+arm ss_hot, lg_gain_db                 6.7343          6.7339
+arm ss_hot, mode_settle_ns             3.0638          3.0696
+arm ss_hot, mode_ring_peak_mv          0.0674          0.0671
+=====================================  ==============  ==============
+
+Every other figure of both benches agrees to the digits printed. The
+largest move is the settling after the MODE edge, 0.2% slower.

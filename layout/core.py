@@ -655,7 +655,106 @@ def draw_bias(devices):
     return cell
 
 
-LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1, "varsel_bias": draw_bias}
+# VARSEL_GAINMODE
+
+# Both PCells share y = 0 at the bottom of the active, xmnl to the left of xmnh.
+MNL_X = -2.0
+MNH_FINGER = 2.05          # 14.35 um over 7 gates
+MNL_FINGER = 3.9
+MNH_STRIPS = 8
+MNL_OUTWARD = 0.2          # xmnl's two strips widened beyond the active for its 0.6 mA
+GM_STRIP = 0.21
+GM_FAN = 0.5               # strip Metal2 beyond the active, where no strip of the other net lies beside it
+GM_FAN_GAP = 0.3
+GM_VIA_PITCH = 0.41
+
+# Buses on Metal2, widths for the kit's 2 mA/um
+VB3H_BUS = (3.3, 5.3)
+VB3L_BUS = (4.8, 5.8)
+GND_BUS = (-4.5, -1.5)
+GM_TIE = (-3.8, -2.2)      # Activ of the substrate tie under the ground bus
+GM_LEFT = MNL_X - 3.0
+GM_RIGHT = 5.4
+
+
+def draw_gainmode(devices):
+    cell = gdstk.Cell("varsel_gainmode")
+    draw = Drawing(cell)
+
+    # DEVICES
+    draw.place(devices["gainmode_mnl"], MNL_X, 0)
+    draw.place(devices["gainmode_mnh"], 0, 0)
+
+    def strip(xc, height, left, right, bottom, top):
+        """Metal1 and Metal2 over a whole strip, a Via1 column, Metal2 on to a bus."""
+        draw.metal(1, xc - left, 0, xc + right, height)
+        draw.metal(2, xc - left, min(bottom, 0), xc + right, max(top, height))
+        for via in range(int((height - 0.17 + 0.22) / GM_VIA_PITCH)):
+            y = 0.085 + via * GM_VIA_PITCH
+            draw.rect(VIA[1], xc - 0.095, y, xc + 0.095, y + 0.19)
+
+    # XMNH: EVEN STRIPS TO GND BELOW, ODD STRIPS TO VB3H ABOVE
+    half = GM_STRIP / 2
+    for index in range(MNH_STRIPS):
+        xc = STRIP_X + index * STRIP_PITCH
+        if index % 2:
+            strip(xc, MNH_FINGER, half, half, 0, VB3H_BUS[1])
+            draw.metal(2, xc - GM_FAN / 2, MNH_FINGER + GM_FAN_GAP, xc + GM_FAN / 2, VB3H_BUS[1])
+        else:
+            strip(xc, MNH_FINGER, half, half, GND_BUS[1], MNH_FINGER)
+            draw.metal(2, xc - GM_FAN / 2, GND_BUS[1], xc + GM_FAN / 2, -GM_FAN_GAP)
+    draw.metal(2, STRIP_X + STRIP_PITCH - GM_FAN / 2, VB3H_BUS[0], GM_RIGHT, VB3H_BUS[1])
+    draw.pin(2, "vb3h", GM_RIGHT - 1.0, VB3H_BUS[0], GM_RIGHT, VB3H_BUS[1])
+
+    # XMNL: LEFT STRIP TO GND, RIGHT STRIP TO VB3L
+    source_x = MNL_X + STRIP_X
+    drain_x = source_x + STRIP_PITCH
+    strip(source_x, MNL_FINGER, half + MNL_OUTWARD, half, GND_BUS[1], MNL_FINGER)
+    strip(drain_x, MNL_FINGER, half, half + MNL_OUTWARD, 0, VB3L_BUS[1])
+    draw.metal(2, GM_LEFT, VB3L_BUS[0], drain_x + half + MNL_OUTWARD, VB3L_BUS[1])
+    draw.pin(2, "vb3l", GM_LEFT, VB3L_BUS[0], GM_LEFT + 1.0, VB3L_BUS[1])
+
+    # GATES
+    # Each gate row is joined by a contacted poly bar over the far end of the active.
+    def gate_bar(x0, height, gates):
+        bottom = height + 0.18
+        first = x0 + GATE_X
+        last = first + (gates - 1) * STRIP_PITCH + GATE_LENGTH
+        draw.rect(GATPOLY, first - 0.09, bottom, last + 0.09, bottom + 0.30)
+        for gate in range(gates):
+            xc = first + GATE_LENGTH / 2 + gate * STRIP_PITCH
+            draw.rect(CONT, xc - 0.08, bottom + 0.07, xc + 0.08, bottom + 0.23)
+        return first - 0.095, bottom + 0.02, last + 0.095, bottom + 0.28
+
+    # xmnh's gate bar runs left on Metal1 into xmnl's drain strip, which is vb3l.
+    x0, y0, x1, y1 = gate_bar(0, MNH_FINGER, 7)
+    draw.metal(1, drain_x, y0, x1, y1)
+
+    # MODE from the left edge to xmnl's gate
+    x0, y0, x1, y1 = gate_bar(MNL_X, MNL_FINGER, 1)
+    draw.metal(1, GM_LEFT, y0, x1, y1)
+    draw.metal(1, GM_LEFT, y0 - 0.5, GM_LEFT + 1.0, y1)
+    draw.pin(1, "mode", GM_LEFT, y0 - 0.5, GM_LEFT + 1.0, y1)
+
+    # GROUND BUS OVER THE SUBSTRATE TIE
+    draw.metal(2, GM_LEFT, GND_BUS[0], GM_RIGHT, GND_BUS[1])
+    tie_left, tie_right = GM_LEFT + 0.5, GM_RIGHT - 0.5
+    draw.rect(ACTIV, tie_left, GM_TIE[0], tie_right, GM_TIE[1])
+    draw.rect(PSD, tie_left - 0.2, GM_TIE[0] - 0.2, tie_right + 0.2, GM_TIE[1] + 0.2)
+    for column in range(int((tie_right - tie_left - 0.14) / 0.36)):
+        x = tie_left + 0.12 + column * 0.36
+        for row in range(3):
+            y = GM_TIE[0] + 0.26 + row * 0.42
+            draw.rect(CONT, x, y, x + 0.16, y + 0.16)
+    draw.metal(1, tie_left, GM_TIE[0], tie_right, GM_TIE[1])
+    draw.vias(1, tie_left, GM_TIE[0], tie_right, GM_TIE[1])
+    draw.pin(2, "gnd", GM_RIGHT - 1.0, GND_BUS[0], GM_RIGHT, GND_BUS[1])
+
+    return cell
+
+
+LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1, "varsel_bias": draw_bias,
+          "varsel_gainmode": draw_gainmode}
 
 
 def main(argv=None):

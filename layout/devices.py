@@ -30,6 +30,8 @@ DEVICES = [
     ("bias_rcas2", "rppd", {"w": "0.5u", "l": "4.6u", "b": "0"}),
     ("bias_cb", "cmim", {"w": "20u", "l": "20u"}),
     ("bias_cbal", "cmim", {"w": "4.5u", "l": "4.5u"}),
+    ("gainmode_mnl", "nmos", {"w": "3.9u", "l": "0.13u", "ng": "1"}),
+    ("gainmode_mnh", "nmos", {"w": "14.35u", "l": "0.13u", "ng": "7"}),
 ]
 
 
