@@ -29,7 +29,7 @@ The table below is the datasheet's (doc/datasheet.rst). It is written by
 names those runs. The committed table is from the `make test` of `.ci/run`
 on a clean clone (`make datasheet-tables DATASHEET_BUILD=` that clone's
 build folder). In the arm's configuration the drawn core (varsel_trsw,
-varsel_lna1, varsel_bias) is simulated from Magic's capacitance extraction,
+varsel_lna1, varsel_bias, varsel_gainmode) is simulated from Magic's capacitance extraction,
 the rest of the arm from its schematics, with the parasitic estimates read
 from the drawn GDS. Typical is the value at tt, or the spread over the
 mismatch samples at tt. Worst is the value nearest a limit over the corners
@@ -137,10 +137,11 @@ models, clean and faulted, and says how the layout fault is caught.
 
 ## Drawn core
 
-The T/R switch, the first cascode stage and the bias mirror are drawn by
-layout/core.py with gdstk on the kit's PCells, and each is clean in DRC and
-LVS. The switch is 104.7 um by 59.6 um, stage 1 56.6 um by 46.2 um and the
-bias block 153.5 um by 64.3 um. The drawn-core note gives the drawn return
+The T/R switch, the first cascode stage, the bias mirror and the gain-mode
+cell are drawn by layout/core.py with gdstk on the kit's PCells, and each is
+clean in DRC and LVS. The switch is 104.7 um by 59.6 um, stage 1 56.6 um by
+46.2 um, the bias block 153.5 um by 64.3 um and the gain-mode cell 10.4 um
+by 10.3 um. The drawn-core note gives the drawn return
 path, the extracted couplings and the estimates read from the drawing.
 layout/kit_rules.py measures LU.b and the wide-line spacing rules on every
 drawn leaf.
