@@ -577,8 +577,10 @@ Fourth round, after stage 2 was centred on the band
        stage 2.
      - sp band rows at every corner with stage 2 extracted; ``make
        crossings``
-     - not built (stage 2 is not drawn yet); the band rows stand as in
-       finding 25
+     - not built: stage 2 is not drawn yet, and the band rows stand as
+       in finding 25. The gain-mode cell is drawn and extracted (section
+       Gain-mode cell of Drawn core), with no change in the bias bench at
+       tt or the arm bench at ss_hot beyond 0.2%
 
 Checked in that reading with no finding: the bleed keeps the step, K and
 high-gain power (scratch runs of that reading); a standby with today's

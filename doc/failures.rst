@@ -628,7 +628,7 @@ above its -50 dBm reference, in place of -20 to +4 dBm, to bracket its new
 knee and to reach past the expansion that a faulted stage 2 gives it. On a scratch copy of the ss_cold run the composed
 P1dB came to -24.28 dBm in high gain and -15.22 dBm in low gain, against
 -24.34 and -15.22 dBm from the transistors. The clean-clone signoff run
-then gave high-gain knee errors of 0.57, 0.78, 0.06 and 0.94 dB at tt,
+with the gain-mode cell still schematic then gave high-gain knee errors of 0.57, 0.78, 0.06 and 0.94 dB at tt,
 ss_hot, ss_cold and ff_cold, against 0.68, 0.92, 1.05 and 0.07 dB with the
 linear load. What is left comes from the tanh, matched at each block's
 1 dB point: loaded by stage 2, stage 1 compresses early and levels off at
