@@ -7,8 +7,8 @@ lgrid vgrid vcc 200p
 iref 0 iref 100u
 rref iref 0 1meg
 
-* CONTROLS, MODE FALLS AT 4 NS
-vmode modesrc 0 pwl(0 {vlogic} 4n {vlogic} 4.05n 0)
+* CONTROLS, MODE FALLS AT 4 NS AND RISES AT 40 NS
+vmode modesrc 0 pwl(0 {vlogic} 4n {vlogic} 4.05n 0 40n 0 40.05n {vlogic})
 rmode modesrc mode 1k
 vctl ctlsrc 0 0
 rctl ctlsrc ctl 1k
@@ -27,7 +27,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save vsrc iref xdut.c2 xdut.c4 xdut.e1 xdut.e2 xdut.xlna1.mid xdut.xlna2.mid xdut.xlna2.el vsup#branch @r.xdut.xlc1.rloss[i] @r.xdut.xlc2.rloss[i]
-tran 5p 40n 0 5p
+save @q.xdut.xlna2.xq3ha.qnpn13g2[ic] @q.xdut.xlna2.xq3hb.qnpn13g2[ic] @q.xdut.xlna2.xq3hc.qnpn13g2[ic] @q.xdut.xlna2.xqbl.qnpn13g2[ic]
+save xdut.vb3h xdut.vb3l
+tran 5p 80n 0 5p
 let psupply = -i(vsup)*v(vsrc)
 let piref = 100u*v(iref)
 let istage1 = @r.xdut.xlc1.rloss[i]
@@ -37,6 +39,10 @@ let vce2 = v(xdut.c2)-v(xdut.xlna1.mid)
 let vce3h = v(xdut.xlna2.mid)-v(xdut.e2)
 let vce3l = v(xdut.xlna2.mid)-v(xdut.xlna2.el)
 let vce4 = v(xdut.c4)-v(xdut.xlna2.mid)
-wrdata bias.txt psupply piref istage1 istage2 vce1 vce2 vce3h vce3l vce4
+let iq3h = @q.xdut.xlna2.xq3ha.qnpn13g2[ic]+@q.xdut.xlna2.xq3hb.qnpn13g2[ic]+@q.xdut.xlna2.xq3hc.qnpn13g2[ic]
+let ibleed = @q.xdut.xlna2.xqbl.qnpn13g2[ic]
+let vb3h = v(xdut.vb3h)
+let vb3l = v(xdut.vb3l)
+wrdata bias.txt psupply piref istage1 istage2 vce1 vce2 vce3h vce3l vce4 iq3h ibleed vb3h vb3l
 .endc
 .end

@@ -26,6 +26,11 @@ xrdeg el e2 gnd rppd w=4u l=0.56u
 * for a 300 ohm feed, so Q3l runs 1 to 4% low in low gain.
 xrbh vbh bh gnd rppd w=1u l=3.7u
 xrbl vbl bl gnd rppd w=1u l=3.7u
+* About 38 kohm to ground holds Q3l's base about 25 mV under vbl in a fixed
+* ratio, whatever beta is, so Q3l runs about 2.0 mA and keeps the 30 mV of
+* Vce that the bleed costs through Q4's Vbe. A larger base feed would drop
+* least at the cold corners, where Q3l needs the room.
+xrgl bl gnd gnd rppd w=0.5u l=70u
 
 * LOW-GAIN DRIVE
 * In low gain vbl (about 1 V) turns the switch on, and the interstage drives
@@ -46,6 +51,16 @@ xrdrv swo drv gnd rppd w=6u l=0.5u
 * transmit tone was still drifting 12 ns after the edge.
 xrswo swo gnd gnd rppd w=0.5u l=3.5u
 xcblk drv bl cap_cmim w=9u l=9u
+
+* LOW-GAIN BLEED
+* Q3l's replica four times over, fed from vbl, sinks about 1.75 mA from mid
+* in low gain, so Q4 no longer cuts off on the idle Q3h's feedthrough. That
+* is 1.3 mA on top of the 0.5 mA that Q3l's divider takes off, so Q4 carries
+* about 3.8 mA. In high gain vbl sits near 0.1 V and the bleed is off.
+xqbl mid bbl ebl gnd npn13G2 Nx=4
+xrbbl vbl bbl gnd rppd w=2u l=3.19u
+* the replica's ballast widened by 9%, since the divider pulls vbl down
+xrebl ebl gnd gnd rppd w=2.95u l=0.585u
 
 * Q4, SHARED CASCODE
 xq4a c4 vcas mid gnd npn13G2 Nx=2

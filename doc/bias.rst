@@ -80,6 +80,41 @@ In 40 ns runs of the bias deck (schematic, before drawing) the stage currents ar
 final values 4 ns after the edge at every corner. The bias bench reads low
 gain from 39 to 40 ns, 35 ns after the edge.
 
+MODE rises again at 40 ns, and the bench reads how fast high gain returns.
+The return is judged against the high-gain window before the falling edge.
+Stage 2's current and Q3h's current must come within 2% of it, vb3h and
+vb3l within 2% of their step, and the bleed under 2% of its low-gain
+current. A record that ends outside any of these bands fails, and each
+settled window must agree between its halves within 0.2%.
+
+Low-gain bleed
+--------------
+
+In low gain Q4 carries Q3l's current and a bleed of about 1.75 mA from its
+emitter node (mid), so Q4 no longer cuts off on the idle Q3h's feedthrough.
+The bleed is Q3l's replica four times over, fed from vbl, with its ballast
+widened by 9%. vbl sits near 0.1 V in high gain, so the bleed is off and
+high-gain power is unchanged. A 38 kohm rppd from Q3l's base to ground holds
+that base about 25 mV under vbl, so Q3l runs about 2.0 mA and keeps the Vce
+that the bleed's current costs through Q4's Vbe.
+
+The bias bench without mismatch samples (``signoff sim signoff/varsel.toml
+bias --corner C --samples 0``, drawn leaves extracted, stage 2 schematic):
+
+=======================  ======  ======  =======  =======
+Figure                   tt      ss_hot  ss_cold  ff_cold
+=======================  ======  ======  =======  =======
+lg_power_mw              23.08   21.44   21.70    24.53
+lg_stage2_ma             3.83    3.75    3.79     3.82
+lg_bleed_ma              1.77    1.73    1.75     1.78
+lg_vce_q3l_v             0.991   0.891   0.830    1.086
+lg_vce_q4_v              0.842   0.836   0.894    0.856
+rise_stage2_settle_ns    1.92    1.98    9.21     2.93
+rise_q3h_settle_ns       1.92    1.98    9.22     2.93
+rise_bleed_off_ns        0.22    0.40    0.31     0.14
+rise_vb3l_settle_ns      1.26    2.15    1.95     0.91
+=======================  ======  ======  =======  =======
+
 Results
 -------
 

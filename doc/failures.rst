@@ -501,6 +501,41 @@ The row stays unmet and listed. A knee at -12 dBm needs a low-gain S21 that
 moves less over the corners than the high-gain one, or more output current
 in low gain with Q4's headroom back.
 
+Low-gain bleed and Q3l's headroom: tries that were not kept
+-----------------------------------------------------------
+
+The bleed into mid (Q3l's replica copied from vbl) costs Q3l about 30 mV
+of Vce, because Q4's Vbe and its base feed's drop rise with the extra
+current. With an Nx 3 copy alone (1.32 mA at tt) the bias bench gave Q3l
+0.799 V in low gain at ss_cold against 0.827 V before (``signoff sim
+signoff/varsel.toml bias --corner ss_cold --samples 0``, drawn leaves
+extracted, stage 2 schematic). Q3l's emitter sits one Vbe under its base,
+and the base follows vbl, so Rdeg alone moves that emitter by only the
+change in Vbe. The tries below were judged by operating points of the bias
+deck on scratch copies and by the model bench at ss_cold.
+
+- Q3l's base feed raised from 1 to about 4.3 kohm. Q3l gained only 14 mV
+  at ss_cold, because beta is highest there and the base current smallest,
+  and its current fell by 6% at ss_cold but 9% at ss_hot.
+- A 54 kohm rppd from Q3l's base to ground beside the 1 kohm feed, with the
+  Nx 3 bleed. Q3l kept 0.828 V at ss_cold (operating point) at 2.2 mA, but
+  Q4 then carried 3.5 mA in low gain instead of 3.85 mA, and the model's
+  lg_p1db read -13.03 dBm at ss_cold (transistors -12.70 dBm), short of
+  -12.72 dBm.
+- A 38 kohm divider with an Nx 4 bleed of 1.75 mA (Q4 at 3.78 mA). Q3l
+  kept 0.831 V at ss_cold, and the model read -12.79 dBm at ss_cold
+  (transistors -12.42 dBm).
+
+- A 38 kohm divider with an Nx 4 bleed of 1.95 mA (Q4 at 4.0 mA, Q3l at
+  0.826 V at ss_cold). The model bench stopped at ss_cold: ngspice's step
+  fell below its floor at Q4 in stage 2's high-gain tone run at -6 dBm, so
+  the bench gave no figure.
+
+Kept: the 38 kohm divider with the Nx 4 bleed of 1.75 mA. The knee follows
+Q4's low-gain current more than Q3l's, so the bleed gives back the current
+that the divider takes from Q3l. The model's lg_p1db at ss_cold stays
+0.07 dB short of -12.72 dBm.
+
 Output match: tries that were not kept
 --------------------------------------
 

@@ -249,29 +249,56 @@ def settle_ns(before, after, tau, band=0.05):
 # BIAS
 
 HG_BIAS = {"psupply": 20e-3, "piref": 0.15e-3, "istage1": 4.4e-3, "istage2": 2.9e-3,
-           "vce1": 0.9, "vce2": 1.0, "vce3h": 0.8, "vce3l": 0.5, "vce4": 0.95}
+           "vce1": 0.9, "vce2": 1.0, "vce3h": 0.8, "vce3l": 0.5, "vce4": 0.95,
+           "iq3h": 2.8e-3, "ibleed": 0.0, "vb3h": 0.85, "vb3l": 0.08}
 LG_BIAS = {"psupply": 14e-3, "piref": 0.16e-3, "istage1": 4.3e-3, "istage2": 1.2e-3,
-           "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1}
+           "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1,
+           "iq3h": 0.0, "ibleed": 1.3e-3, "vb3h": 0.07, "vb3l": 0.98}
+RISE_EDGE = 40e-9
+# each column returns to its high-gain value with a time constant of its own
+RISE_TAU = {"istage2": 1.0e-9, "iq3h": 1.5e-9, "ibleed": 0.2e-9, "vb3h": 0.8e-9, "vb3l": 0.4e-9}
 
 
-def bias_columns(stop=40e-9):
-    """Constant values in 3 to 4 ns and 39 to 40 ns, half a step wider, others elsewhere."""
+def bias_columns(stop=80e-9, stuck=None, moving=None):
+    """Constant values in 3 to 4 ns and 39 to 40 ns, half a step wider, others elsewhere.
+
+    After the rising edge at 40 ns every column returns exponentially to its
+    high-gain value; the one named stuck stops 5% short of it. The one named
+    moving rises by 1% across the low-gain window.
+    """
     time = np.arange(round(stop / 5e-12) + 1) * 5e-12
     margin = 2.5e-12
     high = (time >= 3e-9 - margin) & (time <= 4e-9 + margin)
-    low = time >= 39e-9 - margin
+    low = (time >= 39e-9 - margin) & (time <= RISE_EDGE)
+    after = time > RISE_EDGE
     columns = {"time": time}
     for name in HG_BIAS:
         elsewhere = 1.3 * HG_BIAS[name] * (1 + time / 40e-9)
-        columns[name] = np.where(high, HG_BIAS[name], np.where(low, LG_BIAS[name], elsewhere))
+        final = HG_BIAS[name] * (1.05 if name == stuck else 1.0)
+        tau = RISE_TAU.get(name, 0.5e-9)
+        rise = final + (LG_BIAS[name] - final) * np.exp(-np.clip(time - RISE_EDGE, 0, None) / tau)
+        low_value = LG_BIAS[name] * (1 + (0.01 * (time - 39e-9) / 1e-9 if name == moving else 0))
+        columns[name] = np.where(high, HG_BIAS[name], np.where(low, low_value, np.where(after, rise, elsewhere)))
     return columns
 
 
-def write_bias(folder, garble=None, stop=40e-9):
-    write_wrdata(folder / "bias.txt", bias_columns(stop))
+def rise_settle_ns(name, band):
+    return RISE_TAU[name] * math.log(abs(LG_BIAS[name] - HG_BIAS[name]) / band) * 1e9
+
+
+def write_bias(folder, garble=None, **shape):
+    write_wrdata(folder / "bias.txt", bias_columns(**shape))
     if garble:
         path = folder / "bias.txt"
         path.write_text(garble(path.read_text()))
+
+
+def drop_column(name):
+    def garble(text):
+        rows = [line.split() for line in text.splitlines()]
+        index = rows[0].index(name)
+        return "\n".join(" " + "  ".join(row[:index] + row[index + 1:]) for row in rows) + "\n"
+    return garble
 
 
 def truncate(text):
@@ -312,6 +339,11 @@ RUNS = {
     "bias_truncated": ("bias_post.py", partial(write_bias, garble=truncate)),
     "bias_word_in_row": ("bias_post.py", partial(write_bias, garble=word_in_row)),
     "bias_short": ("bias_post.py", partial(write_bias, stop=12e-9)),
+    "bias_no_rise": ("bias_post.py", partial(write_bias, stop=40e-9)),
+    "bias_stage2_stuck": ("bias_post.py", partial(write_bias, stuck="istage2")),
+    "bias_q3h_stuck": ("bias_post.py", partial(write_bias, stuck="iq3h")),
+    "bias_low_gain_moving": ("bias_post.py", partial(write_bias, moving="istage2")),
+    "bias_no_bleed": ("bias_post.py", partial(write_bias, garble=drop_column("ibleed"))),
 }
 
 
@@ -502,7 +534,41 @@ def test_bias_figures(runs):
         expected[f"hg_vce_{device}_v"] = HG_BIAS["vce" + device[1:]]
     for device in ("q1", "q2", "q3l", "q4"):
         expected[f"lg_vce_{device}_v"] = LG_BIAS["vce" + device[1:]]
-    assert passed(runs["bias"]) == pytest.approx(expected, abs=1e-4)
+    for mode, bias in (("hg", HG_BIAS), ("lg", LG_BIAS)):
+        expected[f"{mode}_q3h_ma"] = bias["iq3h"] * 1e3
+        expected[f"{mode}_bleed_ma"] = bias["ibleed"] * 1e3
+    expected["rise_stage2_settle_ns"] = rise_settle_ns("istage2", 0.02 * HG_BIAS["istage2"])
+    expected["rise_q3h_settle_ns"] = rise_settle_ns("iq3h", 0.02 * HG_BIAS["iq3h"])
+    expected["rise_bleed_off_ns"] = rise_settle_ns("ibleed", 0.02 * LG_BIAS["ibleed"])
+    for node in ("vb3h", "vb3l"):
+        expected[f"rise_{node}_settle_ns"] = rise_settle_ns(node, 0.02 * abs(LG_BIAS[node] - HG_BIAS[node]))
+    assert passed(runs["bias"]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_bias_rise_known_answers(runs):
+    # stage 2 from 1.2 to 2.9 mA with 1 ns enters 2% after ln(29.3) = 3.38 ns, Q3h from zero with 1.5 ns after 5.87 ns
+    values = passed(runs["bias"])
+    assert values["rise_stage2_settle_ns"] == pytest.approx(3.378, abs=2e-3)
+    assert values["rise_q3h_settle_ns"] == pytest.approx(5.868, abs=2e-3)
+    assert values["rise_bleed_off_ns"] == pytest.approx(0.782, abs=2e-3)
+    assert values["rise_vb3l_settle_ns"] < values["rise_vb3h_settle_ns"] < values["rise_stage2_settle_ns"]
+
+
+@pytest.mark.parametrize("case", ["bias_stage2_stuck", "bias_q3h_stuck"])
+def test_bias_current_short_of_high_gain_after_rise_fails(runs, case):
+    assert "never settles" in failed(runs[case])
+
+
+def test_bias_record_ending_at_the_rising_edge_fails(runs):
+    assert "no samples after the edge" in failed(runs["bias_no_rise"])
+
+
+def test_bias_low_gain_window_moving_fails(runs):
+    assert "lg: istage2 moves" in failed(runs["bias_low_gain_moving"])
+
+
+def test_bias_missing_bleed_column_fails(runs):
+    assert "ibleed" in failed(runs["bias_no_bleed"])
 
 
 def test_bias_record_ending_before_low_gain_window_fails(runs):

@@ -369,15 +369,10 @@ def settle_time(time, value, edge_time, tolerance):
     """
     time, value = _record(time, value)
     edge_time = _finite("edge_time", edge_time)
-    tolerance = _positive("tolerance", tolerance)
-    if edge_time >= time[-1]:
-        raise MeasureError(f"no samples after the edge at {edge_time:.6g} s")
-    if edge_time < time[0]:
-        raise MeasureError(f"edge at {edge_time:.6g} s comes before the record starts")
 
     # final value
     tail_start = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
-    if edge_time >= tail_start:
+    if edge_time >= tail_start and edge_time < time[-1]:
         raise MeasureError(
             f"edge at {edge_time:.6g} s lies in the last 10% of the record, "
             "which sets the final value")
@@ -385,6 +380,23 @@ def settle_time(time, value, edge_time, tolerance):
     tail_time = np.concatenate(([tail_start], time[tail]))
     tail_value = np.concatenate(([np.interp(tail_start, time, value)], value[tail]))
     final = np.trapezoid(tail_value, tail_time) / (tail_time[-1] - tail_time[0])
+    return settle_time_to(time, value, edge_time, final, tolerance)
+
+
+def settle_time_to(time, value, edge_time, final, tolerance):
+    """Time from edge_time until value last enters a given final +/- tolerance.
+
+    The record must end inside the band, or the value is taken as never
+    settling.
+    """
+    time, value = _record(time, value)
+    edge_time = _finite("edge_time", edge_time)
+    final = _finite("final", final)
+    tolerance = _positive("tolerance", tolerance)
+    if edge_time >= time[-1]:
+        raise MeasureError(f"no samples after the edge at {edge_time:.6g} s")
+    if edge_time < time[0]:
+        raise MeasureError(f"edge at {edge_time:.6g} s comes before the record starts")
 
     # last entry into the band
     after = time > edge_time
