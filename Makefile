@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
-LEAVES := varsel_trsw varsel_lna1 varsel_bias varsel_gainmode
+LEAVES := varsel_trsw varsel_lna1 varsel_lna2 varsel_bias varsel_gainmode
 CONFIG := signoff/varsel.toml
 BENCHES := sp nf iso arm bias model
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -48,6 +48,7 @@ layout-plot: layout
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_lna1.gds doc/plots/varsel_lna1_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_bias.gds doc/plots/varsel_bias_layout.png
 	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_gainmode.gds doc/plots/varsel_gainmode_layout.png
+	MPLBACKEND=Agg $(PYTHON) layout/plot.py build/gds/varsel_lna2.gds doc/plots/varsel_lna2_layout.png
 
 # The benches extract the drawn leaves from build/gds, so every target that
 # simulates the arm draws the layout first.

@@ -84,11 +84,4 @@ xrdamp c4 damp gnd rppd w=2u l=3.2u
 xcdamp damp vc cap_cmim w=10u l=10u
 xcout1 c4 tap cap_cmim w=2.56u l=2.56u
 xcout2 tap out cap_cmim w=4.36u l=4.36u
-
-* WIRE LOAD
-cwin in gnd 4f
-cwmid mid gnd 4f
-cwc4 c4 gnd 4f
-cwsw sw gnd 2f
-cwtap tap gnd 4f
 .ends varsel_lna2

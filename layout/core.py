@@ -753,8 +753,351 @@ def draw_gainmode(devices):
     return cell
 
 
+# VARSEL_LNA2
+
+# One row of npn13G2 PCells with shared substrate rings: Q3h, Q3l, Q4, then the bleed (Nx 4).
+# Nx 2 units step by 7.65 um (one emitter pitch plus 5.8 um ring to ring).
+Q3H_X = [0.0, 7.65, 15.3]
+Q3L_X = [22.95, 30.6, 38.25]
+Q4_X = [45.9, 53.55]
+QBL_X = 61.2
+QBL_SPAN = 3 * EMITTER_PITCH
+UNIT_SPAN = EMITTER_PITCH
+RING_TOP = (3.08, 3.58)
+ROW_LEFT = -RING_END
+ROW_RIGHT = QBL_X + QBL_SPAN + RING_END
+
+# Nets above the row: mid and c4 on Metal2 bands over the collector strips
+BAND_TOP = 2.9
+MID_DROP = [(41.3, 43.6), (57.3, 59.5)]   # mid falls to Q4's emitter bands in the gaps beside Q4
+
+# Base exits in the gaps, Metal1 pad, Via1, then Metal2 downward
+PAD_BOTTOM = -2.4
+PAD_VIA_TOP = -1.3
+BL_EXIT = (41.0, 43.6)
+VCAS_EXIT = (49.2, 52.1)
+BBL_EXIT = (57.2, 59.6)
+
+# Emitter sheets on Metal3 and Rdeg between them in the gap under Q3h and Q3l
+E2_BOTTOM = -8.0
+EL_BOTTOM = -4.6
+RDEG_ORIGIN = (20.4, -8.0)  # turned 90 degrees, the heads are 4 um runs along y
+
+# Low-gain drive under the row
+CICH_AT = (0.0, -19.0)
+CDRV_AT = (12.0, -16.5)
+MDRV_AT = (21.5, -14.5)
+MDRV_FINGER = 2.0
+MDRV_STRIPS = 11
+SW_BUS = (-16.2, -15.5)
+SWO_BUS = (-11.3, -10.6)
+RDRV_AT = (21.5, -9.5)
+RSW_AT = (22.0, -26.5)
+RSWO_AT = (29.0, -15.6)
+CBLK_AT = (31.0, -20.0)
+VBL_RUN = (-12.6, -12.0)   # vbl on Metal2 from the gate of xmdrv to both base feeds
+RBL_AT = (44.2, -10.4)
+RBBL_AT = (57.2, -8.8)
+RBH_AT = (-8.5, -6.0)
+RGL_AT = (42.0, -31.0)     # turned 90 degrees, 70 um along x under the drive
+SOUTH_TIE = (-29.6, -28.0)
+
+# Cascode decoupling under Q4 and the bleed
+CCAS_AT = [42.0, 63.8]
+CCAS_TOP = -14.2
+CCAS_SIDE = 20.0
+VCAS_SHEET = (-13.0, -11.3)  # TopMetal1
+NCAS_BAR = 4.0
+NCAS_VIAS = 3.0
+
+# Output match above Q4
+C4_RISER = (49.0, 52.3)
+C4_STACK = (4.2, 6.0)
+COUT1_AT = (49.4, 7.3)
+COUT2_AT = (57.0, 6.8)
+CDAMP_AT = (33.5, 5.5)
+RDAMP_AT = (46.6, 4.72)   # pSD 0.33 um above the ring's
+TAP_PAD = (53.6, 55.6)
+
+
+def rppd_heads(x, y, width, length, rhigh=False):
+    """Lower and upper Metal1 heads of an unturned rppd or rhigh at (x, y)."""
+    inner, outer = (0.15, 0.41) if rhigh else (0.13, 0.43)
+    return ((x + 0.02, y - outer, x + width - 0.02, y - inner),
+            (x + 0.02, y + length + inner, x + width - 0.02, y + length + outer))
+
+
+def draw_lna2(devices):
+    cell = gdstk.Cell("varsel_lna2")
+    draw = Drawing(cell)
+    units = {"q3h": Q3H_X, "q3l": Q3L_X, "q4": Q4_X}
+
+    # DEVICES
+    for xs in units.values():
+        for x in xs:
+            draw.place(devices["lna2_q"], x, 0)
+    draw.place(devices["lna2_qbl"], QBL_X, 0)
+
+    def span(x, emitters=UNIT_SPAN):
+        return x - STRIP_END, x + emitters + STRIP_END
+
+    # SUBSTRATE TIES ON BOTH SIDES OF THE RING
+    for low, high in (RING, RING_TOP):
+        for column in range(int((ROW_RIGHT - ROW_LEFT - 0.3 + 0.2) / 0.36)):
+            x = ROW_LEFT + 0.15 + column * 0.36
+            draw.rect(CONT, x, low + 0.17, x + 0.16, low + 0.33)
+        draw.metal(1, ROW_LEFT, low, ROW_RIGHT, high)
+    draw.pin(1, "gnd", 20.0, RING[0], 30.0, RING[1])
+
+    # MID: COLLECTORS OF Q3H, Q3L AND THE BLEED, EMITTERS OF Q4
+    mid_units = Q3H_X + Q3L_X
+    for x in mid_units:
+        left, right = span(x)
+        draw.vias(1, left, COLLECTOR[0], right, COLLECTOR[1])
+    for a, b in zip(mid_units, mid_units[1:]):
+        draw.metal(1, span(a)[1] - 0.1, COLLECTOR[0], span(b)[0] + 0.1, COLLECTOR[1])
+    left, right = MID_DROP[0]
+    draw.metal(2, span(Q3H_X[0])[0], COLLECTOR[0], right, BAND_TOP)
+    draw.metal(2, left, EMITTER[0], right, BAND_TOP)
+    draw.metal(2, right - 0.1, EMITTER[0], span(Q4_X[0])[0] + 0.1, EMITTER[1])
+    draw.metal(2, span(Q4_X[0])[1] - 0.1, EMITTER[0], span(Q4_X[1])[0] + 0.1, EMITTER[1])
+    left, right = MID_DROP[1]
+    qbl_left, qbl_right = span(QBL_X, QBL_SPAN)
+    draw.metal(2, span(Q4_X[1])[1] - 0.1, EMITTER[0], left + 0.1, EMITTER[1])
+    draw.metal(2, left, EMITTER[0], right, BAND_TOP)
+    draw.metal(2, left, COLLECTOR[0], qbl_right, BAND_TOP)
+    draw.vias(1, qbl_left, COLLECTOR[0], qbl_right, COLLECTOR[1])
+
+    # C4: Q4'S COLLECTORS, METAL3 BAND AND RISER TO THE OUTPUT MATCH
+    # Metal2 only on the strips, because a Metal2 band beside the emitter bands put 1 fF more on c4.
+    c4_left, c4_right = span(Q4_X[0])[0], span(Q4_X[1])[1]
+    for x in Q4_X:
+        left, right = span(x)
+        draw.metal(2, left, COLLECTOR[0], right, COLLECTOR[1])
+        draw.vias(1, left, COLLECTOR[0], right, COLLECTOR[1])
+        draw.vias(2, left, COLLECTOR[0], right, COLLECTOR[1])
+    draw.metal(3, c4_left, COLLECTOR[0], c4_right, BAND_TOP)
+    draw.metal(3, C4_RISER[0], COLLECTOR[0], C4_RISER[1], C4_STACK[1])
+    draw.pin(3, "c4", C4_RISER[0], COLLECTOR[0], C4_RISER[1], BAND_TOP)
+
+    # EMITTER SHEETS AND RDEG
+    for name, xs, bottom in (("e2", Q3H_X, E2_BOTTOM), ("el", Q3L_X, EL_BOTTOM)):
+        for x in xs:
+            left, right = span(x)
+            draw.vias(2, left, EMITTER[0], right, EMITTER[1])
+        draw.metal(3, span(xs[0])[0], bottom, span(xs[-1])[1], EMITTER[1])
+    draw.pin(3, "e2", 0.0, E2_BOTTOM, 4.0, E2_BOTTOM + 1.0)
+    ox, oy = RDEG_ORIGIN
+    draw.place(devices["lna2_rdeg"], ox, oy, rotation=90)
+    low, high = oy + 0.02, oy + 3.98
+    draw.stack(1, 3, ox - 1.6, low, ox - 0.69, high)
+    draw.metal(3, span(Q3H_X[-1])[1] - 0.2, low, ox - 0.69, high)
+    draw.stack(1, 3, ox + 0.13, low, ox + 1.05, high)
+    draw.metal(3, ox + 0.13, low, span(Q3L_X[0])[0] + 0.1, high)
+
+    # BASE EXITS
+    def base_exit(x0, x1, bottom):
+        draw.metal(1, x0, PAD_BOTTOM, x1, BASE[1])
+        draw.vias(1, x0, PAD_BOTTOM, x1, PAD_VIA_TOP)
+        draw.metal(2, x0, bottom, x1, PAD_VIA_TOP)
+
+    for xs in units.values():
+        draw.metal(1, xs[0] - BASE_END, BASE[0], xs[-1] + UNIT_SPAN + BASE_END, BASE[1])
+    base_exit(*BL_EXIT, -11.5)
+    base_exit(*VCAS_EXIT, PAD_BOTTOM)
+    draw.vias(2, *VCAS_EXIT[:1], PAD_BOTTOM, VCAS_EXIT[1], PAD_VIA_TOP)
+    draw.metal(1, BBL_EXIT[0], BASE[0], QBL_X, BASE[1])
+    base_exit(*BBL_EXIT, RBBL_AT[1] + 3.19 + 0.13)
+
+    # BH: LEFT END OF THE ROW, DOWN TO XRBH AND XCICH
+    spine = (-6.5, -5.5)
+    draw.metal(1, spine[0], BASE[0], -BASE_END + 0.05, BASE[1])
+    draw.metal(1, spine[0], -11.0, spine[1], BASE[1])
+    draw.stack(1, 5, spine[0], -11.0, spine[0] + 2.0, -9.6)
+    draw.metal(5, spine[0], -11.0, CICH_AT[0], -9.6)
+    ox, oy = RBH_AT
+    draw.place(devices["lna2_rb"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 1.0, 3.7)
+    draw.metal(1, upper[0], upper[1], spine[1], upper[3])
+    draw.metal(1, lower[0], oy - 1.2, lower[2], lower[3])
+    draw.pin(1, "vbh", lower[0], oy - 1.2, lower[2], lower[3])
+
+    # GROUND DOWN THE LEFT EDGE TO THE SOUTH TIE
+    draw.metal(1, -4.0, SOUTH_TIE[0], ROW_LEFT + 0.15, RING[1])
+    tie_left, tie_right = -30.0, 41.0
+    draw.rect(ACTIV, tie_left, SOUTH_TIE[0], tie_right, SOUTH_TIE[1])
+    draw.rect(PSD, tie_left - 0.2, SOUTH_TIE[0] - 0.2, tie_right + 0.2, SOUTH_TIE[1] + 0.2)
+    for column in range(int((tie_right - tie_left - 0.14) / 0.36)):
+        x = tie_left + 0.12 + column * 0.36
+        for row in range(3):
+            y = SOUTH_TIE[0] + 0.26 + row * 0.42
+            draw.rect(CONT, x, y, x + 0.16, y + 0.16)
+    draw.metal(1, tie_left, SOUTH_TIE[0], tie_right, SOUTH_TIE[1])
+
+    # COUPLING AND THE LOW-GAIN DRIVE: XCICH, XCDRV, XMDRV, XRDRV, XCBLK
+    draw.place(devices["lna2_cich"], *CICH_AT)
+    draw.place(devices["lna2_cdrv"], *CDRV_AT)
+    draw.metal(6, CICH_AT[0] + 8.5, -15.0, CDRV_AT[0] + 0.8, -13.0)
+    pad = (4.0, -23.0, 6.0, -21.0)
+    draw.metal(6, pad[0], pad[1], pad[2], CICH_AT[1] + 0.5)
+    draw.metal(5, *pad)
+    draw.vias(5, *pad)
+    draw.pin(5, "in", *pad)
+
+    mx, my = MDRV_AT
+    draw.place(devices["lna2_mdrv"], mx, my)
+    half = GM_STRIP / 2
+    for index in range(MDRV_STRIPS):
+        xc = mx + STRIP_X + index * STRIP_PITCH
+        draw.metal(1, xc - half, my, xc + half, my + MDRV_FINGER)
+        for via in range(int((MDRV_FINGER - 0.17 + 0.22) / GM_VIA_PITCH)):
+            y = my + 0.085 + via * GM_VIA_PITCH
+            draw.rect(VIA[1], xc - 0.095, y, xc + 0.095, y + 0.19)
+        if index % 2:
+            draw.metal(2, xc - half, my, xc + half, SWO_BUS[1])
+            draw.metal(2, xc - GM_FAN / 2, my + MDRV_FINGER + GM_FAN_GAP, xc + GM_FAN / 2, SWO_BUS[1])
+        else:
+            draw.metal(2, xc - half, SW_BUS[0], xc + half, my + MDRV_FINGER)
+            draw.metal(2, xc - GM_FAN / 2, SW_BUS[0], xc + GM_FAN / 2, my - GM_FAN_GAP)
+    draw.metal(2, CDRV_AT[0] + 5.0, SW_BUS[0], mx + 5.8, SW_BUS[1])
+    draw.stack(2, 5, CDRV_AT[0] + 5.0, SW_BUS[0], CDRV_AT[0] + 6.6, SW_BUS[0] + 1.6)
+    draw.metal(2, mx - 0.2, SWO_BUS[0], RSWO_AT[0] + 0.5, SWO_BUS[1])
+
+    # gate bar over the far end of the fingers, on to vbl
+    bottom = my + MDRV_FINGER + 0.18
+    first = mx + GATE_X
+    last = first + 9 * STRIP_PITCH + GATE_LENGTH
+    draw.rect(GATPOLY, first - 0.09, bottom, last + 0.09, bottom + 0.30)
+    for gate in range(10):
+        xc = first + GATE_LENGTH / 2 + gate * STRIP_PITCH
+        draw.rect(CONT, xc - 0.08, bottom + 0.07, xc + 0.08, bottom + 0.23)
+    draw.metal(1, first - 0.095, bottom + 0.02, 28.6, bottom + 0.28)
+    vbl_pad = (27.6, VBL_RUN[0], 28.6, -11.7)
+    draw.metal(1, *vbl_pad)
+    draw.vias(1, *vbl_pad)
+    draw.metal(2, *vbl_pad)
+    draw.metal(2, vbl_pad[0], VBL_RUN[0], RBBL_AT[0] + 2.0, VBL_RUN[1])
+    draw.pin(2, "vbl", *vbl_pad)
+
+    # swo: xrdrv above the switch, xrswo beside it
+    ox, oy = RDRV_AT
+    draw.place(devices["lna2_rdrv"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 6.0, 0.5)
+    draw.metal(2, lower[0], SWO_BUS[0], mx + 5.8, lower[3])
+    draw.vias(1, *lower)
+    drv = (28.0, -9.6, 30.0, -7.6)
+    draw.metal(1, upper[0], upper[1], drv[2], upper[3])
+    draw.stack(1, 5, *drv)
+    draw.vias(5, *drv)
+    draw.metal(6, drv[0], CBLK_AT[1] + 6.5, CBLK_AT[0] + 2.0, drv[3])
+    draw.place(devices["lna2_cblk"], *CBLK_AT)
+
+    ox, oy = RSWO_AT
+    draw.place(devices["lna2_rswo"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 0.5, 3.5)
+    draw.metal(1, upper[0], upper[1], upper[2], SWO_BUS[1])
+    draw.vias(1, upper[0], SWO_BUS[0], upper[2], SWO_BUS[1])
+    draw.metal(1, lower[0], SOUTH_TIE[1] - 0.1, lower[2], lower[3])
+
+    ox, oy = RSW_AT
+    draw.place(devices["lna2_rsw"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 0.5, 10.0, rhigh=True)
+    draw.metal(1, upper[0], upper[1], upper[2], SW_BUS[1])
+    draw.vias(1, upper[0], SW_BUS[0], upper[2], SW_BUS[1])
+    draw.metal(1, lower[0], SOUTH_TIE[1] - 0.1, lower[2], lower[3])
+
+    # BL: THE GAP BESIDE Q4, DOWN TO XCBLK, XRBL AND XRGL
+    bl = (41.3, -11.5, 43.6, -9.5)
+    draw.stack(1, 5, *bl)
+    draw.metal(5, CBLK_AT[0] + 9.0, bl[1], bl[2], bl[3])
+    ox, oy = RBL_AT
+    draw.place(devices["lna2_rb"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 1.0, 3.7)
+    draw.metal(1, bl[2] - 0.6, upper[1], upper[2], upper[3])
+    draw.vias(1, bl[2] - 0.6, upper[1], bl[2], upper[3])
+    draw.metal(1, lower[0], VBL_RUN[0], lower[2], lower[3])
+    draw.vias(1, lower[0], VBL_RUN[0], lower[2], VBL_RUN[1])
+
+    ox, oy = RGL_AT
+    draw.place(devices["lna2_rgl"], ox, oy, rotation=90)
+    draw.metal(1, ox, oy + 0.02, ox + 0.6, bl[3])
+    draw.metal(1, ox - 70.43, oy + 0.02, ox - 70.13, SOUTH_TIE[1])
+
+    # BLEED: XRBBL UNDER THE GAP, XREBL AT THE RIGHT END OF THE ROW
+    ox, oy = RBBL_AT
+    draw.place(devices["lna2_rbbl"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 2.0, 3.19)
+    draw.vias(1, *upper)
+    draw.metal(1, lower[0], VBL_RUN[0], lower[2], lower[3])
+    draw.vias(1, lower[0], VBL_RUN[0], lower[2], VBL_RUN[1])
+
+    ox, oy = ROW_RIGHT + 1.1, -2.4
+    draw.place(devices["lna2_rebl"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 2.95, 0.585)
+    draw.metal(2, qbl_right - 0.1, EMITTER[0], upper[2], EMITTER[1])
+    draw.metal(2, upper[0], upper[1], upper[2], EMITTER[1])
+    draw.vias(1, *upper)
+    draw.metal(1, ROW_RIGHT - 0.5, RING[0], lower[2], lower[3])
+
+    # CASCODE DECOUPLING
+    ox, oy = VCAS_EXIT[0], VCAS_SHEET[0]
+    draw.metal(3, VCAS_EXIT[0], oy, VCAS_EXIT[1], PAD_VIA_TOP)
+    draw.stack(3, 5, VCAS_EXIT[0], oy, VCAS_EXIT[1], VCAS_SHEET[1])
+    draw.vias(5, VCAS_EXIT[0], oy, VCAS_EXIT[1], VCAS_SHEET[1])
+    draw.pin(3, "vcas", VCAS_EXIT[0], -8.0, VCAS_EXIT[1], -6.5)
+    margin = 0.6
+    draw.metal(6, CCAS_AT[0] + margin, VCAS_SHEET[0], CCAS_AT[-1] + CCAS_SIDE - margin, VCAS_SHEET[1])
+    plate_bottom = CCAS_TOP - CCAS_SIDE
+    for x in CCAS_AT:
+        draw.place(devices["lna2_ccas"], x, plate_bottom)
+        draw.metal(6, x + margin, CCAS_TOP - 1.0, x + CCAS_SIDE - margin, VCAS_SHEET[0] + 0.1)
+
+    # ncas bar under both plates, via stack down to xrcas, dec below it
+    bar_top = plate_bottom - 0.6
+    draw.metal(5, CCAS_AT[0] - 0.6, bar_top - NCAS_BAR, CCAS_AT[-1] + CCAS_SIDE + 0.6, bar_top + 0.1)
+    centre = (CCAS_AT[0] + CCAS_SIDE + CCAS_AT[1]) / 2
+    ox = centre - 13.5 / 2
+    stack_bottom = bar_top - NCAS_BAR
+    draw.stack(1, 5, ox + 0.02, stack_bottom, ox + 13.48, stack_bottom + NCAS_VIAS)
+    oy = stack_bottom + 0.3 - 0.93
+    draw.place(devices["lna2_rcas"], ox, oy)
+    lower, _ = rppd_heads(ox, oy, 13.5, 0.5)
+    draw.metal(1, lower[0], lower[1] - 0.8, lower[2], lower[3])
+    draw.pin(1, "dec", lower[0], lower[1] - 0.8, lower[2], lower[3])
+
+    # OUTPUT MATCH: XRDAMP, XCDAMP, XCOUT1, XCOUT2
+    c4_stack = (C4_RISER[0], C4_STACK[0], C4_RISER[1], C4_STACK[1])
+    draw.stack(3, 5, *c4_stack)
+    draw.vias(5, *c4_stack)
+    draw.metal(6, *c4_stack)
+    draw.metal(6, COUT1_AT[0] + 0.02, C4_STACK[1] - 0.1, COUT1_AT[0] + 2.54, COUT1_AT[1] + 0.6)
+    draw.place(devices["lna2_cout1"], *COUT1_AT)
+    draw.place(devices["lna2_cout2"], *COUT2_AT)
+    tap = (TAP_PAD[0], COUT1_AT[1] + 0.5, TAP_PAD[1], COUT1_AT[1] + 2.2)
+    draw.metal(5, COUT1_AT[0] + 2.5, tap[1], tap[2], tap[3])
+    draw.vias(5, *tap)
+    draw.metal(6, tap[0], tap[1], COUT2_AT[0] + 0.6, tap[3])
+    draw.pin(5, "tap", *tap)
+    draw.pin(5, "out", COUT2_AT[0] + 3.5, COUT2_AT[1] - 0.6, COUT2_AT[0] + 4.96, COUT2_AT[1] + 0.1)
+
+    ox, oy = RDAMP_AT
+    draw.place(devices["lna2_rdamp"], ox, oy)
+    lower, upper = rppd_heads(ox, oy, 2.0, 3.2)
+    draw.metal(1, lower[0], lower[1], C4_RISER[0] + 0.8, lower[3])
+    draw.stack(1, 3, C4_RISER[0], lower[1], C4_RISER[0] + 0.8, lower[3])
+    damp = (ox - 2.0, upper[1], ox, upper[1] + 1.8)
+    draw.metal(1, damp[0], upper[1], upper[2], upper[3])
+    draw.stack(1, 5, *damp)
+    draw.vias(5, *damp)
+    draw.metal(6, CDAMP_AT[0] + 9.5, damp[1], damp[2], damp[3])
+    draw.place(devices["lna2_cdamp"], *CDAMP_AT)
+    draw.pin(5, "vc", CDAMP_AT[0] - 0.6, 9.5, CDAMP_AT[0] + 0.4, 11.5)
+
+    return cell
+
+
 LEAVES = {"varsel_trsw": draw_trsw, "varsel_lna1": draw_lna1, "varsel_bias": draw_bias,
-          "varsel_gainmode": draw_gainmode}
+          "varsel_gainmode": draw_gainmode, "varsel_lna2": draw_lna2}
 
 
 def main(argv=None):

@@ -389,11 +389,21 @@ def feed_width(layout, mim):
 
 def read_decoupling(layout, pin, name):
     """A decoupling return drawn as a Metal5 bar from the bottom plates down a via stack to pin."""
-    where = layout.where
     metal, footprint = labelled_box(layout, pin)
+    return decoupling_return(layout, metal, footprint, f"'{pin}' stack", name)
+
+
+def decoupling_return(layout, metal, footprint, what, name, shared=False):
+    """The plates on the Metal5 bar over one via stack, the bar and the stack.
+
+    Each plate has a bar and stack of its own unless shared is set, in which
+    case the plates meet on one bar over one stack, and the bar is taken as
+    wide as the stack, where its current gathers.
+    """
+    where = layout.where
     layers, vias = stacked_layers(layout, metal, footprint, same_across=False)
     if "Metal5" not in layers:
-        raise GeometryError(f"{where}: the '{pin}' stack does not reach Metal5")
+        raise GeometryError(f"{where}: the {what} does not reach Metal5")
     bar_box = max(layers["Metal5"], key=area)
 
     # plates whose bottom plate the bar touches
@@ -413,24 +423,56 @@ def read_decoupling(layout, pin, name):
         elif footprint[2] <= bottom[0] + EPS:
             bars.append((bottom[0] - bar_box[0], bar_box[3] - bar_box[1]))
         else:
-            raise GeometryError(f"{where}: the '{pin}' stack lies over its plate")
+            raise GeometryError(f"{where}: the {what} lies over its plate")
         plates.append(rf_plate(mim[2] - mim[0], mim[3] - mim[1], feed_width(layout, mim)))
     if not plates:
-        raise GeometryError(f"{where}: no MIM plate on the '{pin}' bar")
+        raise GeometryError(f"{where}: no MIM plate on the bar of the {what}")
     if any(abs(p.w - plates[0].w) > EPS or abs(p.l - plates[0].l) > EPS for p in plates):
-        raise GeometryError(f"{where}: the plates on the '{pin}' bar differ")
+        raise GeometryError(f"{where}: the plates on the bar of the {what} differ")
 
     levels = [level for level in STACK if level in vias]
     counts = [len(vias[level]) for level in levels]
     width, depth = footprint[2] - footprint[0], footprint[3] - footprint[1]
     length, bar_width = max(bars)
+    if shared:
+        bar_width = min(bar_width, width)
     metal_return = bar(["Metal5"], length, bar_width)
     metal_return = metal_return + via_stack(levels, counts, width, depth)
-    return Decoupling(name, len(plates), plates[0], metal_return.scaled(1.0 / len(plates)))
+    if not shared:
+        metal_return = metal_return.scaled(1.0 / len(plates))
+    return Decoupling(name, len(plates), plates[0], metal_return)
 
 
 def read_cas1(layout):
     return read_decoupling(layout, "dec", "cas1")
+
+
+def read_cas2(layout):
+    """Stage 2's return: both plates on one bar, its stack down to xrcas, and dec beyond it.
+
+    The dec pin is the far head of xrcas, so the reader follows the resistor
+    whose Metal1 head lies under the pin to its other head, and the Metal1
+    that the other head lands on is the foot of the stack.
+    """
+    where = layout.where
+    _, pin = labelled_box(layout, "dec")
+    resistors = [reference for reference in layout.references(["PolyRes"])
+                 if any(touch(head, pin) for head in reference_boxes(reference, "Metal1", where))]
+    if len(resistors) != 1:
+        raise GeometryError(f"{where}: {len(resistors)} resistors end on the 'dec' pin, "
+                            "expected one")
+    heads = [head for head in reference_boxes(resistors[0], "Metal1", where)
+             if not touch(head, pin)]
+    if len(heads) != 1:
+        raise GeometryError(f"{where}: the resistor on the 'dec' pin has {len(heads)} far heads")
+    landing = [box for box in layout.boxes("Metal1")
+               if overlap(box, heads[0]) and not inside(box, heads[0])]
+    if not landing:
+        raise GeometryError(f"{where}: the far head of the resistor on the 'dec' pin lands "
+                            "on no Metal1")
+    footprint = max(landing, key=area)
+    return decoupling_return(layout, "Metal1", footprint, "stack behind the 'dec' resistor",
+                             "cas2", shared=True)
 
 
 # EXTRACTED COUPLING

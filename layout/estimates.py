@@ -87,7 +87,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from drawn import SWITCH, Layout, SwitchDrawing, extracted_coupling, read_cas1, read_switch
+from drawn import (SWITCH, Layout, SwitchDrawing, extracted_coupling, read_cas1, read_cas2,
+                   read_switch)
 from physics import (CMIM_SERIES_R, EPS, KIT_FEED, METAL_TC1, METALS, STACK, VIAS, Coupling,
                      Decoupling, GeometryError, Plate, Series, bar, bar_inductance, covering,
                      pair_capacitance, rf_plate, stack_span, via_capacity, via_stack,
@@ -430,7 +431,7 @@ def planned_decoupling(geometry, name):
 # plan must not stand in for a drawn part.
 DECOUPLING = {
     "cas1": ("varsel_lna1", read_cas1),
-    "cas2": (None, None),
+    "cas2": ("varsel_lna2", read_cas2),
     "vcc": (None, None),
 }
 

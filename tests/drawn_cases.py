@@ -125,3 +125,33 @@ def draw_decoupling(folder, plates=1, stack_top="Metal5"):
     path = folder / "varsel_lna1.gds"
     library.write_gds(str(path))
     return path, counts
+
+
+def draw_shared_decoupling(folder, resistor=True):
+    """Two plates of 20 um on one Metal5 bar over a 13.5 um stack, an rppd from it to dec."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cap = library.new_cell("case_ccas")
+    add(cap, "MIM", 0, 0, 20, 20)
+    add(cap, "Metal5", -0.6, -0.6, 20.6, 20.6)
+    add(cap, "TopMetal1", 0.55, 0.55, 19.45, 19.45)
+    rppd = library.new_cell("case_rppd")
+    add(rppd, "PolyRes", 0, 0, 13.5, 0.5)
+    add(rppd, "Metal1", 0.02, -0.43, 13.48, -0.13)
+    add(rppd, "Metal1", 0.02, 0.63, 13.48, 0.93)
+    top = library.new_cell("varsel_lna2")
+    for x0 in (0.0, 21.8):
+        top.add(gdstk.Reference(cap, (x0, 0)))
+        add(top, "TopMetal1", x0 + 0.6, 19.0, x0 + 19.4, 22.0)
+    add(top, "Metal5", -0.6, -4.6, 42.4, -0.5)
+    counts = {}
+    for lower, via in zip(["Metal1", "Metal2", "Metal3", "Metal4"], ["Via1", "Via2", "Via3", "Via4"]):
+        add(top, lower, 14.15, -4.6, 27.65, -1.6)
+        counts[via] = via_array(top, via, 14.35, -4.4, 28, 6)
+    add(top, "Metal5", 14.15, -4.6, 27.65, -1.6)
+    if resistor:
+        top.add(gdstk.Reference(rppd, (14.15, -5.23)))
+    add(top, "Metal1", 14.17, -6.8, 27.63, -5.36)
+    label(top, "Metal1", "dec", 20.0, -6.3)
+    path = folder / "varsel_lna2.gds"
+    library.write_gds(str(path))
+    return path, counts

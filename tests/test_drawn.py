@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from drawn_cases import draw_decoupling, draw_switch, read_case
+from drawn_cases import draw_decoupling, draw_shared_decoupling, draw_switch, read_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -98,6 +98,23 @@ def test_decoupling_stack_short_of_metal5_fails(tmp_path):
     path, _ = draw_decoupling(tmp_path, stack_top="Metal3")
     with pytest.raises(drawn.GeometryError, match="does not reach Metal5"):
         drawn.read_cas1(drawn.Layout(path, "varsel_lna1"))
+
+
+def test_shared_decoupling_from_the_formulas(tmp_path):
+    path, counts = draw_shared_decoupling(tmp_path)
+    item = drawn.read_cas2(drawn.Layout(path, "varsel_lna2"))
+    metal = (physics.bar(["Metal5"], 4.0, 13.5)
+             + physics.via_stack(list(counts), list(counts.values()), 13.5, 3.0))
+    assert item.plates == 2
+    assert item.plate == physics.rf_plate(20, 20, 18.8)
+    assert item.metal.r == pytest.approx(metal.r, rel=1e-6)
+    assert item.metal.l == pytest.approx(metal.l, rel=1e-6)
+
+
+def test_dec_pin_without_its_resistor_fails(tmp_path):
+    path, _ = draw_shared_decoupling(tmp_path, resistor=False)
+    with pytest.raises(drawn.GeometryError, match="0 resistors end on the 'dec' pin"):
+        drawn.read_cas2(drawn.Layout(path, "varsel_lna2"))
 
 
 # EXTRACTED COUPLING

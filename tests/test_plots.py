@@ -21,7 +21,7 @@ def test_subtitle_names_the_command_corners_and_netlist(tmp_path):
         run = runs.Run("signoff/varsel.toml", "sp", corner, str(tmp_path / corner))
         (tmp_path / corner).mkdir()
         (tmp_path / corner / runs.LOG).write_text(
-            f"$ {run.text}\nNot a sign-off. Schematic of varsel_coil, varsel_lna2; runs in x\n")
+            f"$ {run.text}\nNot a sign-off. Schematic of varsel_coil; runs in x\n")
         run_list.append(run)
     command, netlist = plots.subtitle(run_list, plots.CORE).splitlines()
     assert command == "signoff sim signoff/varsel.toml sp --corner C --samples 0, C = tt, ff_cold"

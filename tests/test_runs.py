@@ -3,7 +3,7 @@ import pytest
 from varsel import runs
 
 CASES = runs.ROOT / "tests" / "cases"
-DRAWN = ["varsel_trsw", "varsel_lna1", "varsel_bias", "varsel_gainmode"]
+DRAWN = ["varsel_trsw", "varsel_lna1", "varsel_lna2", "varsel_bias", "varsel_gainmode"]
 
 
 def logged_run(tmp_path, corner="tt"):
@@ -26,15 +26,15 @@ def test_benches_follow_includes():
 
 
 def test_netlist_names_the_schematic_rest():
-    text = "Not a sign-off. Schematic of varsel_coil, varsel_lna2; runs in x/spec\n"
+    text = "Not a sign-off. Schematic of varsel_coil; runs in x/spec\n"
     assert runs.netlist(text, DRAWN) == (
-        "varsel_trsw, varsel_lna1, varsel_bias, varsel_gainmode extracted (capacitance), the rest schematic "
-        "(varsel_coil, varsel_lna2)")
+        "varsel_trsw, varsel_lna1, varsel_lna2, varsel_bias, varsel_gainmode extracted (capacitance), "
+        "the rest schematic (varsel_coil)")
     assert runs.netlist("Not a sign-off. Extracted netlists; runs in x\n", DRAWN).endswith("extracted (capacitance)")
 
 
 def test_netlist_refuses_a_drawn_leaf_run_as_schematic():
-    text = "Not a sign-off. Schematic of varsel_coil, varsel_lna1, varsel_lna2; runs in x/spec\n"
+    text = "Not a sign-off. Schematic of varsel_coil, varsel_lna1; runs in x/spec\n"
     with pytest.raises(runs.RunError, match="varsel_lna1"):
         runs.netlist(text, DRAWN)
 
@@ -48,7 +48,7 @@ def test_provenance_reads_the_log(tmp_path):
     run = logged_run(tmp_path)
     source = runs.provenance(run)
     assert source.command == f"signoff sim signoff/varsel.toml sp --corner tt --samples 0 --out {tmp_path}"
-    assert "the rest schematic (varsel_coil, varsel_lna2)" in source.netlist
+    assert "the rest schematic (varsel_coil)" in source.netlist
     assert len(source.day) == 10
 
 
