@@ -796,6 +796,7 @@ RSW_AT = (22.0, -26.5)
 RSWO_AT = (29.0, -15.6)
 CBLK_AT = (31.0, -20.0)
 VBL_RUN = (-12.6, -12.0)   # vbl on Metal2 from the gate of xmdrv to both base feeds
+VBH_RUN = (-13.5, -12.9)   # vbh on Metal3 from xrbh to its pin beside vbl's
 RBL_AT = (44.2, -10.4)
 RBBL_AT = (57.2, -8.8)
 RBH_AT = (-8.5, -6.0)
@@ -919,8 +920,8 @@ def draw_lna2(devices):
     draw.place(devices["lna2_rb"], ox, oy)
     lower, upper = rppd_heads(ox, oy, 1.0, 3.7)
     draw.metal(1, upper[0], upper[1], spine[1], upper[3])
-    draw.metal(1, lower[0], oy - 1.2, lower[2], lower[3])
-    draw.pin(1, "vbh", lower[0], oy - 1.2, lower[2], lower[3])
+    draw.metal(1, lower[0], VBH_RUN[0], lower[2], lower[3])
+    draw.stack(1, 3, lower[0], VBH_RUN[0], lower[2], VBH_RUN[1])
 
     # GROUND DOWN THE LEFT EDGE TO THE SOUTH TIE
     draw.metal(1, -4.0, SOUTH_TIE[0], ROW_LEFT + 0.15, RING[1])
@@ -978,6 +979,8 @@ def draw_lna2(devices):
     draw.metal(2, *vbl_pad)
     draw.metal(2, vbl_pad[0], VBL_RUN[0], RBBL_AT[0] + 2.0, VBL_RUN[1])
     draw.pin(2, "vbl", *vbl_pad)
+    draw.metal(3, RBH_AT[0], VBH_RUN[0], vbl_pad[2], VBH_RUN[1])
+    draw.pin(3, "vbh", vbl_pad[0], VBH_RUN[0], vbl_pad[2], VBH_RUN[1])
 
     # swo: xrdrv above the switch, xrswo beside it
     ox, oy = RDRV_AT
