@@ -13,7 +13,7 @@ RISE_EDGE = 40.0e-9
 # the devices that carry current in each mode
 CASCODE = {
     "hg": {"q1": "vce1", "q2": "vce2", "q3h": "vce3h", "q4": "vce4"},
-    "lg": {"q1": "vce1", "q2": "vce2", "q3l": "vce3l", "q4": "vce4"},
+    "lg": {"q1": "vce1", "q2": "vce2", "q3l": "vce3l", "q4": "vce4", "qbl": "vcebl"},
 }
 
 # A window counts as settled only when its two halves agree, because a bias
@@ -65,8 +65,9 @@ for mode, window in WINDOWS.items():
     figures[f"{mode}_vce_min_v"] = min(vce.values())
     for device, value in vce.items():
         figures[f"{mode}_vce_{device}_v"] = value
-    levels[mode] = {name: average(name, window) for name in ("istage2", "iq3h", "ibleed", "vb3h", "vb3l")}
-    figures[f"{mode}_q3h_ma"] = levels[mode]["iq3h"] * 1e3
+    # Le2 carries Q3h's emitters in high gain and, through Rdeg, Q3l's in low gain
+    levels[mode] = {name: average(name, window) for name in ("istage2", "ie2", "ibleed", "vb3h", "vb3l")}
+    figures[f"{mode}_le2_ma"] = levels[mode]["ie2"] * 1e3
     figures[f"{mode}_bleed_ma"] = levels[mode]["ibleed"] * 1e3
 
 # RISING MODE EDGE, BACK TO HIGH GAIN
@@ -74,7 +75,7 @@ high, low = levels["hg"], levels["lg"]
 if low["ibleed"] <= 0:
     raise measure.MeasureError(f"lg: the bleed carries {low['ibleed']:.3g} A")
 figures["rise_stage2_settle_ns"] = rise_settle_ns("istage2", high["istage2"], RISE_BAND * abs(high["istage2"]))
-figures["rise_q3h_settle_ns"] = rise_settle_ns("iq3h", high["iq3h"], RISE_BAND * abs(high["iq3h"]))
+figures["rise_le2_settle_ns"] = rise_settle_ns("ie2", high["ie2"], RISE_BAND * abs(high["ie2"]))
 figures["rise_bleed_off_ns"] = rise_settle_ns("ibleed", high["ibleed"], RISE_BAND * low["ibleed"])
 for node in ("vb3h", "vb3l"):
     step = abs(low[node] - high[node])

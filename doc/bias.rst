@@ -82,9 +82,13 @@ gain from 39 to 40 ns, 35 ns after the edge.
 
 MODE rises again at 40 ns, and the bench reads how fast high gain returns.
 The return is judged against the high-gain window before the falling edge.
-Stage 2's current and Q3h's current must come within 2% of it, vb3h and
+Stage 2's current and Le2's current must come within 2% of it, vb3h and
 vb3l within 2% of their step, and the bleed under 2% of its low-gain
-current. A record that ends outside any of these bands fails, and each
+current. Le2 carries Q3h's emitter current and, through Rdeg, Q3l's; in high
+gain Q3l is off, so Le2's current back within 2% is Q3h's current returned.
+The bench reads Le2 and not Q3h itself because the extracted stage 2 merges
+Q3h's three units, which then keep no instance name to probe. The bleed is
+one device and keeps its name. A record that ends outside any of these bands fails, and each
 settled window must agree between its halves within 0.2%.
 
 Low-gain bleed

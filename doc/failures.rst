@@ -677,3 +677,85 @@ to an inner node. That branch was not the cause of the stall above (the
 same deck failed without it), but the stage's equations now take the pin
 voltage less en, which is the same series source without a branch of its
 own.
+
+Stage 2 drawn: the band moved down
+----------------------------------
+
+With stage 2 extracted in place of its schematic and wire loads, and the
+coils as they were, the high-gain band moved down by about 2 GHz: at ss_hot
+the peak read 55 GHz (row: at least 57), the least in-band S21 14.17 dB
+(row: at least 15) and the spread 3.62 dB (row: at most 3), and S21 at
+60 GHz fell from 17.54 to 16.65 dB (``signoff sim signoff/varsel.toml sp
+--corner ss_hot --samples 0``, before and after). The cause is the drawn
+load: c4 carries 7.2 fF against its 4 fF estimate, mid 25 fF against 4 fF,
+and e2 11 fF, which the schematic had not held. Adding those loads to the
+schematic alone reproduced the shift (peak 55.5 GHz). Lc1, Lc2 and Lout
+were retuned on the extracted arm by a coordinate search over the four
+corners (scratch script, not kept): Lc1 77 to 70.5 pH, Lc2 222.6 to 220 pH,
+Lout 185 to 197 pH. Two rows then needed more (next notes).
+
+NF over mismatch after the retune
+---------------------------------
+
+With Lc1 at 70 pH the high-gain NF at ss_hot read 6.39 dB nominal and
+6.7074 dB in sample 9 of 20, against 6.7 dB (row hg_nf_kept_mismatch).
+Lc1 moved the stage-1 gain at 60 GHz, and the larger drawn mid node adds
+Q4's noise (8% of the added noise at ss_hot, from the nf bench's
+contributions). Lc1 at 72 pH took only 0.03 dB off and cost the band's
+least S21. Lin at 108 pH in place of 114 pH moves the input match toward
+the noise match at ss_hot: 6.31 dB nominal and 6.61 dB in the worst
+sample, with S11 still under -9 dB at every corner.
+
+Step across the band over mismatch at ff_cold
+---------------------------------------------
+
+After the retune, the gain step at 64 GHz at ff_cold read 13.62 dB nominal
+and 14.037 dB in sample 14 of 20, against 14 dB (row
+step_band_greatest_mismatch). Le2 at 41.5 pH in place of 39.7 pH lowers
+the high-gain S21 at the top of the band at the fast corner more than the
+low-gain S21: 13.26 dB nominal and 13.958 dB in the worst sample, with Lc1
+at 70.5 pH to keep the ff_cold peak at 63.5 GHz.
+
+Bias bench probes after extraction
+----------------------------------
+
+The bias bench read Q3h's current as the sum of its three instances
+(@q.xdut.xlna2.xq3ha.qnpn13g2[ic] and the others). The extracted stage 2
+merges the three parallel units, and a merged device keeps no instance
+name, so the bench stopped at that vector. It now reads the current in Le2,
+which is Q3h's emitter current in high gain (Q3l is off there) and Q3l's in
+low gain; the rising MODE edge is judged on it. The bleed is one device and
+keeps its name, and its Vce now joins the low-gain headroom figures.
+
+The bleed's own headroom: tries that were not kept
+--------------------------------------------------
+
+Once the bias bench read the bleed's Vce too, the Nx 4 bleed had 0.809 V
+at ss_cold nominal and 0.7996 V in one of 20 samples, against the 0.8 V of
+every device (bias bench with stage 2 extracted). As a copy of Q3l's
+replica, its emitter sits at the replica's emitter drop whatever its
+ratio, about 20 mV above Q3l's emitter. Each try below was drawn, passed
+DRC and LVS, and was run on the extracted arm.
+
+- The bleed as Nx 3 with its ballast at 3.25 um: at 0.58 mA a unit its
+  Vbe is about 7 mV higher, so its emitter sits lower (0.8213 V at ss_cold
+  with the schematic). Over 20 samples the smaller device's current spread
+  more (sigma 0.082 mA against 0.059 mA), and its Vce read 0.7954 V at
+  ss_cold in the worst sample, lower than before.
+- A divider at the bleed's base (1 kohm from vbl over 44 kohm of rhigh to
+  ground) with the ballast widened to keep 1.75 mA gave the bleed 0.8324 V
+  at ss_cold nominal, but its 23 uA from vbl took Q3l from 2.04 to
+  1.97 mA. With Q3l's feed cut from 1 to 0.8 kohm to give that back, the
+  lower feed loads Q3l's base at 60 GHz, and the step at 64 GHz at ff_cold
+  rose from 13.26 to 13.61 dB nominal.
+- The same divider with Q3l's feed kept and Rdeg widened from 4 to 4.2 um
+  to give Q3l's current back (2.04 mA at ss_cold): the step at ff_cold over
+  20 samples then reached 14.15 to 14.33 dB in sample 16 against the
+  14 dB row, over four retunings of Lc1, Le2 and Lc2, where the arm
+  without the divider reads 13.83 dB.
+
+Kept: the Nx 4 bleed without a divider. Its Vce stays on the pending list
+with its best figure. Raising mid needs a higher cascode base, which would
+take Q4 under 0.8 V in high gain at ss_hot (0.810 V there over the
+samples); the cascode feeds that track Vbe, planned with the bias block's
+second revision, are the way to give both room.

@@ -1,8 +1,10 @@
 Drawn core
 ==========
 
-The T/R switch varsel_trsw, the first cascode stage varsel_lna1, the
-bias mirror varsel_bias and the gain-mode cell varsel_gainmode are drawn. layout/core.py draws each leaf with gdstk into
+All five active leaves are drawn: the T/R switch varsel_trsw, the first
+cascode stage varsel_lna1, the second stage varsel_lna2, the bias mirror
+varsel_bias and the gain-mode cell varsel_gainmode. Only the coils stay
+schematic, as lumped Q = 15 models outside the core. layout/core.py draws each leaf with gdstk into
 build/gds/CELL.gds, from device cells that layout/devices.py takes from the
 kit's PCells in KLayout (``make layout`` runs both). Every port is labelled
 on metal in the top cell.
@@ -423,6 +425,87 @@ Gain step sigma at ss_hot (dB)      0.665             0.680             0.698
 The worst gain step is sample 16 in all three. The gain_step_mismatch row
 (at least 8 dB) is met on the extracted block, but its margin depends on
 which draw lands on which device, and the reversed schematic misses it.
+
+Stage 2
+-------
+
+.. image:: plots/varsel_lna2_layout.png
+
+varsel_lna2 is 114.6 um by 56.8 um (6505 um2 by the signoff run's area
+figure).
+
+Placement and matching
+~~~~~~~~~~~~~~~~~~~~~~
+
+- **One row of npn13G2 PCells** with shared substrate rings, left to right:
+  Q3h (three Nx 2 units), Q3l (three Nx 2 units), Q4 (two Nx 2 units) and
+  the bleed (one Nx 4). Units of Nx 2 step by 7.65 um, so Q3h and Q3l are
+  drawn alike, side by side, with the same collector, base and emitter
+  wiring. Their currents are set by the bias block's replicas, not by a
+  match between them, so the row keeps each device's units together rather
+  than interleaving them; the gain step depends on the ratio of Q3h's to
+  Q3l's current only through the bias block's common-centroid mirror.
+- **mid** joins the collectors of Q3h, Q3l and the bleed on Metal1 and a
+  Metal2 band above the row, and falls to Q4's emitters in the gaps beside
+  Q4. **c4**, Q4's collectors, is on Metal2 only over the strips and a
+  Metal3 band above them, because a Metal2 band beside the emitter bands
+  put 1 fF more on c4; a Metal3 riser takes c4 up to the output match.
+- **Emitters**: Q3h's on a Metal3 sheet (e2), Q3l's on a smaller one (el),
+  with Rdeg turned 90 degrees between the two in the gap under Q3h and Q3l.
+- **Under the row**: the interstage coupling xcich and the low-gain drive
+  (xcdrv, the ten-gate switch xmdrv with alternate strips to sw and swo,
+  xrdrv, xrswo, xrsw and xcblk), with vbl on Metal2 to the switch's gate
+  and both base feeds, and vbh on Metal3 from xrbh to its pin beside vbl's.
+  Q3l's 70 um divider xrgl runs along x under the drive, to a substrate tie
+  along the south edge.
+- **Cascode decoupling** under Q4 and the bleed: two 20 um plates on one
+  Metal5 bar over one via stack, down to xrcas, with the dec pin at
+  xrcas's far head. The cas2 return estimate is read from this drawing
+  (layout/drawn.py, read_cas2).
+- **Output match** above Q4: xrdamp beside the c4 riser, xcdamp to the vc
+  pin, xcout1 on the riser and xcout2 beyond the tap pad.
+
+=======  ==========  =================================
+Port     Layer       Place
+=======  ==========  =================================
+in       Metal5      pad below xcich
+e2       Metal3      left end of Q3h's emitter sheet
+c4       Metal3      Q4's collector band
+out      Metal5      at xcout2
+tap      Metal5      pad between xcout1 and xcout2
+vc       Metal5      left edge of xcdamp
+vbh      Metal3      beside vbl's pin, at the drive switch's gate
+vbl      Metal2      pad at the drive switch's gate
+vcas     Metal3      Q4's base exit
+dec      Metal1      far head of xrcas
+gnd      Metal1      substrate ring of the row
+=======  ==========  =================================
+
+The schematic's wire loads (4 fF on in, mid, c4 and tap, 2 fF on sw) are
+removed, since the leaf is now extracted.
+
+Results
+~~~~~~~
+
+=============================  ==================================================
+Check                          Result
+=============================  ==================================================
+DRC, kit deck                  no violation
+LVS                            match, 34 devices, 22 nets and 11 ports
+Extraction                     153.9 fF of wiring capacitance
+LU.b and wide-line spacing     no violation (``make kit-rules``)
+=============================  ==================================================
+
+DRC, LVS and extraction are from ``signoff run signoff/varsel_core.toml``
+with all five leaves. The extraction
+(build/signoff/varsel_core/netlists/varsel_lna2.spice) puts, in all, 7.2 fF
+on c4 (3.3 fF to gnd and 2.5 fF to mid), 4.1 fF on in, 2.7 fF on tap,
+25.2 fF on mid (10.8 fF to gnd, 4.0 fF to el and 3.6 fF to e2), 11.4 fF on
+e2 and 10.3 fF on sw (5.7 fF of it to swo). c4 carries about 3 fF more than
+its estimate, and the high-gain band moved down by about 2 GHz (next
+table).
+
+STAGE2_TABLE
 
 Gain-mode cell
 --------------

@@ -249,14 +249,14 @@ def settle_ns(before, after, tau, band=0.05):
 # BIAS
 
 HG_BIAS = {"psupply": 20e-3, "piref": 0.15e-3, "istage1": 4.4e-3, "istage2": 2.9e-3,
-           "vce1": 0.9, "vce2": 1.0, "vce3h": 0.8, "vce3l": 0.5, "vce4": 0.95,
-           "iq3h": 2.8e-3, "ibleed": 0.0, "vb3h": 0.85, "vb3l": 0.08}
+           "vce1": 0.9, "vce2": 1.0, "vce3h": 0.8, "vce3l": 0.5, "vce4": 0.95, "vcebl": 0.2,
+           "ie2": 2.8e-3, "ibleed": 0.0, "vb3h": 0.85, "vb3l": 0.08}
 LG_BIAS = {"psupply": 14e-3, "piref": 0.16e-3, "istage1": 4.3e-3, "istage2": 1.2e-3,
-           "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1,
-           "iq3h": 0.0, "ibleed": 1.3e-3, "vb3h": 0.07, "vb3l": 0.98}
+           "vce1": 0.92, "vce2": 0.7, "vce3h": 0.3, "vce3l": 0.85, "vce4": 1.1, "vcebl": 0.65,
+           "ie2": 2.0e-3, "ibleed": 1.3e-3, "vb3h": 0.07, "vb3l": 0.98}
 RISE_EDGE = 40e-9
 # each column returns to its high-gain value with a time constant of its own
-RISE_TAU = {"istage2": 1.0e-9, "iq3h": 1.5e-9, "ibleed": 0.2e-9, "vb3h": 0.8e-9, "vb3l": 0.4e-9}
+RISE_TAU = {"istage2": 1.0e-9, "ie2": 1.5e-9, "ibleed": 0.2e-9, "vb3h": 0.8e-9, "vb3l": 0.4e-9}
 
 
 def bias_columns(stop=80e-9, stuck=None, moving=None):
@@ -341,7 +341,7 @@ RUNS = {
     "bias_short": ("bias_post.py", partial(write_bias, stop=12e-9)),
     "bias_no_rise": ("bias_post.py", partial(write_bias, stop=40e-9)),
     "bias_stage2_stuck": ("bias_post.py", partial(write_bias, stuck="istage2")),
-    "bias_q3h_stuck": ("bias_post.py", partial(write_bias, stuck="iq3h")),
+    "bias_le2_stuck": ("bias_post.py", partial(write_bias, stuck="ie2")),
     "bias_low_gain_moving": ("bias_post.py", partial(write_bias, moving="istage2")),
     "bias_no_bleed": ("bias_post.py", partial(write_bias, garble=drop_column("ibleed"))),
 }
@@ -528,17 +528,18 @@ def test_bias_figures(runs):
         expected[f"{mode}_stage1_ma"] = bias["istage1"] * 1e3
         expected[f"{mode}_stage2_ma"] = bias["istage2"] * 1e3
         expected[f"{mode}_bias_ma"] = (bias["psupply"] / VDD - bias["istage1"] - bias["istage2"]) * 1e3
+    # the bleed is lowest in both records, but it carries current only in low gain
     expected["hg_vce_min_v"] = HG_BIAS["vce3h"]
-    expected["lg_vce_min_v"] = LG_BIAS["vce2"]
+    expected["lg_vce_min_v"] = LG_BIAS["vcebl"]
     for device in ("q1", "q2", "q3h", "q4"):
         expected[f"hg_vce_{device}_v"] = HG_BIAS["vce" + device[1:]]
-    for device in ("q1", "q2", "q3l", "q4"):
+    for device in ("q1", "q2", "q3l", "q4", "qbl"):
         expected[f"lg_vce_{device}_v"] = LG_BIAS["vce" + device[1:]]
     for mode, bias in (("hg", HG_BIAS), ("lg", LG_BIAS)):
-        expected[f"{mode}_q3h_ma"] = bias["iq3h"] * 1e3
+        expected[f"{mode}_le2_ma"] = bias["ie2"] * 1e3
         expected[f"{mode}_bleed_ma"] = bias["ibleed"] * 1e3
     expected["rise_stage2_settle_ns"] = rise_settle_ns("istage2", 0.02 * HG_BIAS["istage2"])
-    expected["rise_q3h_settle_ns"] = rise_settle_ns("iq3h", 0.02 * HG_BIAS["iq3h"])
+    expected["rise_le2_settle_ns"] = rise_settle_ns("ie2", 0.02 * HG_BIAS["ie2"])
     expected["rise_bleed_off_ns"] = rise_settle_ns("ibleed", 0.02 * LG_BIAS["ibleed"])
     for node in ("vb3h", "vb3l"):
         expected[f"rise_{node}_settle_ns"] = rise_settle_ns(node, 0.02 * abs(LG_BIAS[node] - HG_BIAS[node]))
@@ -546,15 +547,15 @@ def test_bias_figures(runs):
 
 
 def test_bias_rise_known_answers(runs):
-    # stage 2 from 1.2 to 2.9 mA with 1 ns enters 2% after ln(29.3) = 3.38 ns, Q3h from zero with 1.5 ns after 5.87 ns
+    # stage 2 from 1.2 to 2.9 mA with 1 ns enters 2% after ln(29.3) = 3.38 ns, Le2 from 2.0 to 2.8 mA with 1.5 ns after ln(14.3) * 1.5 = 3.99 ns
     values = passed(runs["bias"])
     assert values["rise_stage2_settle_ns"] == pytest.approx(3.378, abs=2e-3)
-    assert values["rise_q3h_settle_ns"] == pytest.approx(5.868, abs=2e-3)
+    assert values["rise_le2_settle_ns"] == pytest.approx(3.989, abs=2e-3)
     assert values["rise_bleed_off_ns"] == pytest.approx(0.782, abs=2e-3)
     assert values["rise_vb3l_settle_ns"] < values["rise_vb3h_settle_ns"] < values["rise_stage2_settle_ns"]
 
 
-@pytest.mark.parametrize("case", ["bias_stage2_stuck", "bias_q3h_stuck"])
+@pytest.mark.parametrize("case", ["bias_stage2_stuck", "bias_le2_stuck"])
 def test_bias_current_short_of_high_gain_after_rise_fails(runs, case):
     assert "never settles" in failed(runs[case])
 

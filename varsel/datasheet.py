@@ -55,7 +55,9 @@ BIAS_FIGURES = (
     ("lg_vce_q2_v", "Vce of Q2, low gain"),
     ("lg_vce_q3l_v", "Vce of Q3l, low gain"),
     ("lg_vce_q4_v", "Vce of Q4, low gain"),
-    ("lg_vce_min_v", "Least Vce of the signal path, low gain"),
+    ("lg_vce_qbl_v", "Vce of the bleed, low gain"),
+    ("lg_vce_min_v", "Least Vce of the signal path and the bleed, low gain"),
+    ("lg_bleed_ma", "Bleed current into Q4's emitter, low gain"),
 )
 MISMATCH_FIGURES = BIAS_FIGURES[:8]
 ARM_FIGURES = (
