@@ -20,6 +20,14 @@ STAGE2_LEVELS = {"hg": (-50, -30, -26, -22, -18, -14, -10, -6), "lg": (-50, -22,
 STAGE1_LEVELS = {"hg": (-50, -32, -28, -24, -20, -16, -12, -8, -4, 0, 4, 8), "lg": (-50, -20, -14, -10, -8, -6, -4, -2, 2)}
 SWITCH_LEVELS = (-50, -10, 0)
 
+# Compression at which each block's tanh is matched to its own sweep. Stage
+# 2's sweep follows a tanh to 1 dB. Loaded by stage 2, stage 1 compresses
+# early and then levels off (about 1 dB from -24 to -12 dBm at tt), so its
+# 1 dB point lies far out on that plateau; matched there the composed
+# high-gain knee was 1.09 dB above the transistors' at ss_cold (Design
+# failures, section The composed knee with stage 2 drawn).
+MATCH_DB = {STAGE1.name: 0.5, STAGE2.name: 1.0}
+
 # the composed model's own sweep, fine enough to read its P1dB to a few hundredths of a dB
 SWEEP = tuple(range(-50, 6))
 
@@ -75,7 +83,8 @@ def fit_blocks(folder):
 
 def knee(folder, block, state, levels):
     inputs, gains = blocks.tone_gain(folder, block, state, levels)
-    return model.knee_amplitude(inputs, gains), 20 * np.log10(gains[0] / gains[-1])
+    return (model.knee_amplitude(inputs, gains, MATCH_DB[block.name]),
+            20 * np.log10(gains[0] / gains[-1]))
 
 
 # DECKS

@@ -5,10 +5,10 @@
 * lies from 57.5 GHz at ss_hot to 63.5 GHz at ff_cold and the gain is flat
 * within 3 dB across 57 to 64 GHz at every corner. Tuned on the extracted
 * stage 2, whose c4 carries about 7 fF against the 4 fF once estimated:
-* Lc1 77 to 70.5 pH, Lc2 222.6 to 216 pH and Lout 185 to 195 pH. Le2 39.7
+* Lc1 77 to 70.5 pH, Lc2 222.6 to 220 pH and Lout 185 to 197 pH. Le2 39.7
 * to 41.5 pH holds the step at 64 GHz under 14 dB over mismatch at ff_cold,
 * and Lin 114 to 108 pH takes 0.1 dB off the NF at ss_hot.
-.param varsel_lsh=58p varsel_lin=108p varsel_le1=28p varsel_lc1=70.5p varsel_le2=41.5p varsel_lc2=216p varsel_lout=195p
+.param varsel_lsh=58p varsel_lin=108p varsel_le1=28p varsel_lc1=70.5p varsel_le2=41.5p varsel_lc2=220p varsel_lout=197p
 
 .subckt varsel ant rfout ctl mode iref vcc gnd
 

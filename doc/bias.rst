@@ -103,21 +103,31 @@ that base about 25 mV under vbl, so Q3l runs about 2.0 mA and keeps the Vce
 that the bleed's current costs through Q4's Vbe.
 
 The bias bench without mismatch samples (``signoff sim signoff/varsel.toml
-bias --corner C --samples 0``, drawn leaves extracted, stage 2 schematic):
+bias --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` on 2026-12-25, all
+five leaves extracted, coils schematic):
 
 =======================  ======  ======  =======  =======
 Figure                   tt      ss_hot  ss_cold  ff_cold
 =======================  ======  ======  =======  =======
+hg_power_mw              21.48   19.91   20.13    23.02
 lg_power_mw              23.08   21.44   21.70    24.53
-lg_stage2_ma             3.83    3.75    3.79     3.82
+hg_stage2_ma             3.03    2.95    2.96     3.10
+lg_stage2_ma             3.83    3.75    3.78     3.82
 lg_bleed_ma              1.77    1.73    1.75     1.78
-lg_vce_q3l_v             0.991   0.891   0.830    1.086
-lg_vce_q4_v              0.842   0.836   0.894    0.856
-rise_stage2_settle_ns    1.92    1.98    9.21     2.93
-rise_q3h_settle_ns       1.92    1.98    9.22     2.93
+lg_vce_q3l_v             0.991   0.891   0.831    1.087
+lg_vce_q4_v              0.842   0.836   0.894    0.855
+lg_vce_qbl_v             0.972   0.872   0.809    1.066
+hg_vce_q4_v              0.836   0.821   0.886    0.855
+rise_stage2_settle_ns    1.98    2.04    9.21     2.91
+rise_le2_settle_ns       1.98    2.05    9.17     2.92
 rise_bleed_off_ns        0.22    0.40    0.31     0.14
-rise_vb3l_settle_ns      1.26    2.15    1.95     0.91
+rise_vb3l_settle_ns      1.29    2.20    1.99     0.93
 =======================  ======  ======  =======  =======
+
+The bleed's own Vce at ss_cold, 0.809 V here, falls to 0.7996 V in one of
+20 mismatch samples, under the 0.8 V that every device keeps; it stands on
+the pending list (Design failures, section The bleed's own headroom: tries
+that were not kept).
 
 Results
 -------

@@ -498,11 +498,18 @@ Fourth round, after stage 2 was centred on the band
        The row stays listed with this analysis.
      - model lg_p1db at every corner; ``make linearity`` at ff_cold; the
        bias bench's Vce in both modes
-     - the bleed is not built in this work. ``make linearity`` now sweeps
-       ff_cold too: -19.33 dBm in low gain, with the interstage at 0.797 V peak
-       at -12 dBm and Q2 at 0.456 V of Vce at the knee (the linearity
-       record). The model gives -19.59 dBm there, and the row stays on the
-       pending list
+     - built: the bleed is Q3l's replica four times over, fed from vbl,
+       1.73 to 1.78 mA over the four corners, off in high gain (doc/bias.rst).
+       With all five leaves extracted the model's low-gain input P1dB reads
+       -13.73, -11.42, -12.65 and -15.44 dBm at tt, ss_hot, ss_cold and
+       ff_cold (model bench, no samples), 3.03, 1.81, 2.57 and 3.87 dB above
+       the knees before the bleed. The full transistor sweep of ``make
+       linearity`` (2026-12-25) reads -13.52, -11.04, -12.28 and -14.98 dBm,
+       with Q2 at 0.294 V of Vce at the ff_cold knee and the interstage at
+       0.790 V peak at -12 dBm. The lift misses its 2.5 dB at ss_hot, and the
+       specification's -12 dBm is met at ss_hot only; both stay on the
+       pending list. Q3l keeps 0.831 V at ss_cold, and the bleed's own Vce
+       reads 0.7996 V in one of 20 samples there, also on the pending list
    * - 35
      - A circuit fault patched into a drawn leaf's layout alone stops at the
        layout-versus-schematic match that extraction runs first, so the
@@ -513,16 +520,13 @@ Fourth round, after stage 2 was centred on the band
        carries the slip.
      - signoff faults of the arm's configuration, with LVS of the faulted
        leaf passing
-     - not built: stage 2 is still a schematic, so both faults patch only
-       its schematic, which is what the arm simulates. Each reaches stage
-       2's block network alone (model bench on a patched copy, outside CI):
-       Q4's base damping a decade high takes stage 2's high-gain block S21
-       at 60 GHz from 6.99 to 2.32 dB at ss_hot, and through stage 2's
-       input, stage 1's loaded knee from 75.9 to 264.9 mV; the composed
-       model's high-gain S21 falls from 17.79 to 10.43 dB. The drive switch
-       on vbh takes stage 2's low-gain block S21 from -4.63 to -11.84 dB at
-       ff_cold, and that run fails for want of a low-gain knee. Section
-       Circuit faults in stage 2 gives both
+     - built: stage 2 is drawn, and both faults patch its schematic and its
+       drawing alike, with build = "make layout" in their entries. On
+       patched copies of the extracted arm the drive switch on vbh reads a
+       step of 16.31 dB at ff_cold (gain_step fails) and the narrow damping
+       a high-gain S21 of 11.13 dB at ss_hot (hg_gain fails). The signoff
+       faults check of the clean-clone CI run gives the verdict with LVS of
+       each faulted leaf. Section Circuit faults in stage 2 gives both
    * - 36
      - The bias revision planned to switch the idle stage-2 source off.
        After a rising MODE edge vb3l would then discharge only through its
@@ -536,7 +540,12 @@ Fourth round, after stage 2 was centred on the band
        joins the bias bench.
      - bias bench: vb3l, vb3h and Q3h's current after a rising MODE edge at
        tt and ff_cold
-     - not built (the bias block's second revision)
+     - part built: the bias bench has a rising MODE edge at 40 ns and reads
+       the return of stage 2's current, of Le2's current (Q3h's once Q3l is
+       off, since the extracted stage 2 keeps no name for Q3h's merged
+       units), of vb3h and vb3l, and the bleed turning off, at every corner
+       (doc/bias.rst). The sources' revision stays with the bias block's
+       second revision
    * - 37
      - A standby that only pulls the reference down lets the mirror's gate
        discharge through its own falling current, so the stage currents
@@ -577,10 +586,15 @@ Fourth round, after stage 2 was centred on the band
        stage 2.
      - sp band rows at every corner with stage 2 extracted; ``make
        crossings``
-     - not built: stage 2 is not drawn yet, and the band rows stand as
-       in finding 25. The gain-mode cell is drawn and extracted (section
-       Gain-mode cell of Drawn core), with no change in the bias bench at
-       tt or the arm bench at ss_hot beyond 0.2%
+     - built: with stage 2 drawn the band moved down by about 2 GHz (c4
+       7.2 fF, mid 25 fF). Lc1 (70.5 pH), Lc2 (220 pH) and Lout (197 pH)
+       were retuned on the extracted arm, Le2 (41.5 pH) for the step at
+       64 GHz over mismatch and Lin (108 pH) for the NF at ss_hot; the
+       match's plates were kept. Peak 57.5 GHz at ss_hot and 63.5 GHz at
+       ff_cold, least in-band S21 15.18 dB (ss_hot), spread 2.74 dB
+       (ff_cold), S22 -10.75 dB or lower (``signoff sim signoff/varsel.toml
+       sp --corner C --samples 0``, all five leaves extracted). Design
+       failures, section Stage 2 drawn: the band moved down
 
 Checked in that reading with no finding: the bleed keeps the step, K and
 high-gain power (scratch runs of that reading); a standby with today's
@@ -617,7 +631,11 @@ The S21 step kept 9.83 dB or more in every sample at both corners and all
 three frequencies before the tanks moved. The ratio of base currents tracks
 it within 0.7 dB at ss_hot, but reads up to 2.3 dB low at ff_cold, where
 Q3h's collector current is a larger multiple of its base current than
-Q3l's. The same sheet for the design as it stands is in runs/step_budget.md.
+Q3l's. The same sheet for the design as it stands is in runs/step_budget.md
+(``make step-budget`` on 2026-12-25). Its probes sit in stage 2's schematic, so
+there stage 2 runs from the schematic without the drawing's loads, and its
+S21 step at 64 GHz at ff_cold (10.33 dB nominal) is not the extracted arm's
+(13.26 dB, sp bench).
 
 Where the noise goes
 --------------------
@@ -629,6 +647,14 @@ nominal and 6.38 dB in the worst of 20 samples (sample 9), against 6.23 and
 the arm adds are both halves of Q2 (18.1% each) and three of Q1's quarters
 (7.7% each, the fourth has the same share). Stage 2's devices are not among
 them. Across 57 to 64 GHz the high-gain NF is at most 6.98 dB at ss_hot.
+
+With all five leaves extracted and the coils retuned (``signoff sim
+signoff/varsel.toml nf --corner ss_hot --samples 0`` on 2026-12-25, and the
+same with 20 samples before it), the nf bench reads 6.31 dB nominal and
+6.61 dB in the worst of 20 samples, and 7.02 dB across the band. The five
+largest contributions are both halves of Q2 (16.9% each), Q4 (8.1%) and two
+of Q1's quarters (7.3% each). Q4 enters through the larger drawn mid node
+(Design failures, section NF over mismatch after the retune).
 
 Start-up and stability of the bias
 ----------------------------------
@@ -663,8 +689,14 @@ gain over the four corners. Single model-bench runs at tt and ff_cold
 same at ff_cold, core extracted, rest schematic) give band errors up to
 0.31 dB, NF errors below 0.01 dB, block fit errors of 0.006 to 0.079 dB and,
 at tt, knees within 0.68 dB (high gain) and 0.28 dB (low gain) of the
-transistors. The rest of this section is the record of the model before
-that change.
+transistors. With stage 2 drawn, stage 1's knee matched at its own 1 dB
+point put the composed high-gain P1dB 1.09 dB above the transistors' at
+ss_cold; stage 1 is now matched at 0.5 dB and stage 2 at 1 dB, which gives
++0.35, +0.82, -0.12 and -0.70 dB at ss_cold, ss_hot, tt and ff_cold in
+high gain and -0.19 to -0.42 dB in low gain (model bench at each corner,
+all five leaves extracted; Design failures, section The composed knee with
+stage 2 drawn). The rest of this section is the record of the model before
+it was built from blocks.
 
 The model bench fitted model/varsel.va to the transistor arm at each corner
 and then ran the model in the same fixture (``signoff sim
@@ -696,24 +728,57 @@ in the datasheet's Linearity section. We read them as follows.
 Circuit faults in stage 2
 -------------------------
 
-Both planted circuit faults are slips in stage 2, which is still a
-schematic, so each patches cells/varsel_lna2.sp in a copy of the tree.
-The earlier first fault swapped Q3h's and Q3l's interstage capacitors. The
-new stage 2 has no capacitor to Q3l of that kind, so the first fault is now
-the low-gain drive switch gated from vbh, Q3h's bias port, in place of vbl,
-a slip between two neighbouring ports
-(tests/faults/drive_switch_on_wrong_bias.patch). The switch then conducts
-in high gain and is off in low gain, so the step reads 18.8 dB at ff_cold
-and the gain_step row fails there.
+Both planted circuit faults are slips in stage 2, which is drawn, so each
+patches its schematic and its drawing alike, and its [[fault]] entry
+rebuilds the layout (build = "make layout") before the benches extract it.
+Extraction matches the layout against the schematic first, so a patch of
+the drawing alone would stop at LVS and no bench would see it; with both
+patched, LVS of the faulted leaf passes and the extracted leaf carries the
+slip.
 
-The second fault, tests/faults/narrow_cascode_damping.patch, still narrows
-the rppd in series with Q4's base decoupling from 13.5 um to 1.35 um, a
-decimal point slipped in the width, so the damping is about 150 ohm in
+The first fault (tests/faults/drive_switch_on_wrong_bias.patch) gates the
+low-gain drive switch from vbh, Q3h's bias port, in place of vbl, a slip
+between two neighbouring ports. In the drawing the gate strap is stacked
+down onto the vbh run, which passes just under the vbl pad beside the
+gate, in place of the Via1 up to vbl. The switch then conducts in high
+gain and is off in low gain. On the extracted arm the step at 60 GHz reads
+16.31 dB at ff_cold against 12.33 dB clean, and the gain_step row (8 to
+14 dB) fails there; the step across the band reads 19.42 dB (``signoff sim
+signoff/varsel.toml sp --corner ff_cold --samples 0`` on a patched copy).
+With the earlier tuning of the coils, before the retune on the extracted
+stage 2, the same fault read 13.57 dB at ff_cold and passed gain_step,
+although the band rows caught it; the off switch's drain-to-source
+coupling (5.7 fF in the extraction) passes the interstage to Q3l at
+60 GHz, so how far the step moves depends on where the band sits.
+
+The second fault, tests/faults/narrow_cascode_damping.patch, narrows the
+rppd in series with Q4's base decoupling from 13.5 um to 1.35 um, a
+decimal point slipped in the width, in the schematic and in the PCell
+parameters that the drawing takes, so the damping is about 150 ohm in
 place of 15 ohm. Before the output was matched this made Q4's collector
 show negative resistance at ff_cold and K fell to -0.16. The output match's
-450 ohm across Lc2 now loads that collector, and K stays at 8.5 or more
-(ff_cold). Q4's base is then no longer an RF ground, and the high-gain S21
-at ss_hot falls to 10.5 dB, so the [[fault]] entry names hg_gain.
+450 ohm across Lc2 now loads that collector, and K stays at 45.8 or more
+(ff_cold, extracted). Q4's
+base is then no longer an RF ground, and the high-gain S21 at ss_hot falls
+from 17.14 to 11.13 dB on the extracted arm, so the [[fault]] entry names
+hg_gain.
+
+The fault still moves the model's figures. On the faulted copy with all
+five leaves extracted (``signoff sim signoff/varsel.toml model --corner
+ff_cold --samples 0``, run while each block's knee was still matched at its
+own 1 dB point, before the change in Design failures, section The composed
+knee with stage 2 drawn), the composed high-gain S21 at 60 GHz falls from
+24.45 to 20.19 dB and the low-gain from 12.09 to 8.07 dB, the model's
+high-gain input P1dB rises from -26.20 to -21.01 dBm (transistors -26.14
+to -20.67 dBm), and the transistors' high-gain NF from 3.25 to 3.30 dB. The
+model follows the faulted blocks, so its agreement rows do not catch the
+slip: the high-gain gain error reads 0.077 dB against 0.105 dB clean. At
+ss_hot the faulted model bench stops with "no 1 dB compression up to
+-13 dBm" in the transistor sweep, the gain falling by at most 0.76 dB,
+because the lower gain moves the knee above the sweep. The fault's entry
+names hg_gain, which the short sp bench judges.
+
+The tables below are the record from before stage 2 was drawn.
 
 The sp figures below are from ``signoff sim signoff/varsel.toml sp model
 --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, run before the model was

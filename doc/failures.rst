@@ -754,8 +754,61 @@ DRC and LVS, and was run on the extracted arm.
   14 dB row, over four retunings of Lc1, Le2 and Lc2, where the arm
   without the divider reads 13.83 dB.
 
-Kept: the Nx 4 bleed without a divider. Its Vce stays on the pending list
+Kept: the Nx 4 bleed without a divider at its own base. Its Vce stays on the pending list
 with its best figure. Raising mid needs a higher cascode base, which would
 take Q4 under 0.8 V in high gain at ss_hot (0.810 V there over the
 samples); the cascode feeds that track Vbe, planned with the bias block's
 second revision, are the way to give both room.
+
+The composed knee with stage 2 drawn
+------------------------------------
+
+With all five leaves extracted, the model's high-gain P1dB stood 1.09 dB
+above the transistors' at ss_cold (row model_hg_knee: within 1 dB), and
+0.80 dB at ss_hot, 0.26 dB at tt and -0.77 dB at ff_cold; low gain read
+-0.65 to -0.75 dB (model bench, each corner on a scratch copy, no mismatch
+samples). Each block's tanh was matched to the block's own 1 dB point. The
+block sweeps show why that point misleads for stage 1: loaded by stage 2,
+stage 1 compresses early and then levels off (at tt 0.41 dB at 14.5 mV,
+0.94 dB at 23 mV, 1.08 dB at 36 mV, 1.03 dB at 57 mV; at ss_hot 0.13,
+0.02, 0.20 and then 1.02 dB), so its 1 dB point lies far out on that
+plateau, while stage 2 follows a tanh to 1 dB.
+
+- The tanh fitted by least squares to each block's compression from 0 to
+  1.5 dB: the high-gain error at ss_cold stayed at 1.11 dB.
+- Both blocks matched at 0.5 dB: high gain 0.82 dB at ss_cold, 0.44 dB at
+  tt and 0.06 dB at ff_cold, but 1.19 dB at ss_hot, past the row; low gain
+  0.12 to 0.24 dB.
+- Kept: stage 1 matched at 0.5 dB and stage 2 at 1 dB (composed model rerun
+  from the same block sweeps, then the model bench at ss_cold and ss_hot):
+  high gain +0.35, +0.82, -0.12 and -0.70 dB at ss_cold, ss_hot, tt and
+  ff_cold, low gain -0.35, -0.37, -0.19 and -0.42 dB. The model's low-gain P1dB reads -12.65 dBm at ss_cold,
+  -11.42 dBm at ss_hot, -13.73 dBm at tt and -15.44 dBm at ff_cold.
+
+Output match at the fast crossing after stage 2 was drawn
+---------------------------------------------------------
+
+``make crossings`` with all five leaves extracted reads S22 at
+ff_passive_wcs (fast transistors, worst-case passives, 2.1 V, -20 C) at
+-7.57 dB in high gain and -9.21 dB in low gain against the project's
+-10 dB, where the arm with stage 2 as a schematic read -10.36 and
+-11.48 dB. The drawn stage 2 adds about 3 fF at c4 and 21 fF at mid
+(section Stage 2 drawn: the band moved down), and Lout was retuned from
+185 to 197 pH at the four corners, which left the match's margin at the
+corners and none at the crossing with the largest plates: S22 there is
+above -10 dB across most of the band, not at one edge. The same run reads
+the high-gain NF at ss_passive_bcs at 6.4035 dB against the kept 6.4 dB
+(6.28 dB before). Neither has been tried yet; both stand on the pending
+list with these figures.
+
+Record runs stopped by a missed row
+-----------------------------------
+
+``make linearity`` stopped after its model bench run at tt exited 1.
+``signoff sim`` exits 1 when a row misses, and it judges every row at the
+corner asked for, also the knee-lift rows bound to one other corner each,
+so since those rows came in every model bench run exits 1. The record
+scripts took any exit but 0 as a failed run. They now take exit 1 where the
+bench printed its figures for that corner and every row line is a met or
+missed verdict with at least one missed (varsel/runs.py, with short tests);
+any other exit still fails.

@@ -505,7 +505,29 @@ e2 and 10.3 fF on sw (5.7 fF of it to swo). c4 carries about 3 fF more than
 its estimate, and the high-gain band moved down by about 2 GHz (next
 table).
 
-STAGE2_TABLE
+The sp bench at ss_hot (``signoff sim signoff/varsel.toml sp --corner
+ss_hot --samples 0``, the other drawn leaves extracted in all three): stage
+2's schematic with its wire loads, the extracted stage 2 with the coils as
+they were, and the extracted stage 2 with the coils retuned (Lc1 70.5 pH,
+Le2 41.5 pH, Lc2 220 pH, Lout 197 pH, Lin 108 pH).
+
+=====================  ==========  =============  ==================
+Figure                 Schematic   Extracted      Extracted, retuned
+=====================  ==========  =============  ==================
+hg_gain_db             17.54       16.65          17.14
+hg_band_min_db         15.42       14.17          15.18
+hg_band_spread_db      2.66        3.62           2.39
+hg_peak_ghz            57          55             57.5
+hg_s22_db              -17.70      -11.85         -11.95
+lg_s22_db              -18.78      -10.61         -12.53
+gain_step_db           11.44       11.87          11.24
+=====================  ==========  =============  ==================
+
+At ff_cold the retuned arm peaks at 63.5 GHz with a spread of 2.74 dB.
+S22 lost about 6 dB at ss_hot from the schematic to the drawing: the
+extracted c4 and tap detune the output match, and the retune holds it
+under -10 dB at every corner (-10.75 dB worst, ss_cold) rather than
+bringing it back.
 
 Gain-mode cell
 --------------

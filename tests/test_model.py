@@ -194,10 +194,39 @@ def tanh_gains(inputs, knee):
 
 def test_knee_of_a_tanh_block_is_found():
     inputs = 0.3 * 10 ** (np.array([-40, -12, -8, -4, -2, 0, 2, 4]) / 20)
-    assert model.knee_amplitude(inputs, tanh_gains(inputs, 0.3)) == pytest.approx(0.3, rel=0.01)
-    # short of 1 dB, the knee comes from the top level's compression
-    below = inputs[:5]
+    for match_db in (1.0, 0.5):
+        assert model.knee_amplitude(inputs, tanh_gains(inputs, 0.3), match_db) == pytest.approx(0.3, rel=0.01)
+        assert model.knee_amplitude(inputs, tanh_gains(inputs, 0.6), match_db) == pytest.approx(0.6, rel=0.01)
+    # short of the match (0.42 dB at the top), the knee comes from the top level's compression
+    below = inputs[:4]
+    assert model.knee_amplitude(below, tanh_gains(below, 0.3), 0.5) == pytest.approx(0.3, rel=1e-3)
     assert model.knee_amplitude(below, tanh_gains(below, 0.3)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_knee_of_a_block_that_levels_off_follows_the_match():
+    # a block that follows a tanh with its knee at 0.3 V up to 0.65 dB and
+    # then levels off at 0.7 dB: matched at 0.5 dB the knee is 0.3 V, and at
+    # 1 dB it comes from the top level's 0.7 dB, well above
+    inputs = 0.3 * 10 ** (np.array([-40, -12, -8, -4, -2, 0, 2, 4]) / 20)
+    gains = tanh_gains(inputs, 0.3)
+    gains[5:] = gains[0] * 10 ** (-0.7 / 20)
+    assert model.knee_amplitude(inputs, gains, 0.5) == pytest.approx(0.3, rel=0.01)
+    assert model.knee_amplitude(inputs, gains) > 0.3 * 10 ** (4 / 20)
+    # 0.5 dB already at -8 dB re 0.3 V puts the knee where a tanh has 0.5 dB there
+    early = np.array(gains)
+    early[2:] = gains[0] * 10 ** (-np.array([0.5, 0.6, 0.65, 0.7, 0.7, 0.7]) / 20)
+    expected = 0.3 * 10 ** (-8 / 20) * model.TANH_P1DB_DRIVE / 0.49162683
+    assert model.knee_amplitude(inputs, early, 0.5) == pytest.approx(expected, rel=1e-4)
+
+
+def test_knee_after_an_expansion_is_read_linearly():
+    # compression 0, -0.086 and 0.915 dB at -20, -10 and 0 dB re 1 V: the
+    # 0.5 dB point lies 0.585 of the way from -10 to 0 dB
+    inputs = 10 ** (np.array([-20.0, -10.0, 0.0]) / 20)
+    gains = 3.0 * 10 ** (-np.array([0.0, -0.086, 0.915]) / 20)
+    at = -10 + 10 * (0.5 + 0.086) / (0.915 + 0.086)
+    expected = 10 ** (at / 20) * model.TANH_P1DB_DRIVE / 0.49162683
+    assert model.knee_amplitude(inputs, gains, 0.5) == pytest.approx(expected, rel=1e-6)
 
 
 def test_knee_needs_compression_and_sane_input():
@@ -208,3 +237,5 @@ def test_knee_needs_compression_and_sane_input():
         model.knee_amplitude(inputs, [2.0, -2.0, 1.0])
     with pytest.raises(ModelError, match="missing"):
         model.knee_amplitude(inputs, [2.0, None, 1.0])
+    with pytest.raises(ModelError, match="between 0 and 3 dB"):
+        model.knee_amplitude(inputs, [2.0, 1.5, 1.0], 0.0)

@@ -62,3 +62,32 @@ def test_provenance_refuses_another_run_log(tmp_path):
 def test_provenance_without_a_log_fails(tmp_path):
     with pytest.raises(runs.RunError, match="cannot be read"):
         runs.provenance(runs.Run("signoff/varsel.toml", "sp", "tt", str(tmp_path)))
+
+
+MODEL_RUN = runs.Run("signoff/varsel.toml", "model", "tt", "build/x")
+FINISHED = """model tt: hg_gain_db=22.016, lg_p1db_dbm=-13.7334
+row model_hg_gain, met on the schematic: 0.0625 dB (at most 1) at tt
+row lg_knee_lift_ss_hot, missed on the schematic: -13.7334 dBm (at least -10.73) at tt
+Not a sign-off. Schematic of varsel_coil; runs in build/x/spec
+"""
+
+
+def test_exit_zero_is_taken():
+    runs.check_exit(MODEL_RUN, 0, FINISHED)
+
+
+def test_exit_one_with_figures_and_a_missed_row_is_taken():
+    runs.check_exit(MODEL_RUN, 1, FINISHED)
+
+
+@pytest.mark.parametrize("returncode, output", [
+    (2, FINISHED),
+    (1, FINISHED.replace("model tt:", "model ff_cold:")),
+    (1, FINISHED.replace("missed on", "met on")),
+    (1, FINISHED.replace("met on the schematic", "garbled")),
+    (1, "model tt: hg_gain_db=22.016\nTraceback (most recent call last):\n"),
+    (1, ""),
+])
+def test_exit_without_a_finished_record_is_refused(returncode, output):
+    with pytest.raises(runs.RunError, match="exited"):
+        runs.check_exit(MODEL_RUN, returncode, output)

@@ -84,3 +84,16 @@ def test_probe_refuses_a_netlist_without_the_devices():
         step_budget.probe(NETLIST.replace("xq3la mid bl", "xq3la mid bx"))
     with pytest.raises(MeasureError, match=".ends"):
         step_budget.probe(NETLIST.replace(".ends varsel_lna2", ".ends"))
+
+
+def test_undrawn_takes_out_only_stage_2s_layout():
+    text = ('[[cell]]\nname = "varsel_lna1"\nlayout = "build/gds/varsel_lna1.gds"\n\n'
+            '[[cell]]\nname = "varsel_lna2"\nlayout = "build/gds/varsel_lna2.gds"\n\n[spice]\n')
+    out = step_budget.undrawn(text, "varsel_lna2")
+    assert "varsel_lna2" not in out
+    assert 'layout = "build/gds/varsel_lna1.gds"' in out
+
+
+def test_undrawn_refuses_a_configuration_without_the_entry():
+    with pytest.raises(MeasureError, match="no single layout entry for varsel_lna2"):
+        step_budget.undrawn('[[cell]]\nname = "varsel_lna1"\n', "varsel_lna2")

@@ -407,13 +407,19 @@ def worst_error_db(model_db, transistor_db):
 LEAST_COMPRESSION_DB = 0.1  # below this at the top level a knee is not read
 
 
-def knee_amplitude(inputs, gains):
-    """Input amplitude at which a block's gain is 1 dB below its lowest level's.
+def knee_amplitude(inputs, gains, match_db=COMPRESSION_DB):
+    """Input amplitude of the 1 dB knee of the tanh that compresses match_db where the block does.
 
-    Where the sweep stops short of 1 dB, the knee of the tanh that gives the
-    top level's compression is taken, once that compression is at least
-    0.1 dB; below that no knee is read.
+    The block's match_db point lies between the two levels around it, read
+    with the compression growing as a power of the amplitude (the square, for
+    a small drive), or linearly from a level that has not compressed. Where
+    the sweep stops short of match_db, the tanh that gives the top level's
+    compression is taken, once that compression is at least 0.1 dB; below
+    that no knee is read.
     """
+    if not 0 < match_db <= 3:
+        raise ModelError(f"a knee is matched between 0 and 3 dB of compression, got {match_db!r}")
+    match_drive = brentq(lambda drive: tanh_compression_db(drive) - match_db, 0.01, 5, xtol=1e-12)
     inputs = _levels("inputs", inputs)
     gains = _levels("gains", gains)
     if inputs.shape != gains.shape:
@@ -421,11 +427,20 @@ def knee_amplitude(inputs, gains):
     if np.any(inputs <= 0) or np.any(gains <= 0):
         raise ModelError("amplitudes and gains must be positive")
     level = 20 * np.log10(inputs)
-    found = read_p1db(level, level + 20 * np.log10(gains))
-    if found.p1db_dbm is not None:
-        return float(10 ** (found.p1db_dbm / 20))
-    compression = 20 * math.log10(gains[0] / gains[-1])
-    if compression < LEAST_COMPRESSION_DB:
-        raise ModelError(f"the gain falls by {compression:.3f} dB at the top level, too little to place a knee")
-    drive = brentq(lambda x: tanh_compression_db(x) - compression, 1e-3, TANH_P1DB_DRIVE, xtol=1e-12)
+    compression = 20 * np.log10(gains[0] / gains)
+    beyond = np.nonzero(compression >= match_db)[0]
+    if beyond.size:
+        upper = int(beyond[0])
+        lower = upper - 1
+        low, high = compression[lower], compression[upper]
+        if low > 0:
+            fraction = math.log(match_db / low) / math.log(high / low)
+        else:
+            fraction = (match_db - low) / (high - low)
+        at = level[lower] + fraction * (level[upper] - level[lower])
+        return float(10 ** (at / 20) * TANH_P1DB_DRIVE / match_drive)
+    top = float(compression[-1])
+    if top < LEAST_COMPRESSION_DB:
+        raise ModelError(f"the gain falls by {top:.3f} dB at the top level, too little to place a knee")
+    drive = brentq(lambda x: tanh_compression_db(x) - top, 1e-3, match_drive, xtol=1e-12)
     return float(inputs[-1] * TANH_P1DB_DRIVE / drive)

@@ -22,7 +22,7 @@ ISO_CORNERS = ("tt", "ss_hot", "ff_cold")
 COLOURS = {"tt": "#1f77b4", "ss_hot": "#d62728", "ss_cold": "#9467bd", "ff_cold": "#2ca02c"}
 STYLES = {"hg": "-", "lg": "--"}
 MODES = {"hg": "high gain", "lg": "low gain"}
-CORE = "core extracted (varsel_trsw, varsel_lna1, varsel_bias), rest schematic"
+CORE = "core extracted (varsel_trsw, varsel_lna1, varsel_lna2, varsel_bias, varsel_gainmode), coils schematic"
 SWITCH = "varsel_trsw extracted, Lsh, Csh and return estimates from the deck"
 MODEL = f"Verilog-A model as lines, transistor levels as markers, {CORE}"
 

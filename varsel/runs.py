@@ -79,11 +79,37 @@ def netlist(output, drawn):
     raise RunError("the output does not say which netlists ran")
 
 
+_ROW = re.compile(r"^row \w+, (?P<verdict>met|missed) on the \w+: ", re.MULTILINE)
+
+
+def check_exit(run, returncode, output):
+    """Refuse a run that did not finish with its figures.
+
+    signoff sim exits 1 when a row misses, and it judges every row of the
+    configuration at the corner asked for, also a row bound to other corners.
+    A record run reads figures, not verdicts, so exit 1 is taken when the
+    bench printed its figures for the corner and every row line is a met or
+    missed verdict with at least one missed. Any other exit, or an exit 1
+    without that, is a failure.
+    """
+    if returncode == 0:
+        return
+    refused = RunError(f"{run.text} exited {returncode}\n{output[-TAIL:]}")
+    if returncode != 1:
+        raise refused
+    figures = re.search(rf"^{re.escape(run.bench)} {re.escape(run.corner)}: \w+=", output, re.MULTILINE)
+    row_lines = [line for line in output.splitlines() if line.startswith("row ")]
+    verdicts = [_ROW.match(line) for line in row_lines]
+    if not figures or not row_lines or not all(verdicts):
+        raise refused
+    if not any(verdict["verdict"] == "missed" for verdict in verdicts):
+        raise refused
+
+
 def simulate(run):
     result = subprocess.run(run.command, cwd=ROOT, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise RunError(f"{run.text} exited {result.returncode}\n{result.stdout[-TAIL:]}")
+    check_exit(run, result.returncode, result.stdout)
     netlist(result.stdout, drawn_leaves(run.config))
     (ROOT / run.out / LOG).write_text(f"$ {run.text}\n{result.stdout}")
     return result.stdout

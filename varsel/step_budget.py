@@ -110,7 +110,19 @@ def prepare():
     (tree / ".venv").symlink_to(ROOT / ".venv")
     cell = tree / "cells" / "varsel_lna2.sp"
     cell.write_text(probe(cell.read_text()))
+    # The probe lives in stage 2's schematic, so the copy simulates stage 2
+    # from it and not from its drawing, which has no sense sources.
+    config = tree / "signoff" / "varsel.toml"
+    config.write_text(undrawn(config.read_text(), "varsel_lna2"))
     return tree
+
+
+def undrawn(text, cell):
+    """The configuration with the [[cell]] entry that gives cell its layout taken out."""
+    entry = f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\n'
+    if text.count(entry) != 1:
+        raise MeasureError(f"signoff/varsel.toml: no single layout entry for {cell}")
+    return text.replace(entry, "")
 
 
 def read_post(path):
@@ -160,7 +172,8 @@ def main():
         "# Gain step budget",
         "",
         f"Made by `make step-budget` (varsel/step_budget.py) on {date.today().isoformat()}, with "
-        "varsel_trsw, varsel_lna1 and varsel_bias extracted (capacitance) and the rest schematic. "
+        "the drawn leaves but stage 2 extracted (capacitance), stage 2 from its probed schematic "
+        "with no wire loads, and the coils schematic. "
         f"It ran `{' '.join(command)}` on a scratch copy of the project whose stage 2 has a 0 V "
         "sense source in Q3h's and Q3l's base leads, the only change. "
         f"Each corner has its nominal run and {samples} bias-mismatch samples.",

@@ -28,10 +28,11 @@ The table below is the datasheet's (doc/datasheet.rst). It is written by
 `signoff run signoff/varsel_core.toml` of `make test`, and the line above it
 names those runs. The committed table is from the `make test` of `.ci/run`
 on a clean clone (`make datasheet-tables DATASHEET_BUILD=` that clone's
-build folder). In the arm's configuration the drawn core (varsel_trsw,
-varsel_lna1, varsel_bias, varsel_gainmode) is simulated from Magic's capacitance extraction,
-the rest of the arm from its schematics, with the parasitic estimates read
-from the drawn GDS. Typical is the value at tt, or the spread over the
+build folder). In the arm's configuration every active leaf is drawn (varsel_trsw,
+varsel_lna1, varsel_lna2, varsel_bias, varsel_gainmode) and simulated from
+Magic's capacitance extraction; the coils are lumped schematic models, and
+the returns that extraction cannot see are parasitic estimates read from
+the drawn GDS. Typical is the value at tt, or the spread over the
 mismatch samples at tt. Worst is the value nearest a limit over the corners
 tt, ss_hot, ss_cold and ff_cold, or over 20 fixed-seed bias-mismatch samples
 at each corner. The model rows come from the model bench, which fits each
