@@ -53,11 +53,14 @@ layout-plot: layout
 # The benches extract the drawn leaves from build/gds, so every target that
 # simulates the arm draws the layout first.
 
-# main benches at typical, no mismatch samples
+# main benches at typical, no mismatch samples; signoff sim exits 1 when a
+# row misses, also a row bound to another corner, so a run is taken where it
+# printed its figures and its only failures are missed rows (varsel/runs.py)
 sim: venv layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1; status=$$?; \
+	  $(PYTHON) -m varsel.runs finished $(CONFIG) $$bench tt build/sim_$$bench.log $$status || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep -E "^$$bench tt:" build/sim_$$bench.log; \
 	done
 	@for bench in $(BENCHES); do grep -E "^\| [A-Z]" build/signoff/varsel.sim.$$bench/spec/table.md | grep -v "^| Row" || true; done

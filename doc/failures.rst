@@ -811,4 +811,5 @@ so since those rows came in every model bench run exits 1. The record
 scripts took any exit but 0 as a failed run. They now take exit 1 where the
 bench printed its figures for that corner and every row line is a met or
 missed verdict with at least one missed (varsel/runs.py, with short tests);
-any other exit still fails.
+any other exit still fails. ``make sim`` of the clean-clone CI run stopped
+the same way at its model bench, and now takes the same check.

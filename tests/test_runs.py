@@ -91,3 +91,17 @@ def test_exit_one_with_figures_and_a_missed_row_is_taken():
 def test_exit_without_a_finished_record_is_refused(returncode, output):
     with pytest.raises(runs.RunError, match="exited"):
         runs.check_exit(MODEL_RUN, returncode, output)
+
+
+def test_main_checks_a_logged_run(tmp_path):
+    log = tmp_path / "sim_model.log"
+    log.write_text(FINISHED)
+    runs.main(["finished", "signoff/varsel.toml", "model", "tt", str(log), "1"])
+    with pytest.raises(runs.RunError, match="exited 2"):
+        runs.main(["finished", "signoff/varsel.toml", "model", "tt", str(log), "2"])
+    with pytest.raises(runs.RunError, match="not a number"):
+        runs.main(["finished", "signoff/varsel.toml", "model", "tt", str(log), "x"])
+    with pytest.raises(OSError):
+        runs.main(["finished", "signoff/varsel.toml", "model", "tt", str(tmp_path / "none.log"), "0"])
+    with pytest.raises(runs.RunError, match="usage"):
+        runs.main(["finished", "model"])

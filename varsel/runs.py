@@ -143,3 +143,23 @@ def provenance(run):
         raise RunError(f"{path}: made by '{first[2:]}', not '{run.text}'")
     day = date.fromtimestamp(path.stat().st_mtime).isoformat()
     return Provenance(run.text, netlist(output, drawn_leaves(run.config)), day)
+
+
+def main(argv):
+    """finished CONFIG BENCH CORNER LOG EXIT: fail unless the logged run finished with its figures."""
+    if len(argv) != 6 or argv[0] != "finished":
+        raise RunError("usage: python -m varsel.runs finished CONFIG BENCH CORNER LOG EXIT")
+    _, config, bench, corner, log, code = argv
+    if not code.isdigit():
+        raise RunError(f"exit status {code!r} is not a number")
+    run = Run(config, bench, corner, "")
+    check_exit(run, int(code), Path(log).read_text())
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        main(sys.argv[1:])
+    except (RunError, OSError) as error:
+        print(f"runs: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -154,7 +154,7 @@ drawn leaf.
 | `make test` | pytest, the kit-rule measure, stage currents at every corner, then `signoff run` on signoff/varsel_core.toml and signoff/varsel.toml |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/varsel.osdi |
 | `make linearity` | the transistor arm through a full 60 GHz power sweep at tt, beside the model's P1dB (runs/linearity.md), outside CI |
-| `make sim` | the main benches at tt, with their figures |
+| `make sim` | the main benches at tt, with their figures; a bench whose rows miss at tt still prints them, and only a run without its figures fails |
 | `make tables` | the sizing tables of sg13_lv_nmos and npn13G2 (doc/tables.rst, doc/plots/) |
 | `make layout` | draws the core's leaves into build/gds from the kit's PCells |
 | `make estimates` | draws and extracts the switch, then regenerates cells/varsel_estimates.sp from the drawn switch and stage 1, the extracted coupling and layout/geometry.toml |
