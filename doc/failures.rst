@@ -798,8 +798,27 @@ ff_passive_wcs (fast transistors, worst-case passives, 2.1 V, -20 C) at
 corners and none at the crossing with the largest plates: S22 there is
 above -10 dB across most of the band, not at one edge. The same run reads
 the high-gain NF at ss_passive_bcs at 6.4035 dB against the kept 6.4 dB
-(6.28 dB before). Neither has been tried yet; both stand on the pending
-list with these figures.
+(6.28 dB before). Tries on scratch copies, none kept (``signoff sim
+crossings/varsel_crossings.toml sp --corner ff_passive_wcs --samples 0``
+and the nf bench at ss_passive_bcs; no mismatch samples):
+
+- Lout alone: 155, 170, 185 and 210 pH in place of 197 pH give a
+  high-gain S22 at the crossing of -6.83, -7.76, -7.98 and -6.84 dB (low
+  gain -8.34, -9.38, -9.90 and -8.11 dB).
+- Lc2 at 214 pH in place of 220 pH: -7.40 dB (low gain -8.89 dB).
+- Lc2 at 214 pH with Lout at 175 pH: -8.19 dB (low gain -9.80 dB), the
+  best of these, still 1.8 dB short. The coils outside the core do not
+  reach -10 dB at this crossing; the output match's plates and the 450 ohm
+  across Lc2 lie in the drawn stage 2 and are the next handles.
+- For the NF: Lin at 103 pH reads 6.354 dB at ss_passive_bcs, Lin at
+  106 pH 6.382 dB, Lin at 113 pH 6.465 dB and Lc1 at 72 pH 6.380 dB (Lc1
+  at 72 pH had cost the band's least S21 at ss_hot, section NF over
+  mismatch after the retune). Lin at 106 pH already moves the ff_cold
+  peak from 63.5 to 64 GHz. With Lin at 103 pH the sp
+  rows hold at the four corners without samples and the NF at ss_hot reads
+  6.256 dB, but the ff_cold peak moves to 64 GHz, the band row's edge, and
+  the high-gain S11 at ff_cold from under -9 to -8.85 dB. It is not taken
+  in this work, because the rows over mismatch were not rerun with it.
 
 Record runs stopped by a missed row
 -----------------------------------
