@@ -501,8 +501,8 @@ Fourth round, after stage 2 was centred on the band
      - built: the bleed is Q3l's replica four times over, fed from vbl,
        1.73 to 1.78 mA over the four corners, off in high gain (doc/bias.rst).
        With all five leaves extracted the model's low-gain input P1dB reads
-       -13.73, -11.42, -12.65 and -15.44 dBm at tt, ss_hot, ss_cold and
-       ff_cold (model bench, no samples), 3.03, 1.81, 2.57 and 3.87 dB above
+       -13.73, -11.42, -12.65 and -15.45 dBm at tt, ss_hot, ss_cold and
+       ff_cold (model bench, no samples), 3.03, 1.81, 2.57 and 3.86 dB above
        the knees before the bleed. The full transistor sweep of ``make
        linearity`` (2026-12-25) reads -13.52, -11.04, -12.28 and -14.98 dBm,
        with Q2 at 0.294 V of Vce at the ff_cold knee and the interstage at
@@ -524,9 +524,9 @@ Fourth round, after stage 2 was centred on the band
        drawing alike, with build = "make layout" in their entries. On
        patched copies of the extracted arm the drive switch on vbh reads a
        step of 16.31 dB at ff_cold (gain_step fails) and the narrow damping
-       a high-gain S21 of 11.13 dB at ss_hot (hg_gain fails). The signoff
-       faults check of the clean-clone CI run gives the verdict with LVS of
-       each faulted leaf. Section Circuit faults in stage 2 gives both
+       a high-gain S21 of 11.13 dB at ss_hot (hg_gain fails). In the
+       clean-clone .ci/run of 2026-12-25 the faults check passes 2 of 2 on
+       the arm and 1 of 1 on the core, with LVS of each faulted leaf. Section Circuit faults in stage 2 gives both
    * - 36
      - The bias revision planned to switch the idle stage-2 source off.
        After a rising MODE edge vb3l would then discharge only through its
@@ -648,10 +648,11 @@ the arm adds are both halves of Q2 (18.1% each) and three of Q1's quarters
 (7.7% each, the fourth has the same share). Stage 2's devices are not among
 them. Across 57 to 64 GHz the high-gain NF is at most 6.98 dB at ss_hot.
 
-With all five leaves extracted and the coils retuned (``signoff sim
-signoff/varsel.toml nf --corner ss_hot --samples 0`` on 2026-12-25, and the
-same with 20 samples before it), the nf bench reads 6.31 dB nominal and
-6.61 dB in the worst of 20 samples, and 7.02 dB across the band. The five
+With all five leaves extracted and the coils retuned, the nf bench reads
+6.31 dB nominal and 7.02 dB across the band (``signoff sim
+signoff/varsel.toml nf --corner ss_hot --samples 0`` on 2026-12-25), and
+6.61 dB in the worst of 20 samples (sample 9, the clean-clone signoff run
+of 2026-12-25). The five
 largest contributions are both halves of Q2 (16.9% each), Q4 (8.1%) and two
 of Q1's quarters (7.3% each). Q4 enters through the larger drawn mid node
 (Design failures, section NF over mismatch after the retune).
@@ -758,7 +759,7 @@ parameters that the drawing takes, so the damping is about 150 ohm in
 place of 15 ohm. Before the output was matched this made Q4's collector
 show negative resistance at ff_cold and K fell to -0.16. The output match's
 450 ohm across Lc2 now loads that collector, and K stays at 45.8 or more
-(ff_cold, extracted). Q4's
+(sp bench at ff_cold on a patched copy, extracted). Q4's
 base is then no longer an RF ground, and the high-gain S21 at ss_hot falls
 from 17.14 to 11.13 dB on the extracted arm, so the [[fault]] entry names
 hg_gain.

@@ -780,10 +780,11 @@ plateau, while stage 2 follows a tanh to 1 dB.
   tt and 0.06 dB at ff_cold, but 1.19 dB at ss_hot, past the row; low gain
   0.12 to 0.24 dB.
 - Kept: stage 1 matched at 0.5 dB and stage 2 at 1 dB (composed model rerun
-  from the same block sweeps, then the model bench at ss_cold and ss_hot):
+  from the same block sweeps, then the model bench at each corner, all
+  five leaves extracted, no mismatch samples):
   high gain +0.35, +0.82, -0.12 and -0.70 dB at ss_cold, ss_hot, tt and
   ff_cold, low gain -0.35, -0.37, -0.19 and -0.42 dB. The model's low-gain P1dB reads -12.65 dBm at ss_cold,
-  -11.42 dBm at ss_hot, -13.73 dBm at tt and -15.44 dBm at ff_cold.
+  -11.42 dBm at ss_hot, -13.73 dBm at tt and -15.45 dBm at ff_cold.
 
 Output match at the fast crossing after stage 2 was drawn
 ---------------------------------------------------------
@@ -798,7 +799,8 @@ ff_passive_wcs (fast transistors, worst-case passives, 2.1 V, -20 C) at
 corners and none at the crossing with the largest plates: S22 there is
 above -10 dB across most of the band, not at one edge. The same run reads
 the high-gain NF at ss_passive_bcs at 6.4035 dB against the kept 6.4 dB
-(6.28 dB before). Tries on scratch copies, none kept (``signoff sim
+(6.28 dB before). Tries on scratch copies with all five leaves extracted,
+none kept (``signoff sim
 crossings/varsel_crossings.toml sp --corner ff_passive_wcs --samples 0``
 and the nf bench at ss_passive_bcs; no mismatch samples):
 

@@ -526,8 +526,8 @@ gain_step_db           11.44       11.87          11.24
 At ff_cold the retuned arm peaks at 63.5 GHz with a spread of 2.74 dB.
 S22 lost about 6 dB at ss_hot from the schematic to the drawing: the
 extracted c4 and tap detune the output match, and the retune holds it
-under -10 dB at every corner (-10.75 dB worst, ss_cold) rather than
-bringing it back.
+under -10 dB at every corner (-10.75 dB worst, ff_cold, in the clean-clone
+signoff run of 2026-12-25, extracted) rather than bringing it back.
 
 Gain-mode cell
 --------------

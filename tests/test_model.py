@@ -239,3 +239,5 @@ def test_knee_needs_compression_and_sane_input():
         model.knee_amplitude(inputs, [2.0, None, 1.0])
     with pytest.raises(ModelError, match="between 0 and 3 dB"):
         model.knee_amplitude(inputs, [2.0, 1.5, 1.0], 0.0)
+    with pytest.raises(ModelError, match="must rise"):
+        model.knee_amplitude([0.001, 0.02, 0.01], [2.0, 1.5, 1.0])

@@ -62,6 +62,29 @@ def _levels(name, values):
     return array
 
 
+def _rising(levels, unit):
+    if np.any(np.diff(levels) <= 0):
+        where = int(np.argmax(np.diff(levels) <= 0))
+        raise ModelError(f"input levels must rise: {levels[where]:g} {unit} is followed by {levels[where + 1]:g} {unit}")
+
+
+def _crossing(levels, compression, upper, at_db, log_above_db):
+    """Level at which the compression reaches at_db, between levels upper - 1 and upper.
+
+    The logarithm of the compression is interpolated linearly in level where
+    the lower level has compressed by more than log_above_db, because a soft
+    limiter's compression grows about as the square of its drive; otherwise
+    the compression itself is.
+    """
+    lower = upper - 1
+    low, high = compression[lower], compression[upper]
+    if low > log_above_db:
+        fraction = math.log(at_db / low) / math.log(high / low)
+    else:
+        fraction = (at_db - low) / (high - low)
+    return float(levels[lower] + fraction * (levels[upper] - levels[lower]))
+
+
 def read_p1db(pin_dbm, pout_dbm):
     """Input P1dB of a power sweep, levels in rising order.
 
@@ -78,9 +101,7 @@ def read_p1db(pin_dbm, pout_dbm):
         raise ModelError(f"pin_dbm has {pin.size} levels and pout_dbm {pout.size}")
     if pin.size < 2:
         raise ModelError("a power sweep needs two levels or more")
-    if np.any(np.diff(pin) <= 0):
-        where = int(np.argmax(np.diff(pin) <= 0))
-        raise ModelError(f"input levels must rise: {pin[where]:g} dBm is followed by {pin[where + 1]:g} dBm")
+    _rising(pin, "dBm")
 
     gain = pout - pin
     compression = gain[0] - gain
@@ -94,12 +115,7 @@ def read_p1db(pin_dbm, pout_dbm):
     lower = upper - 1
     if lower < 0:
         raise ModelError(f"the lowest level, {pin[0]:g} dBm, is already compressed")
-    low, high = compression[lower], compression[upper]
-    if low > SMALL_SIGNAL_COMPRESSION_DB:
-        fraction = math.log(COMPRESSION_DB / low) / math.log(high / low)
-    else:
-        fraction = (COMPRESSION_DB - low) / (high - low)
-    p1db = float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+    p1db = _crossing(pin, compression, upper, COMPRESSION_DB, SMALL_SIGNAL_COMPRESSION_DB)
 
     if p1db - pin[0] < SMALL_SIGNAL_MARGIN_DB:
         raise ModelError(
@@ -427,17 +443,11 @@ def knee_amplitude(inputs, gains, match_db=COMPRESSION_DB):
     if np.any(inputs <= 0) or np.any(gains <= 0):
         raise ModelError("amplitudes and gains must be positive")
     level = 20 * np.log10(inputs)
+    _rising(level, "dB")
     compression = 20 * np.log10(gains[0] / gains)
     beyond = np.nonzero(compression >= match_db)[0]
     if beyond.size:
-        upper = int(beyond[0])
-        lower = upper - 1
-        low, high = compression[lower], compression[upper]
-        if low > 0:
-            fraction = math.log(match_db / low) / math.log(high / low)
-        else:
-            fraction = (match_db - low) / (high - low)
-        at = level[lower] + fraction * (level[upper] - level[lower])
+        at = _crossing(level, compression, int(beyond[0]), match_db, 0.0)
         return float(10 ** (at / 20) * TANH_P1DB_DRIVE / match_drive)
     top = float(compression[-1])
     if top < LEAST_COMPRESSION_DB:

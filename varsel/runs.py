@@ -28,8 +28,8 @@ class Run:
 
     @property
     def command(self):
-        return ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
-                "--samples", "0", "--out", self.out]
+        out = ["--out", self.out] if self.out else []  # none: signoff's own folder, as make sim runs it
+        return ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--samples", "0", *out]
 
     @property
     def text(self):
