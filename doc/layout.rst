@@ -372,7 +372,7 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/varsel_core.toml --only drc,lvs,pex`` passes DRC,
-LVS and extraction on all three leaves, as does the whole run in
+LVS and extraction on all five leaves, as does the whole run in
 ``make test``.
 
 =============================  ==================================================

@@ -91,11 +91,12 @@ Made by `signoff run signoff/varsel.toml` (report of 2026-12-25 04:08 UTC, signo
 <!-- End of the generated table -->
 
 The core's own configuration judges the isolation row (the last one) on the
-extracted switch alone and passes DRC, LVS and extraction of the three
+extracted switch alone and passes DRC, LVS and extraction of the five
 leaves. The rows whose about begins "Beyond the specification" are the
 project's own targets across 57 to 64 GHz, kept in signoff/varsel.toml and
-not in the locked limits. The low-gain input P1dB, a stretch row, misses its
--12 dBm at every corner, and the datasheet says where its knee is set.
+not in the locked limits. The low-gain input P1dB, a stretch row, is missed
+at tt, ss_cold and ff_cold and met at ss_hot (model bench), and the
+datasheet says where its knee is set.
 signoff/pending lists what is still open, with its reason. The record
 Schematic core before drawing in runs/ gives the main rows with the core as
 schematics and the first stage 2, tuned for them, with the estimates of the
@@ -142,12 +143,13 @@ models, clean and faulted, and says how the layout fault is caught.
 
 ## Drawn core
 
-The T/R switch, the first cascode stage, the bias mirror and the gain-mode
-cell are drawn by layout/core.py with gdstk on the kit's PCells, and each is
-clean in DRC and LVS. The switch is 104.7 um by 59.6 um, stage 1 56.6 um by
-46.2 um, the bias block 153.5 um by 64.3 um and the gain-mode cell 10.4 um
-by 10.3 um. The drawn-core note gives the drawn return
-path, the extracted couplings and the estimates read from the drawing.
+The T/R switch, both cascode stages, the bias mirror and the gain-mode cell
+are drawn by layout/core.py with gdstk on the kit's PCells, and each is
+clean in DRC and LVS. The switch is 104.7 um by 59.6 um,
+stage 1 56.6 um by 46.2 um, stage 2 114.6 um by 56.8 um, the bias block
+153.5 um by 64.3 um and the gain-mode cell 10.4 um by 10.3 um. The
+drawn-core note gives the drawn return path, the extracted couplings and the
+estimates read from the drawing.
 layout/kit_rules.py measures LU.b and the wide-line spacing rules on every
 drawn leaf.
 
