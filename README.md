@@ -145,11 +145,11 @@ models, clean and faulted, and says how the layout fault is caught.
 
 The T/R switch, both cascode stages, the bias mirror and the gain-mode cell
 are drawn by layout/core.py with gdstk on the kit's PCells, and each is
-clean in DRC and LVS. The switch is 104.7 um by 59.6 um,
-stage 1 56.6 um by 46.2 um, stage 2 114.6 um by 56.8 um, the bias block
-153.5 um by 64.3 um and the gain-mode cell 10.4 um by 10.3 um. The
-drawn-core note gives the drawn return path, the extracted couplings and the
-estimates read from the drawing.
+clean in DRC and LVS. The switch is 104.7 um by 59.6 um, stage 1 56.6 um
+by 46.2 um, stage 2 114.6 um by 56.8 um, the bias block 153.5 um by 64.3 um
+and the gain-mode cell 10.4 um by 10.3 um. The drawn-core note gives the
+drawn return path, the extracted couplings and the estimates read from the
+drawing.
 layout/kit_rules.py measures LU.b and the wide-line spacing rules on every
 drawn leaf.
 
